@@ -1,0 +1,30 @@
+* suntrim_ctrl in d_cosim (Icarus), compiled by make rtl
+.subckt suntrim_ctrl_cosim clk rst_n en ring_clk code0 code1 code2 code3 code4 code5
++ done ring_en ring_run vdd vss vdd=1.8 vvp="$ROOT/build/rtl/suntrim_ctrl.vvp"
+
+* input comparators at half supply
+* in_low equal to in_high keeps unknown states out of the RTL, where a 0-x-1
+* input edge would count as two rising edges.
+ain [%vd(clk vss) %vd(rst_n vss) %vd(en vss) %vd(ring_clk vss)]
++ [d_clk d_rst_n d_en d_ring_clk] ctrl_in
+.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+* logic, outputs in port order with code MSB first
+actrl [d_clk d_rst_n d_en d_ring_clk]
++ [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_ring_en d_ring_run] ctrl_vvp
+.model ctrl_vvp d_cosim simulation="ivlng" sim_args=[{vvp}]
+
+* output drivers
+aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_ring_en d_ring_run]
++ [s_code0 s_code1 s_code2 s_code3 s_code4 s_code5 s_done s_ring_en s_ring_run] ctrl_out
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+rcode0 s_code0 code0 1k
+rcode1 s_code1 code1 1k
+rcode2 s_code2 code2 1k
+rcode3 s_code3 code3 1k
+rcode4 s_code4 code4 1k
+rcode5 s_code5 code5 1k
+rdone s_done done 1k
+rring_en s_ring_en ring_en 1k
+rring_run s_ring_run ring_run 1k
+.ends suntrim_ctrl_cosim

@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Calibration of Suntrim at one corner: block benches feed the model, the model searches,
+and one counted window on transistors checks the code that it finds."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
+import waves  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RING_CURRENTS_NA = [150, 180, 210, 240, 270, 300, 330, 360]
+DRIFT_TEMPS = (0, 70)
+
+
+class Corner:
+    def __init__(self, environ):
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(k)]
+        if missing:
+            raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(environ["SIGNOFF_HEADER"]).read_text()
+        self.netlist = Path(environ["SIGNOFF_NETLIST"]).read_text()
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+
+    def deck(self, title, body, temp=None):
+        header = self.header
+        if temp is not None:
+            header, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
+            if count != 1:
+                raise RuntimeError("the corner header has no single .temp line")
+        top = (ROOT / "analog" / "suntrim_analog.spice").read_text()
+        return f"{title}\n{header}\n{self.netlist}\n{top}\n{body}\n.end\n"
+
+
+def ngspice(corner, name, text):
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
+                            timeout=1800)
+    (corner.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
+        raise RuntimeError(f"ngspice failed on {name}, see {name}.log")
+    return result.stdout
+
+
+def levels(code, vdd):
+    return [vdd if (code >> k) & 1 else 0.0 for k in range(model.BITS)]
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"vc{k} code{k} 0 {level}" for k, level in enumerate(levels(code, vdd)))
+
+
+def trim_sweep(corner):
+    """itrim of the core into the distribution mirror, at every code."""
+    vdd = corner.vdd
+    steps = []
+    for code in range(model.CODES):
+        alters = "\n".join(f"alter vc{k} dc={level}" for k, level in enumerate(levels(code, vdd)))
+        steps.append(f"{alters}\nop\nlet itrim = i(vmt)\necho \"point {code} $&itrim\"")
+    body = f"""vdda vdda 0 {vdd}
+ven en 0 {vdd}
+{code_sources(0, vdd)}
+xcore vdda 0 en code0 code1 code2 code3 code4 code5 itrim suntrim_core
+vmt itrim itrim_load 0
+xdist vdda 0 en 0 itrim_load o0 o1 o2 o3 ir suntrim_dist
+vo o0 0 0.7
+.control
+""" + "\n".join(steps) + "\n.endc"
+    output = ngspice(corner, "trim", corner.deck("* trim sweep", body))
+    return parse_points(output, model.CODES)
+
+
+def ring_sweep(corner):
+    """Ring frequency against the current into the distribution mirror."""
+    vdd = corner.vdd
+    steps = []
+    for point, current in enumerate(RING_CURRENTS_NA):
+        steps.append(f"""alter iin dc={current}n
+tran 5n 16u
+meas tran t3 when v(ring_clk)={vdd / 2} rise=3
+meas tran t13 when v(ring_clk)={vdd / 2} rise=13
+let f = 10 / (t13 - t3)
+echo "point {point} $&f"
+reset""")
+    body = f"""vdda vdda 0 {vdd}
+ven en 0 {vdd}
+iin vdda itrim 250n
+xdist vdda 0 en en itrim o0 o1 o2 o3 iring suntrim_dist
+xring vdda 0 run iring ring_clk suntrim_ring
+vrun run_src 0 pwl(0 0 1u 0 1.002u {vdd})
+rrun run_src run 1k
+cw run 0 5f
+cl ring_clk 0 5f
+vo o0 0 0.7
+.control
+""" + "\n".join(steps) + "\n.endc"
+    output = ngspice(corner, "ring", corner.deck("* ring sweep", body))
+    return parse_points(output, len(RING_CURRENTS_NA))
+
+
+def parse_points(output, count):
+    values = {}
+    for line in output.splitlines():
+        match = re.match(r"^point (\d+) (\S+)$", line.strip())
+        if match:
+            values[int(match.group(1))] = float(match.group(2))
+    if sorted(values) != list(range(count)):
+        raise RuntimeError(f"expected {count} points, got {len(values)}")
+    return np.array([values[k] for k in range(count)])
+
+
+def counted_window(corner, code, temp=None, name="window"):
+    """The analog top at a fixed code: ring preset, 8 cycles to settle, one 64-cycle window."""
+    vdd = corner.vdd
+    settle_at = 5e-6
+    start = settle_at + model.SETTLE_CYCLES / model.CLOCK_HZ
+    stop = start + model.WINDOW_CYCLES / model.CLOCK_HZ
+    body = f"""vdda vdda 0 {vdd}
+vload vload 0 {vdd}
+ven en 0 {vdd}
+{code_sources(code, vdd)}
+vre ring_en 0 {vdd}
+vrun run_src 0 pwl(0 0 {settle_at} 0 {settle_at + 2e-9} {vdd})
+rrun run_src run 1k
+xa vdda 0 en ring_en run code0 code1 code2 code3 code4 code5 o0 o1 o2 o3 ring_clk suntrim_analog
+cl ring_clk 0 5f
+xl0 o0 o0 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xl1 o1 o1 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xl2 o2 o2 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xl3 o3 o3 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.control
+save ring_clk
+tran 5n {stop + 1e-6}
+wrdata {name}.dat v(ring_clk)
+.endc"""
+    ngspice(corner, name, corner.deck(f"* counted window at code {code}", body, temp))
+    time, (ring_clk,) = waves.read_wrdata(corner.folder / f"{name}.dat", 1)
+    edges = waves.crossings(time, ring_clk, vdd / 2)
+    count = int(np.sum((edges >= start) & (edges < stop)))
+    return count, waves.edge_frequency(edges, start, stop)
+
+
+def reset_to_done(corner, frequencies):
+    """The RTL searches against a ring that runs at the model's frequency for each code."""
+    table = corner.folder / "ring_periods.hex"
+    table.write_text("\n".join(f"{int(round(1e12 / f)):08x}" for f in frequencies) + "\n")
+    binary = corner.folder / "model_search.vvp"
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "tb_model_search",
+                                  str(ROOT / "tests" / "logic" / "tb_model_search.sv")] + sources,
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{compile_run.stderr}")
+    run = subprocess.run(["vvp", "-n", str(binary), f"+periods={table}"], capture_output=True, text=True,
+                         timeout=600)
+    found = dict(re.findall(r"(?m)^(done_cycles|code) (\d+)$", run.stdout))
+    if run.returncode != 0 or set(found) != {"done_cycles", "code"}:
+        raise RuntimeError(f"logic run failed:\n{run.stdout}\n{run.stderr}")
+    return int(found["done_cycles"]), int(found["code"])
+
+
+def calibrate(corner):
+    itrim = trim_sweep(corner)
+    ring_f = ring_sweep(corner)
+    ring = model.Ring.fit(np.array(RING_CURRENTS_NA) * 1e-9, ring_f)
+    frequencies = ring.frequency(itrim)
+    code = model.search(lambda c: frequencies[c])
+    f_model = float(frequencies[code])
+    count, f_window = counted_window(corner, code)
+    drift = [counted_window(corner, code, temp, f"window_{temp}c")[1] for temp in DRIFT_TEMPS]
+    done_cycles, logic_code = reset_to_done(corner, frequencies)
+    figures = {
+        "ring_mhz": f_window * 1e-6,
+        "agree_pct": abs(f_model / f_window - 1) * 100,
+        "drift_pct": abs(drift[1] - drift[0]) / f_window * 100,
+        "done_us": done_cycles / model.CLOCK_HZ * 1e6,
+        "code": code,
+        "logic_code": logic_code,
+        "window_count": count,
+        "model_mhz": f_model * 1e-6,
+        "untrimmed_mhz": float(frequencies[model.START_CODE]) * 1e-6,
+        "ring_fit_error_pct": ring.worst_error_pct(np.array(RING_CURRENTS_NA) * 1e-9, ring_f),
+        "itrim_code32_na": float(itrim[model.START_CODE]) * 1e9,
+    }
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    figures = calibrate(Corner(os.environ))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Figures of the Suntrim benches from the waveforms that their decks write."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves  # noqa: E402
+
+
+def wake(folder):
+    time, (i0, i1, i2, i3, vbp, en) = waves.read_wrdata(folder / "wake.dat", 6)
+    rise = waves.crossings(time, en, en.max() / 2)
+    if rise.size != 1:
+        raise ValueError(f"expected one EN edge, found {rise.size}")
+    start = rise[0]
+    before = vbp[time < start]
+    return {
+        "settle_us": 1e6 * waves.worst_settle(time, [i0, i1, i2, i3], start),
+        "vbp_swing_v": float(before[-1] - vbp[-1]),
+        "vbp_settle_us": 1e6 * waves.settle_time(time, vbp, start),
+        "iout_na": 1e9 * float(np.mean([i0[-1], i1[-1], i2[-1], i3[-1]])),
+    }
+
+
+def startup(folder):
+    time, (i0, i1, i2, i3, vbp, vdda) = waves.read_wrdata(folder / "startup.dat", 6)
+    top = vdda[-1]
+    start = time[np.nonzero(vdda >= top - 1e-3)[0][0]]
+    return {
+        "settle_us": 1e6 * waves.worst_settle(time, [i0, i1, i2, i3], start),
+        "vbp_settle_us": 1e6 * waves.settle_time(time, vbp, start),
+        "iout_na": 1e9 * float(np.mean([i0[-1], i1[-1], i2[-1], i3[-1]])),
+    }
+
+
+def supply(folder):
+    time, signals = waves.read_wrdata(folder / "supply.dat", 13)
+    currents, vdda, outputs, sources = signals[:4], signals[4], signals[5:9], signals[9:13]
+    steps = waves.plateau_means(time, vdda, currents + outputs + sources)
+    levels = [level for level, _ in steps]
+    nominal = steps[int(np.argmin(np.abs(np.array(levels) - 1.8)))][1]
+    change = max(waves.spread_pct([means[k] for _, means in steps], nominal[k]) for k in range(4))
+    low = steps[0][1]
+    return {
+        "change_pct": change,
+        "iout_low_v": min(low[4:8]),
+        "cascode_margin_v": min(low[4 + k] - low[8 + k] for k in range(4)),
+        "supply_low_v": levels[0],
+        "supply_high_v": levels[-1],
+    }
+
+
+def system(folder):
+    time, signals = waves.read_wrdata(folder / "system.dat", 10)
+    clk, rst_n, ring_clk, done = signals[:4]
+    bits = signals[4:10]
+    threshold = clk.max() / 2
+    release = waves.crossings(time, rst_n, threshold)
+    done_rise = waves.crossings(time, done, threshold)
+    if release.size < 1 or done_rise.size < 1:
+        raise ValueError("no reset release or no DONE in the record")
+    done_at = done_rise[0]
+    edges = waves.crossings(time, clk, threshold)
+    edges = edges[(edges > release[0]) & (edges < done_at)]
+    cycles, word = waves.code_trace(edges, time, bits, threshold)
+    final = int(word[-1])
+    windows = [w for w in waves.search_windows(cycles, word) if w[0] == final]
+    if not windows:
+        raise ValueError(f"no count window at the final code {final}")
+    _, start, stop = windows[-1]
+    ring_edges = waves.crossings(time, ring_clk, threshold)
+    return {
+        "ring_mhz": 1e-6 * waves.edge_frequency(ring_edges, start, stop),
+        "done_us": 1e6 * (done_at - release[0]),
+        "code": final,
+    }
+
+
+BENCHES = {"wake": wake, "startup": startup, "supply": supply, "system": system}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    figures = BENCHES[args.bench](Path(args.folder))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

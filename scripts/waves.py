@@ -1,0 +1,132 @@
+"""Waveform measurements for the Suntrim benches."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+def read_wrdata(path, count):
+    """Time axis and `count` signals from an ngspice wrdata file of (time, value) column pairs."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable waveform data ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * count:
+        raise ValueError(f"{path}: expected {2 * count} columns and several rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite samples")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time is not monotonic")
+    for k in range(1, count):
+        if not np.allclose(data[:, 2 * k], time, rtol=0, atol=1e-15):
+            raise ValueError(f"{path}: signals do not share one time axis")
+    return time, [data[:, 2 * k + 1] for k in range(count)]
+
+
+def crossings(time, signal, level, rising=True):
+    """Interpolated times at which the signal crosses the level in one direction."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    y0, y1 = signal[index], signal[index + 1]
+    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def settle_time(time, signal, start, tol=0.01, hold=5e-6):
+    """Time from `start` until the signal stays within `tol` of its final value.
+
+    The final value is the last sample. The signal must have stayed inside half the band
+    over the last `hold` seconds, otherwise it is still moving and no figure is given.
+    """
+    final = signal[-1]
+    band = tol * abs(final)
+    if band == 0:
+        raise ValueError("final value is zero, so a relative band has no meaning")
+    if time[-1] - start < hold:
+        raise ValueError("record ends before the hold time")
+    tail = time >= time[-1] - hold
+    if np.any(np.abs(signal[tail] - final) > band / 2):
+        raise ValueError("signal is still moving at the end of the record")
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(signal - final) > band))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = abs(signal[last] - final), abs(signal[last + 1] - final)
+    entered = t0 + (e0 - band) * (t1 - t0) / (e0 - e1) if e0 != e1 else t1
+    return max(entered, start) - start
+
+
+def worst_settle(time, signals, start, tol=0.01, hold=5e-6):
+    """Largest settling time over several signals."""
+    return max(settle_time(time, s, start, tol, hold) for s in signals)
+
+
+def edge_frequency(edges, start, stop):
+    """Frequency from the first and last edge times inside [start, stop]."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise ValueError(f"only {inside.size} edges between {start} and {stop}")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def plateau_means(time, supply, signals, span=5e-6, resolution=0.005):
+    """Mean of each signal over the last `span` of every flat step of the supply, lowest step first."""
+    levels = np.round(supply / resolution) * resolution
+    steps = []
+    start = 0
+    for i in range(1, len(levels) + 1):
+        if i == len(levels) or levels[i] != levels[start]:
+            t_end = time[i - 1]
+            if t_end - time[start] >= 2 * span:
+                window = (time >= t_end - span) & (time <= t_end)
+                window[:start] = False
+                steps.append((levels[start], [float(np.mean(s[window])) for s in signals]))
+            start = i
+    if len(steps) < 2:
+        raise ValueError("fewer than two supply steps found")
+    return sorted(steps, key=lambda step: step[0])
+
+
+def spread_pct(values, reference):
+    """Spread of the values as a percentage of the reference."""
+    values = np.asarray(values, dtype=float)
+    if reference == 0:
+        raise ValueError("zero reference")
+    return 100 * (values.max() - values.min()) / abs(reference)
+
+
+def code_trace(clock_edges, time, bits, threshold):
+    """Code word sampled half a clock period after every clock edge, bit 0 first in `bits`."""
+    if len(clock_edges) < 2:
+        raise ValueError("fewer than two clock edges")
+    period = np.median(np.diff(clock_edges))
+    samples = clock_edges + period / 2
+    samples = samples[samples <= time[-1]]
+    word = np.zeros(samples.size, dtype=int)
+    for k, bit in enumerate(bits):
+        word |= (np.interp(samples, time, bit) > threshold).astype(int) << k
+    return samples, word
+
+
+def search_windows(cycle_times, word, window=64, read=2):
+    """(code, start, stop) of each count window, taken as the `window` cycles that end `read`
+    cycles before the code changes or the record ends."""
+    change = np.nonzero(np.diff(word) != 0)[0] + 1
+    ends = list(change) + [len(word)]
+    starts = [0] + list(change)
+    result = []
+    for first, end in zip(starts, ends):
+        last = end - read
+        begin = last - window
+        if begin >= first:
+            result.append((int(word[first]), cycle_times[begin], cycle_times[last]))
+    return result

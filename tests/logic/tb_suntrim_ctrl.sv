@@ -1,0 +1,481 @@
+`timescale 1ns/1ps
+
+module tb_suntrim_ctrl;
+
+    localparam int  DONE_CYCLES     = 468;
+    localparam int  DONE_LIMIT      = 480;
+    localparam int  FIRST_STEP_EDGE = 23;
+    localparam int  STEP_CYCLES     = 74;
+    localparam real RING_DELAY      = 37.3;
+    localparam real HOLD_TIME       = 40000.0;
+
+    // ring frequencies at code 32 in MHz. No trial of these expects between
+    // 127.98 and 129.02 edges, where the window phase would decide the bit.
+    localparam int SEARCHES = 10;
+    real search_f0 [SEARCHES] = '{1.51, 1.76, 1.90, 2.02, 2.20, 2.42, 2.66, 2.81, 2.94, 2.98};
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       en = 1'b1;
+    logic       ring_clk = 1'b0;
+    logic [5:0] code;
+    logic       done;
+    logic       ring_en;
+    logic       ring_run;
+
+    suntrim_ctrl dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .en       (en),
+        .ring_clk (ring_clk),
+        .code     (code),
+        .done     (done),
+        .ring_en  (ring_en),
+        .ring_run (ring_run)
+    );
+
+    // second instance whose clk never runs
+    logic       still_rst_n = 1'b1;
+    logic [5:0] still_code;
+    logic       still_done;
+    logic       still_ring_en;
+    logic       still_ring_run;
+
+    suntrim_ctrl dut_still (
+        .clk      (1'b0),
+        .rst_n    (still_rst_n),
+        .en       (1'b1),
+        .ring_clk (1'b0),
+        .code     (still_code),
+        .done     (still_done),
+        .ring_en  (still_ring_en),
+        .ring_run (still_ring_run)
+    );
+
+    int failures = 0;
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
+    endtask
+
+    // bench clock
+    real clk_period = 1000.0;
+    bit  clk_on = 1'b0;
+    int  edges = 0;
+
+    always begin
+        wait (clk_on);
+        #(clk_period / 2.0) clk = 1'b1;
+        #(clk_period / 2.0) clk = 1'b0;
+    end
+
+    always @(posedge clk) edges++;
+
+    // ring model, f(code) = f0 (64 + code) / 96, or a fixed period
+    real ring_f0 = 2.0;
+    real ring_fixed = 0.0;
+    bit  ring_free = 1'b0;
+
+    function automatic real ring_half(input logic [5:0] c);
+        real period;
+        period = ring_fixed > 0.0 ? ring_fixed : 96000.0 / (ring_f0 * (64 + c));
+        return $floor(period * 500.0 + 0.5) / 1000.0;
+    endfunction
+
+    function automatic real ring_mhz(input logic [5:0] c);
+        return 500.0 / ring_half(c);
+    endfunction
+
+    always begin
+        ring_clk = 1'b0;
+        wait (ring_run === 1'b1 || ring_free);
+        #(RING_DELAY);
+        while (ring_run === 1'b1 || ring_free) begin
+            #(ring_half(code)) ring_clk = 1'b1;
+            #(ring_half(code)) ring_clk = 1'b0;
+        end
+    end
+
+    // reference search on the same ring model
+    function automatic int reference_code();
+        int  c;
+        int  t;
+        real n;
+        c = 0;
+        for (int b = 5; b >= 0; b--) begin
+            t = c | (1 << b);
+            n = 64.0 * clk_period * ring_mhz(t[5:0]) / 1000.0;
+            if (n < 127.98)
+                c = t;
+            else if (n <= 129.02)
+                return -1;
+        end
+        return c;
+    endfunction
+
+    // event log in clk edges
+    int  release_edge;
+    int  done_edge;
+    int  ring_en_rise;
+    int  ring_run_rise;
+    int  ring_run_fall;
+    int  ring_en_fall;
+    int  ring_en_rises = 0;
+
+    always @(posedge done) done_edge = edges;
+
+    always @(posedge ring_en) begin
+        ring_en_rise = edges;
+        ring_en_rises++;
+    end
+
+    always @(negedge ring_en)  ring_en_fall  = edges;
+    always @(posedge ring_run) ring_run_rise = edges;
+    always @(negedge ring_run) ring_run_fall = edges;
+
+    // continuous checks
+    // The 1 ps wait lets flops that share a clock or reset edge settle first.
+    logic [5:0] final_code;
+    bit         final_known = 1'b0;
+    bit         x_watch = 1'b0;
+    int         x_events = 0;
+
+    always @(done or code) begin
+        #0.001;
+        if (final_known && done === 1'b1 && code !== final_code)
+            fail($sformatf("DONE high with code %b, final code %b", code, final_code));
+    end
+
+    always @(ring_en or ring_run) begin
+        #0.001;
+        if (ring_run === 1'b1 && ring_en !== 1'b1)
+            fail("ring_run high while ring_en is low");
+    end
+
+    always @(code or done or ring_en or ring_run or posedge clk)
+        if (x_watch && ^{code, done, ring_en, ring_run} === 1'bx)
+            x_events++;
+
+    // helpers
+    task automatic check_reset_state(input string where, input logic [5:0] c,
+                                     input logic d, input logic re, input logic rr);
+        if (^{c, d, re, rr} === 1'bx)
+            fail($sformatf("%s: unknown output, code %b done %b ring_en %b ring_run %b", where, c, d, re, rr));
+        else if (c !== 6'b100000 || d !== 1'b0 || re !== 1'b0 || rr !== 1'b0)
+            fail($sformatf("%s: code %b done %b ring_en %b ring_run %b, not the reset state", where, c, d, re, rr));
+    endtask
+
+    task automatic start_search(input int expected);
+        final_known = 1'b0;
+        en = 1'b1;
+        ring_free = 1'b0;
+        clk_on = 1'b1;
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        final_code = expected[5:0];
+        final_known = expected >= 0;
+        rst_n = 1'b1;
+        release_edge = edges;
+    endtask
+
+    task automatic wait_done(input int limit);
+        repeat (limit) begin
+            @(posedge clk);
+            #1;
+            if (done === 1'b1)
+                break;
+        end
+    endtask
+
+    // uninterrupted search against the reference
+    task automatic search_case(input real f0);
+        int  expected;
+        int  cycles;
+        real mhz;
+        real step;
+
+        ring_f0 = f0;
+        ring_fixed = 0.0;
+        expected = reference_code();
+        if (expected < 0)
+            fail($sformatf("search at f0 %0.3f MHz: a trial count is too close to 128 to predict", f0));
+
+        start_search(expected);
+        wait_done(DONE_LIMIT + 20);
+        cycles = done_edge - release_edge;
+
+        if (done !== 1'b1) begin
+            fail($sformatf("search at f0 %0.3f MHz: no DONE within %0d cycles", f0, DONE_LIMIT + 20));
+            return;
+        end
+
+        mhz = ring_mhz(code);
+        step = f0 / 96.0;
+        $display("search at f0 %0.3f MHz: code %b, reference %b, done after %0d cycles, ring %0.5f MHz, step %0.5f MHz",
+                 f0, code, expected[5:0], cycles, mhz, step);
+
+        if (code !== expected[5:0])
+            fail($sformatf("search at f0 %0.3f MHz: code %b, reference %b", f0, code, expected[5:0]));
+        if (cycles != DONE_CYCLES)
+            fail($sformatf("search at f0 %0.3f MHz: reset to done %0d cycles, design value %0d",
+                           f0, cycles, DONE_CYCLES));
+        if (mhz < 2.0 - step || mhz > 2.0 + step)
+            fail($sformatf("search at f0 %0.3f MHz: ring %0.5f MHz is more than one step from 2 MHz", f0, mhz));
+
+        repeat (30) @(posedge clk);
+        #1;
+        if (ring_run_rise - ring_en_rise != 2)
+            fail($sformatf("search at f0 %0.3f MHz: ring_run rose %0d cycles after ring_en",
+                           f0, ring_run_rise - ring_en_rise));
+        if (ring_run_fall != done_edge)
+            fail($sformatf("search at f0 %0.3f MHz: ring_run fell %0d cycles after DONE",
+                           f0, ring_run_fall - done_edge));
+        if (ring_en_fall - ring_run_fall != 1)
+            fail($sformatf("search at f0 %0.3f MHz: ring_en fell %0d cycles after ring_run",
+                           f0, ring_en_fall - ring_run_fall));
+        if (done !== 1'b1 || code !== expected[5:0] || ring_en !== 1'b0 || ring_run !== 1'b0)
+            fail($sformatf("search at f0 %0.3f MHz: 30 cycles after DONE, code %b done %b ring_en %b ring_run %b",
+                           f0, code, done, ring_en, ring_run));
+    endtask
+
+    // fixed ring period, exact counts
+    task automatic count_case(input string name, input real period, input real bench_period,
+                              input logic [5:0] expected);
+        clk_on = 1'b0;
+        #(2.0 * clk_period);
+        clk_period = bench_period;
+        ring_fixed = period;
+
+        start_search(expected);
+        wait_done(DONE_LIMIT + 20);
+        $display("%s: ring period %0.3f ns, clk period %0.3f ns, code %b, expected %b",
+                 name, period, bench_period, code, expected);
+        if (done !== 1'b1 || code !== expected)
+            fail($sformatf("%s: code %b done %b, expected %b", name, code, done, expected));
+
+        clk_on = 1'b0;
+        #(2.0 * clk_period);
+        clk_period = 1000.0;
+        ring_fixed = 0.0;
+    endtask
+
+    // EN falls during a search, CLK stops one cycle later, then both come back
+    task automatic abort_case(input string phase, input int edge_after, input real offset,
+                              input bit en_first, input real f0);
+        int         expected;
+        logic [5:0] held_code;
+        logic       held_done;
+        string      name;
+
+        if (en_first)
+            name = $sformatf("EN low in %s, EN back first", phase);
+        else
+            name = $sformatf("EN low in %s, CLK back first", phase);
+        ring_f0 = f0;
+        ring_fixed = 0.0;
+        expected = reference_code();
+        start_search(expected);
+
+        while (edges < release_edge + edge_after)
+            @(posedge clk);
+        #(offset);
+        en = 1'b0;
+        ring_free = 1'b1;
+
+        #1;
+        if (done !== 1'b1 && (ring_en !== 1'b0 || ring_run !== 1'b0))
+            fail($sformatf("%s: ring_en %b ring_run %b 1 ns after EN fell", name, ring_en, ring_run));
+
+        @(posedge clk);
+        clk_on = 1'b0;
+        held_code = code;
+        held_done = done;
+
+        #(HOLD_TIME);
+        if (code !== held_code || done !== held_done)
+            fail($sformatf("%s: code %b done %b changed to %b %b with CLK stopped",
+                           name, held_code, held_done, code, done));
+        if (ring_en !== 1'b0 || ring_run !== 1'b0)
+            fail($sformatf("%s: ring_en %b ring_run %b with EN low", name, ring_en, ring_run));
+
+        if (en_first) begin
+            en = 1'b1;
+            ring_free = 1'b0;
+            #(HOLD_TIME / 4.0);
+            clk_on = 1'b1;
+        end else begin
+            clk_on = 1'b1;
+            repeat (10) @(posedge clk);
+            #1;
+            if (ring_en !== 1'b0 || ring_run !== 1'b0)
+                fail($sformatf("%s: ring_en %b ring_run %b with CLK back and EN low", name, ring_en, ring_run));
+            en = 1'b1;
+            ring_free = 1'b0;
+        end
+
+        wait_done(DONE_LIMIT + 20);
+        repeat (3) @(posedge clk);
+        #1;
+        $display("%s: EN fell %0.4f ns after edge %0d, code %b, DONE %b, reference %b",
+                 name, offset, edge_after, code, done, expected[5:0]);
+        if (done !== 1'b1 || code !== expected[5:0])
+            fail($sformatf("%s: code %b done %b, uninterrupted search gives %b",
+                           name, code, done, expected[5:0]));
+    endtask
+
+    // EN falls after DONE
+    task automatic after_done_case(input real delay, input real f0);
+        int    expected;
+        int    rises;
+        string name;
+
+        name = $sformatf("EN low %0.4f ns after DONE", delay);
+        ring_f0 = f0;
+        ring_fixed = 0.0;
+        expected = reference_code();
+        start_search(expected);
+        repeat (DONE_LIMIT + 20) begin
+            @(posedge clk);
+            #0.3;
+            if (done === 1'b1)
+                break;
+        end
+        if (done !== 1'b1) begin
+            fail($sformatf("%s: no DONE within %0d cycles", name, DONE_LIMIT + 20));
+            return;
+        end
+        #(delay - 0.3);
+        en = 1'b0;
+
+        #1;
+        if (done !== 1'b1 || code !== expected[5:0] || ring_en !== 1'b0 || ring_run !== 1'b0)
+            fail($sformatf("%s: code %b done %b ring_en %b ring_run %b just after EN fell",
+                           name, code, done, ring_en, ring_run));
+
+        @(posedge clk);
+        clk_on = 1'b0;
+        #(HOLD_TIME);
+        rises = ring_en_rises;
+        en = 1'b1;
+        #(HOLD_TIME / 4.0);
+        clk_on = 1'b1;
+        repeat (DONE_LIMIT + 20) @(posedge clk);
+        #1;
+        $display("%s: code %b, DONE %b, ring_en rose %0d times after EN came back",
+                 name, code, done, ring_en_rises - rises);
+        if (done !== 1'b1 || code !== expected[5:0] || ring_en !== 1'b0 || ring_run !== 1'b0)
+            fail($sformatf("%s: code %b done %b ring_en %b ring_run %b after EN came back",
+                           name, code, done, ring_en, ring_run));
+        if (ring_en_rises != rises)
+            fail($sformatf("%s: EN rising started a search", name));
+
+        start_search(expected);
+        #1;
+        if (code !== 6'b100000 || done !== 1'b0)
+            fail($sformatf("%s: RST_N pulse left code %b done %b", name, code, done));
+        wait_done(DONE_LIMIT + 20);
+        $display("%s: second search after RST_N, code %b, done after %0d cycles",
+                 name, code, done_edge - release_edge);
+        if (done !== 1'b1 || code !== expected[5:0])
+            fail($sformatf("%s: second search gives code %b done %b, first gave %b",
+                           name, code, done, expected[5:0]));
+    endtask
+
+    // watchdog
+    initial begin
+        #500_000_000;
+        fail("bench did not finish within 500 ms");
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+    initial begin
+        int step_edge;
+
+        // reset with CLK stopped from power-up
+        #500;
+        still_rst_n = 1'b0;
+        #1;
+        check_reset_state("CLK stopped, RST_N asserted", still_code, still_done, still_ring_en, still_ring_run);
+        #1500;
+        still_rst_n = 1'b1;
+        #1;
+        check_reset_state("CLK stopped, RST_N released", still_code, still_done, still_ring_en, still_ring_run);
+        #20000;
+        check_reset_state("CLK stopped, 20 us after release", still_code, still_done, still_ring_en, still_ring_run);
+
+        // reset with CLK running from power-up
+        ring_f0 = search_f0[0];
+        clk_on = 1'b1;
+        repeat (3) @(posedge clk);
+        #200;
+        rst_n = 1'b0;
+        #1;
+        check_reset_state("CLK running, RST_N asserted", code, done, ring_en, ring_run);
+        x_watch = 1'b1;
+        repeat (3) @(posedge clk);
+        #1;
+        check_reset_state("CLK running, 3 cycles into RST_N", code, done, ring_en, ring_run);
+        @(negedge clk);
+        rst_n = 1'b1;
+        #1;
+        check_reset_state("CLK running, RST_N released", code, done, ring_en, ring_run);
+        repeat (10) @(posedge clk);
+        #1;
+        check_reset_state("CLK running, 10 cycles after release", code, done, ring_en, ring_run);
+
+        // reset of a running search with CLK stopped
+        repeat (100) @(posedge clk);
+        clk_on = 1'b0;
+        #3000;
+        rst_n = 1'b0;
+        #1;
+        check_reset_state("search stopped, RST_N asserted", code, done, ring_en, ring_run);
+        #3000;
+        rst_n = 1'b1;
+        #1;
+        check_reset_state("search stopped, RST_N released", code, done, ring_en, ring_run);
+
+        // uninterrupted searches
+        for (int i = 0; i < SEARCHES; i++)
+            search_case(search_f0[i]);
+
+        // exact counts and saturation
+        count_case("count 128 keeps the bit", 500.0, 1000.0, 6'b111111);
+        count_case("count 129 clears the bit", 496.0, 999.75, 6'b000000);
+        count_case("count 256 saturates", 250.0, 1000.0, 6'b000000);
+        count_case("count 320 saturates", 200.0, 1000.0, 6'b000000);
+        count_case("count 1280 saturates", 50.0, 1000.0, 6'b000000);
+
+        // abandon in every phase
+        for (int order = 0; order < 2; order++) begin
+            abort_case("sync", 1, 300.0, order, search_f0[0]);
+            abort_case("start-up", 10, 300.0, order, search_f0[1]);
+            abort_case("ring preset", FIRST_STEP_EDGE - 1, 300.0, order, search_f0[2]);
+            for (int s = 0; s < 6; s++) begin
+                step_edge = FIRST_STEP_EDGE + STEP_CYCLES * s;
+                abort_case($sformatf("step %0d settle", s + 1), step_edge + 3, 300.0, order,
+                           search_f0[(3 * s + 3) % SEARCHES]);
+                abort_case($sformatf("step %0d window", s + 1), step_edge + 40, 300.0, order,
+                           search_f0[(3 * s + 4) % SEARCHES]);
+                abort_case($sformatf("step %0d read", s + 1), step_edge + 73, 300.0, order,
+                           search_f0[(3 * s + 5) % SEARCHES]);
+            end
+            abort_case("last cycle before DONE", DONE_CYCLES - 1, 700.0, order, search_f0[4]);
+            abort_case("300 ps before the DONE edge", DONE_CYCLES - 1, clk_period - 0.3, order, search_f0[8]);
+        end
+
+        // EN low after DONE
+        after_done_case(0.3, search_f0[5]);
+        after_done_case(5300.0, search_f0[9]);
+
+        if (x_events > 0)
+            fail($sformatf("%0d unknown output events after the first reset", x_events));
+
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+endmodule

@@ -1,0 +1,157 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import post  # noqa: E402
+import waves  # noqa: E402
+
+
+def write_wrdata(path, time, signals):
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def first_order(time, start, tau, low, high):
+    return np.where(time < start, low, high + (low - high) * np.exp(-(time - start) / tau))
+
+
+def test_read_wrdata_round_trip(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    write_wrdata(tmp_path / "a.dat", time, [time * 2, time * 3])
+    read_time, (a, b) = waves.read_wrdata(tmp_path / "a.dat", 2)
+    assert np.allclose(read_time, time)
+    assert np.allclose(b, 3 * time)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        waves.read_wrdata(tmp_path / "none.dat", 1)
+
+
+def test_read_wrdata_garbled(tmp_path):
+    (tmp_path / "bad.dat").write_text("0 1\n1e-9 x\n")
+    with pytest.raises(ValueError):
+        waves.read_wrdata(tmp_path / "bad.dat", 1)
+
+
+def test_read_wrdata_wrong_columns(tmp_path):
+    time = np.linspace(0, 1, 5)
+    write_wrdata(tmp_path / "a.dat", time, [time])
+    with pytest.raises(ValueError):
+        waves.read_wrdata(tmp_path / "a.dat", 2)
+
+
+def test_crossings_direction():
+    time = np.linspace(0, 2e-6, 20001)
+    signal = np.sin(2 * np.pi * 1e6 * time + np.pi / 4)
+    rising = waves.crossings(time, signal, 0.0, rising=True)
+    falling = waves.crossings(time, signal, 0.0, rising=False)
+    assert np.allclose(rising, [0.875e-6, 1.875e-6], atol=1e-10)
+    assert np.allclose(falling, [0.375e-6, 1.375e-6], atol=1e-10)
+
+
+def test_settle_time_first_order_rise_and_fall():
+    time = np.linspace(0, 40e-6, 400001)
+    expected = 1e-6 * math.log(100)
+    rise = first_order(time, 5e-6, 1e-6, 0.0, 250e-9)
+    fall = first_order(time, 5e-6, 1e-6, 500e-9, 250e-9)
+    # the fall settles into a band of 1% of 250 nA from an offset of 250 nA, the same ratio as the rise
+    assert waves.settle_time(time, rise, 5e-6) == pytest.approx(expected, rel=2e-3)
+    assert waves.settle_time(time, fall, 5e-6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settle_time_still_moving():
+    time = np.linspace(0, 10e-6, 1001)
+    ramp = 1 + time * 1e5
+    with pytest.raises(ValueError):
+        waves.settle_time(time, ramp, 0.0)
+
+
+def test_worst_settle_either_order():
+    time = np.linspace(0, 60e-6, 600001)
+    fast = first_order(time, 2e-6, 1e-6, 0.0, 1.0)
+    slow = first_order(time, 2e-6, 2e-6, 0.0, 1.0)
+    expected = 2e-6 * math.log(100)
+    assert waves.worst_settle(time, [fast, slow], 2e-6) == pytest.approx(expected, rel=2e-3)
+    assert waves.worst_settle(time, [slow, fast], 2e-6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_edge_frequency():
+    edges = np.arange(0, 100) * 0.5e-6
+    assert waves.edge_frequency(edges, 0, 40e-6) == pytest.approx(2e6)
+    with pytest.raises(ValueError):
+        waves.edge_frequency(edges, 60e-6, 60.1e-6)
+
+
+def test_plateau_means_and_spread():
+    time = np.linspace(0, 40e-6, 4001)
+    supply = np.where(time < 20e-6, 1.62, 1.98)
+    current = np.where(time < 20e-6, 240e-9, 260e-9)
+    steps = waves.plateau_means(time, supply, [current])
+    assert [level for level, _ in steps] == pytest.approx([1.62, 1.98])
+    assert steps[0][1][0] == pytest.approx(240e-9)
+    assert steps[1][1][0] == pytest.approx(260e-9)
+    assert waves.spread_pct([steps[1][1][0], steps[0][1][0]], 250e-9) == pytest.approx(8.0)
+    assert waves.spread_pct([steps[0][1][0], steps[1][1][0]], 250e-9) == pytest.approx(8.0)
+
+
+def test_code_trace_and_windows():
+    period = 1e-6
+    edges = np.arange(200) * period
+    codes = np.array([32] * 80 + [48] * 80 + [40] * 40)
+    time = np.arange(0, 200 * period, period / 10)
+    index = np.minimum((time / period).astype(int), 199)
+    bits = [((codes[index] >> k) & 1) * 1.8 for k in range(6)]
+    samples, word = waves.code_trace(edges, time, bits, 0.9)
+    assert list(word[:3]) == [32, 32, 32]
+    assert word[85] == 48
+    windows = waves.search_windows(samples, word)
+    assert [w[0] for w in windows] == [32, 48]
+    assert windows[0][2] - windows[0][1] == pytest.approx(64 * period)
+    assert windows[0][2] == pytest.approx(samples[78])
+
+
+def test_wake_figures_from_a_known_record(tmp_path):
+    time = np.linspace(0, 70e-6, 70001)
+    en = np.where(time < 20e-6, 0.0, 1.8)
+    currents = [first_order(time, 20e-6, tau, 0.0, 250e-9) for tau in (1e-6, 2e-6, 1.5e-6, 1e-6)]
+    vbp = first_order(time, 20e-6, 1e-6, 1.8, 0.8)
+    write_wrdata(tmp_path / "wake.dat", time, currents + [vbp, en])
+    figures = post.wake(tmp_path)
+    assert figures["settle_us"] == pytest.approx(2 * math.log(100), rel=5e-3)
+    assert figures["vbp_swing_v"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["iout_na"] == pytest.approx(250, rel=1e-3)
+
+
+def test_system_figures_from_a_known_record(tmp_path):
+    step = 5e-9
+    time = np.arange(0, 600e-6, step)
+    clk = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
+    rst_n = np.where(time < 3.2e-6, 0.0, 1.8)
+    ring_period = 1 / 2.02e6
+    ring_clk = np.where((time % ring_period) < ring_period / 2, 0.0, 1.8)
+    code = np.full(time.shape, 32)
+    code[time > 100e-6] = 48
+    code[time > 180e-6] = 40
+    code[time > 260e-6] = 36
+    done = np.where(time < 400e-6, 0.0, 1.8)
+    bits = [((code >> k) & 1) * 1.8 for k in range(6)]
+    write_wrdata(tmp_path / "system.dat", time, [clk, rst_n, ring_clk, done] + bits)
+    figures = post.system(tmp_path)
+    assert figures["code"] == 36
+    assert figures["ring_mhz"] == pytest.approx(2.02, rel=2e-3)
+    assert figures["done_us"] == pytest.approx(400 - 3.2, abs=0.01)
+
+
+def test_system_without_done_fails(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    flat = np.zeros_like(time)
+    write_wrdata(tmp_path / "system.dat", time, [flat] * 10)
+    with pytest.raises(ValueError):
+        post.system(tmp_path)
