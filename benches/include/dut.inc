@@ -1,4 +1,6 @@
 * analog top, its input buffers and the next stages on its outputs
+.include $ROOT/analog/suntrim_analog.spice
+
 * a deck defines the supplies vdda, vdd (always-on logic) and vload, and the sources en_src,
 * ring_en_src, ring_run_src and code0_src to code5_src
 
@@ -28,7 +30,7 @@ xbc5 code5_in 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_2
 xbclk ring_clk 0 0 vdd vdd ring_clk_buf sky130_fd_sc_hd__buf_1
 cw_clk ring_clk_buf 0 5f
 
-* next stages: pfet diode w = 2 um, l = 2 um, with 1 pF, each behind an ammeter
+* next stages: 1 pF and a pfet diode w = 2 um, l = 2 um, whose current the ammeter reads
 vm0 load0 iout0 0
 vm1 load1 iout1 0
 vm2 load2 iout2 0
@@ -37,7 +39,7 @@ xl0 load0 load0 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4
 xl1 load1 load1 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xl2 load2 load2 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xl3 load3 load3 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-cl0 load0 0 1p
-cl1 load1 0 1p
-cl2 load2 0 1p
-cl3 load3 0 1p
+cl0 iout0 0 1p
+cl1 iout1 0 1p
+cl2 iout2 0 1p
+cl3 iout3 0 1p

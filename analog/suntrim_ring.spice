@@ -1,0 +1,104 @@
+* current-controlled ring oscillator with preset and edge squarer
+
+.subckt suntrim_ring vdda vss ring_run iring ring_clk
+
+* bias from iring
+xmpd iring iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 um2 at gm/id 10 for 3% per copy, vsg 1.17 V at ss_cold leaves 0.45 V to the sink
+xmpb vbn iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same unit as the pull-up copies
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 3.4 um2 at gm/id 9 for 3% per copy
+cwbp iring vss 2f $ est. wire
+cwbn vbn vss 2f $ est. wire
+
+* the current sources sit at the rails, outside the switches, so that their channel charge
+* stays off the ring nodes and they can be sized for matching. Stage 1 is a C-element that
+* switches only when n7 and n3 agree, and a second and third edge are blocked there and merge.
+
+* stage 1
+xmpc1 up1 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
+xmpo1 hold_up n3 up1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
+xmps1 n1 n7 hold_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
+xmns1 n1 n7 hold_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmno1 hold_down n3 down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmnc1 down1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
+
+* stages 2 to 7
+xmpc2 up2 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
+xmps2 n2 n1 up2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
+xmns2 n2 n1 down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmnc2 down2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
+
+xmpc3 up3 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
+xmps3 n3 n2 up3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
+xmns3 n3 n2 down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmnc3 down3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
+
+xmpc4 up4 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
+xmps4 n4 n3 up4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
+xmns4 n4 n3 down4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmnc4 down4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
+
+xmpc5 up5 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
+xmps5 n5 n4 up5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
+xmns5 n5 n4 down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmnc5 down5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
+
+xmpc6 up6 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
+xmps6 n6 n5 up6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
+xmns6 n6 n5 down6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmnc6 down6 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
+
+xmpc7 up7 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
+xmps7 n7 n6 up7 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
+xmns7 n7 n6 down7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmnc7 down7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
+
+* node loads
+* the nfet and pfet gates in parallel keep the node capacitance roughly flat over the swing
+xmcn1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+xmcp1 vdda n1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+cw1 n1 vss 1.5f $ est. wire
+xmcn2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+xmcp2 vdda n2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+cw2 n2 vss 1.5f $ est. wire
+xmcn3 vss n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+xmcp3 vdda n3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+cw3 n3 vss 1.5f $ est. wire
+xmcn4 vss n4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+xmcp4 vdda n4 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+cw4 n4 vss 1.5f $ est. wire
+xmcn5 vss n5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+xmcp5 vdda n5 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+cw5 n5 vss 1.5f $ est. wire
+xmcn6 vss n6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+xmcp6 vdda n6 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+cw6 n6 vss 1.5f $ est. wire
+xmcn7 vss n7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+xmcp7 vdda n7 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+cw7 n7 vss 1.5f $ est. wire
+
+* preset
+* with ring_run low every node is held at 0101010 from n1 up, so stage 1 sees its own
+* output level and the single edge leaves from n1 once ring_run rises
+xmsp stop ring_run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, low leakage
+xmsn stop ring_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xmk1 n1 stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, outdrives a 330 nA stage many times over
+xmk2 n2 ring_run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, l=0.5 keeps off-state leakage into the node at pA
+xmk3 n3 stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, outdrives a 330 nA stage many times over
+xmk4 n4 ring_run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, l=0.5 keeps off-state leakage into the node at pA
+xmk5 n5 stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, outdrives a 330 nA stage many times over
+xmk6 n6 ring_run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, l=0.5 keeps off-state leakage into the node at pA
+xmk7 n7 stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, outdrives a 330 nA stage many times over
+
+* squarer
+* n3 moves two stages ahead of n5 in the same direction and opens the stack before n5
+* closes it, so the slow edge of n5 never finds both halves on. clk_n floats between
+* the two edges, for two stage delays.
+xmqpo square_up n3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum load on the tap
+xmqpi clk_n n5 square_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum load on the tap
+xmqni clk_n n5 square_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum load on the tap
+xmqno square_down n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum load on the tap
+xmop ring_clk clk_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ drives about 5 fF in under 1 ns at ss_cold
+xmon ring_clk clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+cwq clk_n vss 0.5f $ est. wire
+
+.ends suntrim_ring
