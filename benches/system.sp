@@ -13,9 +13,9 @@ ven en_src 0 {vdd}
 rclk clk_pin clk_in 1k
 rrst rst_pin rst_in 1k
 ren_logic en_src en_logic_in 1k
-xbclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-xbrst rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-xben_logic en_logic_in 0 0 vdd vdd en_logic sky130_fd_sc_hd__buf_2
+xbclk_pin clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xbrst_pin rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xben_pin en_logic_in 0 0 vdd vdd en_logic sky130_fd_sc_hd__buf_2
 
 * control logic, its outputs into the analog top's input buffers
 xctrl clk rst_n en_logic ring_clk_buf code0_src code1_src code2_src code3_src code4_src code5_src done ring_en_src ring_run_src vdd 0 suntrim_ctrl_cosim vdd={vdd}
