@@ -15,7 +15,7 @@ vc4 code4_src 0 0
 vc5 code5_src 0 {vdd}
 
 .control
-save i(vdda) i(vm0) i(vm1) i(vm2) i(vm3)
+save i(vdda) i(vm0) i(vm1) i(vm2) i(vm3) @m.xa.xcore.xtrim.xbit0_dump.msky130_fd_pr__pfet_01v8[id]
 tran 20n 100u
 meas tran idd avg i(vdda) from=80u to=100u
 meas tran iout avg i(vm0) from=80u to=100u
@@ -23,5 +23,9 @@ let idd_ua = -idd * 1e6
 let iout_na = iout * 1e9
 echo "idd_ua = $&idd_ua"
 echo "iout_na = $&iout_na"
+* every dumped unit carries the same current, and code 100000 dumps 31 of them
+meas tran unit avg @m.xa.xcore.xtrim.xbit0_dump.msky130_fd_pr__pfet_01v8[id] from=80u to=100u
+let dump_na = 31e9 * abs(unit)
+echo "dump_na = $&dump_na"
 .endc
 .end

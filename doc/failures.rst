@@ -37,3 +37,79 @@ Environment variable in the co-simulation path
    compiled logic was not found and the outputs stayed stuck with only a warning. Fix: the
    path is a string parameter of the co-simulation subcircuit built from ``$ROOT``, which
    signoff substitutes in the deck text.
+
+Reference and trim mirror
+-------------------------
+
+Long narrow devices abort the model
+   pfet_01v8 at w = 0.42 um and l = 16 or 20 um, and nfet_01v8 at w = 0.42 um and l = 20 um,
+   stop at ss with "Pclm not positive". Fix: long devices are kept to pfet l of 10 um and nfet
+   l of 15 um at most.
+
+EN edge coupled into the start-up sense node
+   Three long injector pfets had their gates on the sense node. When en_b fell, their channels
+   pulled sense to 0.69 V, the pull-down released at once and the injector stayed half on, so
+   the wake took 8 us at tt. Fix: the injector gate is driven by an inverter, so only small
+   gates sit on sense.
+
+No start from a 1 us ramp at ss_cold
+   The same injector gates coupled sense to 0.78 of VDDA during the ramp and the reference
+   stayed off (itrim 0.4 nA). Fix: the driven injector gate and a 16 fF nfet moscap on sense,
+   which then stays below 0.23 V during the ramp.
+
+Reference current followed the supply
+   The drains of the ratioed nfets sat on vbp and followed VDDA, so itrim moved 5.0% over the
+   supply range at ss_cold. Fix: nfet cascodes biased from a cascode diode on the diode side,
+   which bring it to 3.2%.
+
+Weak pull-down after the cascode change
+   With the wake pull-down returned into vbn or the cascode node its source rose, and the wake
+   at ss_cold took 9.2 us. Fix: the pull-down returns to VSS (3.7 us), which is safe once the
+   injector gate is driven.
+
+Simulation time of the whole circuit
+   With every trim unit carrying its own steer and dump switch and the reference devices
+   written as 96 single units, the core held about 600 transistors and the system bench had
+   not finished 480 us of search in 30 minutes. Fix: one switch pair a bit group, sized with
+   the group, and the reference's parallel units as one kit device with ``mult`` and ``m``.
+   The quiescent deck gives the same figures to five digits, and a counted window runs 2.3
+   times faster.
+
+Ring oscillator
+---------------
+
+Squarer keeper too strong
+   An nfet keeper at l = 4 um outdrove the two series pfets, so the squarer output stuck at
+   0.58 V and ring_clk never toggled. Fix: no keeper. The node floats for two stage delays,
+   where leakage is a few pA.
+
+Current sources inside the switches
+   Sized for matching (pfet 2/2, nfet 1/2), the sources' own parasitics gave a 543 ns period at
+   tt with no load added, too slow for 2 MHz. Small copies mismatched by 10 to 14% each. Fix:
+   the sources sit at the rails with long l, which keeps their channel charge off the ring
+   nodes.
+
+Start from an initial condition
+   With ``uic`` the supplies started at 0 V, and their step kicked the ring nodes to 2.8 V and
+   erased the initial state, while the bias nodes at 0 V starved the ring for 0.3 us. Fix:
+   ``.ic`` on the supplies, the bias nodes and the ring nodes.
+
+Three-edge state at rail levels
+   A pattern of 0011001 collapsed within 50 ns because two of its edges start two stages apart,
+   so it was no fair test. Fix: the bench starts from a snapshot of the evenly spaced
+   three-edge state.
+
+Time step
+   A maximum step of 5 ns read the ring frequency 0.4% low against 1 ns with reltol of 1e-4.
+   The ring benches use 1 ns. The calibration decks keep 5 ns in both the sweep and the
+   counted window, so the model agreement is not affected, and the absolute figure may read
+   up to 0.4% low.
+
+Measurement
+-----------
+
+Trapezoidal ringing in the output ammeters
+   With the 1 pF load between the ammeter and the pfet diode, the current read through the
+   ammeter moved by 2% from step to step while every node voltage stayed put, so the wake
+   deck never settled. Fix: the 1 pF sits on the output pin and the ammeter reads the diode
+   current alone.

@@ -196,10 +196,24 @@ def calibrate(corner):
     return figures
 
 
+def trim_range(corner):
+    """Trim range and monotonicity of the ring frequency over the 64 codes."""
+    itrim = trim_sweep(corner)
+    ring_f = ring_sweep(corner)
+    ring = model.Ring.fit(np.array(RING_CURRENTS_NA) * 1e-9, ring_f)
+    figures = model.trim_figures(ring.frequency(itrim))
+    figures["untrimmed_mhz"] = float(ring.frequency(itrim[model.START_CODE])) * 1e-6
+    figures["smallest_step_pct"] = float(np.min(np.diff(itrim) / itrim[1:])) * 100
+    figures["largest_step_pct"] = float(np.max(np.diff(itrim) / itrim[1:])) * 100
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
-    figures = calibrate(Corner(os.environ))
+    parser.add_argument("--trim", action="store_true", help="print the trim range figures only")
+    args = parser.parse_args(argv)
+    corner = Corner(os.environ)
+    figures = trim_range(corner) if args.trim else calibrate(corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
