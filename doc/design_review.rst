@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2. The status column gives the latest run of the bench named in the last column. Figures come from the schematic unless marked otherwise.
+The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2. The status column gives the figures of the last ``signoff run signoff/suntrim.toml`` (or of ``make ringstart`` where named) for the bench in the column before it. Every figure comes from the schematic, as no block is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - high
      - Stage loads are thin-oxide gate capacitance, whose shift opposes the current's. B and the loads are set from the measured spread.
      - trim bench at the three corners; calibration bench at the crossings, outside CI
-     - At the three corners the untrimmed frequency needs codes inside the array (trim range above 36% each way at ff_hot). The ring alone at the crossings moves -10% and +12% at a fixed current, and the reference gives 211 and 314 nA there (loop bench). The calibration run at the crossings is pending.
+     - At the three corners the untrimmed frequency needs codes inside the array (trim range above 36% each way at ff_hot). At the crossings the ring alone moves -10% and +12% at a fixed current and the reference gives 211 and 314 nA (the ringsweep and loop decks run once with plain ngspice outside CI). The calibration run at the crossings is pending.
    * - 5
      - EN falling during a search, with CLK stopped right after, left the ring running with the window gate open, and DONE could rise over a code 11% to 20% off.
      - high
@@ -48,7 +48,7 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - medium
      - While ring_run is low every node is clamped to the alternating pattern, one stage having its input equal to its output. Stage 1 is a C-element that also blocks a second edge.
      - ringstart deck from a three-edge state with uic, at each corner (make ringstart)
-     - Met: the single-edge period is reached after 0.42 us (tt), 0.83 us (ss_cold) and 0.49 us (ff_hot), against 2 us. The three-edge state also died without the C-element.
+     - Met in make ringstart: the single-edge period is reached after 0.41 us (tt), 0.83 us (ss_cold) and 0.49 us (ff_hot), against 2 us. The three-edge state also died without the C-element. A system run with a second search after DONE has not been run.
    * - 7
      - The ring was sized from f = I/(N C VDD), which ignores the overlap of the two switches and the running current.
      - medium
@@ -86,3 +86,7 @@ Changes since the review
 The distribution mirror takes its cascode bias from nfet_01v8_lvt cascodes on the mirror gate instead of a scaled bias branch. In weak inversion a diode's gate voltage moves only about 47 mV for a fourfold change in current density, so no practical branch gives the 0.2 V that the stack needs. The change removes the 50 nA of the cascode bias budget and was checked against findings 3 and 8 by the wake and supply decks above.
 
 The trim array steers each bit group with one switch pair whose width follows the group, and the reference's 96-unit devices are simulated as one kit device with ``mult`` and ``m``. Both are electrically the same as the units drawn one by one, and the quiescent deck gives the same figures to five digits. Every trim source unit stays its own instance, so the trimstep deck draws its mismatch unit by unit.
+
+suntrim_trim has a vss port after vdda, which the plan's port list lacked. The block makes its own code complements and returns the dumped units to ground, and both need it.
+
+EN low no longer sets the code to 100000, as case S1 requires. The code is loaded with 100000 when a search starts and by RST_N, so an abandoned search still restarts from 100000.

@@ -23,7 +23,32 @@ Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capac
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/suntrim.toml` (the run that `make check` and CI make), on the schematic netlists of the analog blocks; no block is drawn yet, so no figure comes from an extracted layout. The bench column names the bench of `signoff/suntrim.toml` that printed the figure. The run ends SIGNOFF OPEN: the rows still unmet and the parts not built yet are listed in `signoff/pending`.
+
+| Figure | Limit | Worst | Corner | From | Bench |
+|---|---|---|---|---|---|
+| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 2.000 MHz, code 100000 | tt | schematic with the RTL in d_cosim | system |
+| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 2.006 MHz (1.9998 at ff_hot) | ss_cold | schematic with the RTL in d_cosim | system |
+| Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.006 MHz | ss_cold | schematic | calibration |
+| Model against transistors | at most 2% | 0.26% | tt | model and schematic | calibration |
+| Reset to done | at most 500 us | 468 us | every corner | model with the logic bench | calibration |
+| Trim range below untrimmed | at least 25% | 32.3% | ss_cold | model from schematic block benches | trim |
+| Trim range above untrimmed | at least 25% | 30.3% | ss_cold | model from schematic block benches | trim |
+| Code steps that lower the frequency | 0 | 0 | every corner | model from schematic block benches | trim |
+| Enable to all outputs within 1% | at most 20 us | 4.8 us | ss_cold | schematic | wake |
+| Output-to-output mismatch, sigma | at most 3% | 1.48% | tt, 30 samples | schematic | mismatch |
+| Output change over 1.62 to 1.98 V | at most 4% | 3.5% | ss_cold | schematic | supply |
+| Quiescent current, ring off | at most 2 uA | 0.83 uA | tt | schematic | quiescent |
+| Powered-down analog current | at most 50 nA | 1.4 nA | ff_hot | schematic | sleep |
+| Retention register leakage (reported) | none | 0.94 nA | ff_hot | schematic | sleep |
+| Reference loop return ratio | at most -3 dB | -9.1 dB | ss_cold | schematic | loop |
+| Start-up from 1 us and 10 ms ramps | at most 20 us | 4.0 us (1 us ramp) | ss_cold | schematic | startup |
+| Logic bench failures | 0 | 0 | RTL | RTL in Icarus | logic |
+| Drift over 0 to 70 C, code held (stretch) | within 5% | 22% (unmet, stretch) | ss_cold | schematic | calibration |
+| Code 31 to 32 step sigma under mismatch (project row) | at most 0.25 LSB | 0.77 LSB (unmet, pending) | tt, 30 samples | schematic | trimstep |
+| Smallest major step under mismatch (project row) | at least 0 LSB | -0.39 LSB (unmet, pending) | tt, 30 samples | schematic | trimstep |
+| Logic setup and hold slack, routing violations | at least 0 ns, 0 | not built (pending) |  |  | flow |
+| Core area (reported) | none | not drawn yet |  |  | layout |
 
 ## Using it
 
