@@ -170,10 +170,16 @@ def reset_to_done(corner, frequencies):
     return int(found["done_cycles"]), int(found["code"])
 
 
-def calibrate(corner):
+def block_model(corner):
+    """itrim at every code, the ring sweep and the ring fitted to it."""
     itrim = trim_sweep(corner)
     ring_f = ring_sweep(corner)
     ring = model.Ring.fit(np.array(RING_CURRENTS_NA) * 1e-9, ring_f)
+    return itrim, ring_f, ring
+
+
+def calibrate(corner):
+    itrim, ring_f, ring = block_model(corner)
     frequencies = ring.frequency(itrim)
     code = model.search(lambda c: frequencies[c])
     f_model = float(frequencies[code])
@@ -198,9 +204,7 @@ def calibrate(corner):
 
 def trim_range(corner):
     """Trim range and monotonicity of the ring frequency over the 64 codes."""
-    itrim = trim_sweep(corner)
-    ring_f = ring_sweep(corner)
-    ring = model.Ring.fit(np.array(RING_CURRENTS_NA) * 1e-9, ring_f)
+    itrim, _, ring = block_model(corner)
     figures = model.trim_figures(ring.frequency(itrim))
     figures["untrimmed_mhz"] = float(ring.frequency(itrim[model.START_CODE])) * 1e-6
     figures["smallest_step_pct"] = float(np.min(np.diff(itrim) / itrim[1:])) * 100
