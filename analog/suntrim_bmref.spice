@@ -7,10 +7,10 @@ xen_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ logic only, l of 0.5 for low leakage
 
 * mirror, diode side
-xmirror_diode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=96 m=96 $ 96 trim units in parallel, drawn as units; mult and m give one device with the units' width effects and their averaged mismatch
+xmirror_diode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2.67 l=4 as=0.7743 ad=0.7743 ps=5.92 pd=5.92 mult=8 m=8 $ w/l of 64 trim units at a ninth of their gate area, so vbp carries the array and little else
 
 * mirror, output side
-xmirror_out cascode vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=96 m=96 $ 96 trim units in parallel, carry the 250 nA branch
+xmirror_out cascode vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2.67 l=4 as=0.7743 ad=0.7743 ps=5.92 pd=5.92 mult=8 m=8 $ same as the diode
 
 * nfet pair
 xdiode loop_out loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gm/id near 22 /V at 250 nA, l of 4 against clm
@@ -41,7 +41,7 @@ xclamp_n loop_out en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad
 * sense is held low through sleep, and by xsense_cap while a fast supply ramp couples it up.
 * It rises once the mirror copy beats the diode copy, which needs the mirror current above
 * about one twelfth of the current pushed into the diode.
-xsense_up sense vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=8 m=8 $ eight trim units in parallel, 1/12 of the mirror current
+xsense_up sense vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=3 m=3 $ about 1/11 of the mirror current
 xsense_down1 sense loop_out sense_down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ six in series, about 1/160 of the diode current
 xsense_down2 sense_down1 loop_out sense_down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsense_down3 sense_down2 loop_out sense_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
