@@ -7,10 +7,10 @@ xen_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ logic only, l of 0.5 for low leakage
 
 * mirror, diode side
-xmirror_diode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=32 m=32 $ 32 fingers at the trim unit width, each about 2.1 trim units, so a trim unit carries 1/68 of the reference at a sixth of the gate area
+xmirror_diode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=30 m=30 $ 30 fingers at the trim unit width, each about 2.1 trim units, so a trim unit carries 1/64 of the reference at a sixth of the gate area
 
 * mirror, output side
-xmirror_out cascode vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=32 m=32 $ same as the diode
+xmirror_out cascode vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=30 m=30 $ same as the diode
 
 * nfet pair
 xdiode loop_out loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gm/id near 22 /V at 250 nA, l of 4 against clm

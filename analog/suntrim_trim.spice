@@ -16,7 +16,7 @@ xcode4_n code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad
 xcode5_p code5_b code5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ logic only
 xcode5_n code5_b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ logic only
 
-* base, 44 units
+* base, 38 units
 xbase_1 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 12 um2 for 2.6% sigma at about 3.7 nA, the code 31 to 32 step then at 0.21 lsb sigma
 xbase_2 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbase_3 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -55,14 +55,8 @@ xbase_35 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.
 xbase_36 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbase_37 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbase_38 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbase_39 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbase_40 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbase_41 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbase_42 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbase_43 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbase_44 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbase_steer itrim en_b base_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=44 m=44 $ one switch unit per source unit, so every source sees the same drain voltage
-xbase_dump vss vdda base_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=44 m=44 $ never on, keeps the base drain loaded like the others
+xbase_steer itrim en_b base_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=38 m=38 $ one switch unit per source unit, so every source sees the same drain voltage
+xbase_dump vss vdda base_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=38 m=38 $ never on, keeps the base drain loaded like the others
 
 * bit 0, 1 unit
 xbit0_1 bit0_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
