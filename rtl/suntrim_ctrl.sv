@@ -19,7 +19,7 @@ module suntrim_ctrl (
     localparam int READ_CYCLES   = 2;
     localparam int CLEAR_CYCLES  = 4;
 
-    localparam logic [7:0] TARGET_COUNT = 8'd128;
+    localparam logic [7:0] CLEAR_COUNT  = 8'd130;
     localparam logic [5:0] START_CODE   = 6'b100000;
 
     typedef enum logic [2:0] {
@@ -61,7 +61,8 @@ module suntrim_ctrl (
         .count    (count)
     );
 
-    assign too_fast = count > TARGET_COUNT;
+    // one count in hand above the 128 edges of 2 MHz centres the result
+    assign too_fast = count >= CLEAR_COUNT;
 
     // phase timer
     always_comb

@@ -10,9 +10,9 @@ module tb_suntrim_ctrl;
     localparam real HOLD_TIME       = 40000.0;
 
     // ring frequencies at code 32 in MHz. No trial of these expects between
-    // 127.98 and 129.02 edges, where the window phase would decide the bit.
+    // 128.98 and 130.02 edges, where the window phase would decide the bit.
     localparam int SEARCHES = 10;
-    real search_f0 [SEARCHES] = '{1.51, 1.76, 1.90, 2.02, 2.20, 2.42, 2.66, 2.81, 2.94, 2.98};
+    real search_f0 [SEARCHES] = '{1.523, 1.791, 1.860, 2.015, 2.198, 2.418, 2.636, 2.827, 2.930, 3.001};
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -106,9 +106,9 @@ module tb_suntrim_ctrl;
         for (int b = 5; b >= 0; b--) begin
             t = c | (1 << b);
             n = 64.0 * clk_period * ring_mhz(t[5:0]) / 1000.0;
-            if (n < 127.98)
+            if (n < 128.98)
                 c = t;
-            else if (n <= 129.02)
+            else if (n <= 130.02)
                 return -1;
         end
         return c;
@@ -200,7 +200,7 @@ module tb_suntrim_ctrl;
         ring_fixed = 0.0;
         expected = reference_code();
         if (expected < 0)
-            fail($sformatf("search at f0 %0.3f MHz: a trial count is too close to 128 to predict", f0));
+            fail($sformatf("search at f0 %0.3f MHz: a trial count is too close to 130 to predict", f0));
 
         start_search(expected);
         wait_done(DONE_LIMIT + 20);
@@ -221,8 +221,11 @@ module tb_suntrim_ctrl;
         if (cycles != DONE_CYCLES)
             fail($sformatf("search at f0 %0.3f MHz: reset to done %0d cycles, design value %0d",
                            f0, cycles, DONE_CYCLES));
-        if (mhz < 2.0 - step || mhz > 2.0 + step)
-            fail($sformatf("search at f0 %0.3f MHz: ring %0.5f MHz is more than one step from 2 MHz", f0, mhz));
+        // below 130 counts at the final code and 130 or more one step above, except at the rails
+        if (mhz > 2.03125 && code !== 6'd0)
+            fail($sformatf("search at f0 %0.3f MHz: ring %0.5f MHz is above 2.03125 MHz", f0, mhz));
+        if (mhz + step < 2.015625 && code !== 6'd63)
+            fail($sformatf("search at f0 %0.3f MHz: ring %0.5f MHz is below 2.015625 MHz less one step", f0, mhz));
 
         repeat (30) @(posedge clk);
         #1;
@@ -443,8 +446,8 @@ module tb_suntrim_ctrl;
             search_case(search_f0[i]);
 
         // exact counts and saturation
-        count_case("count 128 keeps the bit", 500.0, 1000.0, 6'b111111);
-        count_case("count 129 clears the bit", 496.0, 999.75, 6'b000000);
+        count_case("count 129 keeps the bit", 496.0, 999.75, 6'b111111);
+        count_case("count 130 clears the bit", 496.0, 1007.5, 6'b000000);
         count_case("count 256 saturates", 250.0, 1000.0, 6'b000000);
         count_case("count 320 saturates", 200.0, 1000.0, 6'b000000);
         count_case("count 1280 saturates", 50.0, 1000.0, 6'b000000);
