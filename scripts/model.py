@@ -11,11 +11,16 @@ START_CODE = 1 << (BITS - 1)
 CLOCK_HZ = 1e6
 WINDOW_CYCLES = 64
 TARGET_COUNT = 128
+CLEAR_COUNT = 130
+TARGET_HZ = TARGET_COUNT * CLOCK_HZ / WINDOW_CYCLES
 SYNC_CYCLES = 2
 STARTUP_CYCLES = 20
 PRESET_CYCLES = 2
 SETTLE_CYCLES = 8
 READ_CYCLES = 2
+
+# ring frequency against current near its operating point
+RING_CURRENT_EXPONENT = 1.06
 
 
 @dataclass
@@ -52,13 +57,39 @@ def window_count(frequency, phase=0.0):
 
 
 def search(frequency_of_code, phase=0.0):
-    """Successive approximation from the top bit: a count above the target clears the trial bit."""
+    """Successive approximation from the top bit: a count of CLEAR_COUNT or more clears the trial bit.
+
+    phase is the window phase of every step, or a sequence of one phase for each step.
+    """
+    phases = np.broadcast_to(np.asarray(phase, dtype=float), (BITS,))
     code = 0
-    for bit in reversed(range(BITS)):
+    for step, bit in enumerate(reversed(range(BITS))):
         trial = code | (1 << bit)
-        if window_count(frequency_of_code(trial), phase) <= TARGET_COUNT:
+        if window_count(frequency_of_code(trial), phases[step]) < CLEAR_COUNT:
             code = trial
     return code
+
+
+def calibrated_error_pct(levels, points=200, phases=8):
+    """Worst |f / 2 MHz - 1| after the search on one array's 64 current levels.
+
+    The ring's frequency is taken proportional to I ** RING_CURRENT_EXPONENT and scaled so that
+    2 MHz falls at `points` currents from the level of code 0 to that of code 63. The search
+    runs at `phases` window phases, evenly spaced in [0, 1), at each of them.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES,) or not np.all(np.isfinite(levels)) or np.any(levels <= 0):
+        raise ValueError(f"expected {CODES} positive levels")
+    if points < 2 or phases < 1:
+        raise ValueError("the sweep needs two or more points and one or more phases")
+
+    worst = 0.0
+    for crossing in np.linspace(levels[0], levels[-1], points):
+        frequencies = TARGET_HZ * (levels / crossing) ** RING_CURRENT_EXPONENT
+        for phase in np.arange(phases) / phases:
+            code = search(lambda c: frequencies[c], phase)
+            worst = max(worst, abs(frequencies[code] / TARGET_HZ - 1))
+    return 100 * worst
 
 
 def reset_to_done_cycles():

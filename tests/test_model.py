@@ -34,13 +34,29 @@ def test_window_count_at_two_megahertz():
     assert model.window_count(1.0e6) == 64
 
 
+def test_search_keeps_129_and_clears_130():
+    assert model.search(lambda c: 129 / 64 * 1e6) == 63
+    assert model.search(lambda c: 130 / 64 * 1e6) == 0
+    assert model.search(lambda c: 2.02e6, 0.5) == 63
+    assert model.search(lambda c: 2.02e6, 0.75) == 0
+
+
 def test_search_finds_the_code_at_two_megahertz():
-    # 2 MHz exactly at code 40 keeps that code; a ring 2% faster at every code ends two lower
+    # 2 MHz at code 40: code 41 reads 129.23 edges and code 42 reads 130.46
     def ring(code, scale=1.0):
         return scale * 2e6 * (64 + code) / (64 + 40)
 
-    assert model.search(ring) == 40
-    assert model.search(lambda c: ring(c, 1.02)) == 38
+    assert model.search(ring) == 41
+    assert model.search(ring, 0.76) == 41
+    assert model.search(ring, 0.78) == 40
+    assert model.search(lambda c: ring(c, 1.02)) == 39
+
+
+def test_search_takes_a_phase_for_each_step():
+    assert model.search(lambda c: 2.02e6, [0.8, 0, 0, 0, 0, 0]) == 0b011111
+    assert model.search(lambda c: 2.02e6, [0, 0, 0, 0, 0, 0.8]) == 0b111110
+    with pytest.raises(ValueError):
+        model.search(lambda c: 2.02e6, [0.5] * 5)
 
 
 def test_search_ends_at_the_rails():
