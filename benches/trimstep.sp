@@ -1,4 +1,4 @@
-suntrim trim steps at the major code transitions, one mismatch sample
+suntrim trim levels at every code, one mismatch sample
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
 vc0 code0 0 0
@@ -16,84 +16,51 @@ vo2 o2 0 0.7
 vo3 o3 0 0.7
 
 .control
-* code 0
 op
-let i0 = i(vmt)
-set i0 = "$&i0"
 let vh = v(vdda)
 set vhigh = "$&vh"
-* code 15
-alter vc0 dc=$vhigh
-alter vc1 dc=$vhigh
-alter vc2 dc=$vhigh
-alter vc3 dc=$vhigh
-op
-let i15 = i(vmt)
-set i15 = "$&i15"
-* code 16
-alter vc0 dc=0
-alter vc1 dc=0
-alter vc2 dc=0
-alter vc3 dc=0
-alter vc4 dc=$vhigh
-op
-let i16 = i(vmt)
-set i16 = "$&i16"
-* code 31
-alter vc0 dc=$vhigh
-alter vc1 dc=$vhigh
-alter vc2 dc=$vhigh
-alter vc3 dc=$vhigh
-op
-let i31 = i(vmt)
-set i31 = "$&i31"
-* code 32
-alter vc0 dc=0
-alter vc1 dc=0
-alter vc2 dc=0
-alter vc3 dc=0
-alter vc4 dc=0
-alter vc5 dc=$vhigh
-op
-let i32 = i(vmt)
-set i32 = "$&i32"
-* code 47
-alter vc0 dc=$vhigh
-alter vc1 dc=$vhigh
-alter vc2 dc=$vhigh
-alter vc3 dc=$vhigh
-op
-let i47 = i(vmt)
-set i47 = "$&i47"
-* code 48
-alter vc0 dc=0
-alter vc1 dc=0
-alter vc2 dc=0
-alter vc3 dc=0
-alter vc4 dc=$vhigh
-op
-let i48 = i(vmt)
-set i48 = "$&i48"
-* code 63
-alter vc0 dc=$vhigh
-alter vc1 dc=$vhigh
-alter vc2 dc=$vhigh
-alter vc3 dc=$vhigh
-op
-let i63 = i(vmt)
-set i63 = "$&i63"
-let lsb = ($i63 - $i0) / 63
-let major_step_lsb = ($i32 - $i31) / lsb
-let step_15 = ($i16 - $i15) / lsb
-let step_47 = ($i48 - $i47) / lsb
+
+* the loop vectors must sit in the const plot, which every later op plot can see
+setplot const
+let levels = vector(64)
+echo "code itrim" > itrim.dat
+
+* itrim at every code
+let code = 0
+while code < 64
+  let b0 = $vhigh * (code - 2 * floor(code / 2))
+  let b1 = $vhigh * (floor(code / 2) - 2 * floor(code / 4))
+  let b2 = $vhigh * (floor(code / 4) - 2 * floor(code / 8))
+  let b3 = $vhigh * (floor(code / 8) - 2 * floor(code / 16))
+  let b4 = $vhigh * (floor(code / 16) - 2 * floor(code / 32))
+  let b5 = $vhigh * floor(code / 32)
+  alter vc0 dc=$&b0
+  alter vc1 dc=$&b1
+  alter vc2 dc=$&b2
+  alter vc3 dc=$&b3
+  alter vc4 dc=$&b4
+  alter vc5 dc=$&b5
+  op
+  let levels[code] = i(vmt)
+  let level = i(vmt)
+  echo "$&code $&level" >> itrim.dat
+  let code = code + 1
+end
+
+* steps where a bit group changes
+let lsb = (levels[63] - levels[0]) / 63
+let major_step_lsb = (levels[32] - levels[31]) / lsb
 let min_step_lsb = major_step_lsb
-if step_15 < min_step_lsb
-  let min_step_lsb = step_15
+let code = 1
+while code < 63
+  let step = (levels[code + 1] - levels[code]) / lsb
+  if step < min_step_lsb
+    let min_step_lsb = step
+  end
+  let code = code + 2
 end
-if step_47 < min_step_lsb
-  let min_step_lsb = step_47
-end
-let itrim32_na = $i32 * 1e9
+
+let itrim32_na = levels[32] * 1e9
 echo "major_step_lsb = $&major_step_lsb"
 echo "min_step_lsb = $&min_step_lsb"
 echo "itrim32_na = $&itrim32_na"

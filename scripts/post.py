@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
 import waves  # noqa: E402
 
 
@@ -81,7 +82,34 @@ def system(folder):
     }
 
 
-BENCHES = {"wake": wake, "startup": startup, "supply": supply, "system": system}
+def read_levels(path):
+    """itrim at every code, as the trimstep deck writes it: a title line, then code and current."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != ["code", "itrim"]:
+        raise ValueError(f"{path}: no title line")
+    levels = {}
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}: unreadable line {line!r}")
+        code, level = int(fields[0]), float(fields[1])
+        if code in levels:
+            raise ValueError(f"{path}: code {code} twice")
+        levels[code] = level
+    if sorted(levels) != list(range(model.CODES)):
+        raise ValueError(f"{path}: expected codes 0 to {model.CODES - 1}, got {len(levels)} codes")
+    return np.array([levels[code] for code in range(model.CODES)])
+
+
+def trimstep(folder):
+    levels = read_levels(folder / "itrim.dat")
+    return {
+        "worst_error_pct": model.calibrated_error_pct(levels),
+        "reversals": int(np.sum(np.diff(levels) < 0)),
+    }
+
+
+BENCHES = {"wake": wake, "startup": startup, "supply": supply, "system": system, "trimstep": trimstep}
 
 
 def main(argv=None):
