@@ -1,0 +1,571 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+
+GRID = 0.005
+
+# transistor rows
+CONTACT = 0.46
+STACK_GAP = 0.3
+DEVICE_GAP = 0.6
+GATE_CONTACT = 0.235
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.26
+TAP_HEIGHT = 0.29
+TAP_TO_DIFF = 0.6
+ROW_SPACE = 0.8
+
+# trim and mirror array
+TRIM_PITCH = 1.54
+TRIM_COLUMNS = 37
+TRIM_ROWS = 3
+TRIM_W = 1.0
+TRIM_L = 12.0
+MIRROR_PITCH = 3.08
+MIRROR_W = 2.67
+MIRROR_L = 4.0
+ROW_GAP = 0.6
+SIDE_GAP = 0.62
+END_GAP = 0.34
+RING_GAP = 1.2
+
+# steering switches
+SWITCH_PITCH = 0.72
+SWITCH_W = 0.42
+SWITCH_L = 0.5
+GROUP_GAP = 1.8
+
+# degeneration resistor
+RES_W = 0.35
+RES_L = 35.0
+RES_PITCH = 0.83
+RES_HEAD = 2.0
+RES_SEGMENTS = 8
+
+SPINE_PITCH = 0.7
+SPINE_WIDTH = 0.3
+
+BITS = ["base", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5"]
+PORTS = ["vdda", "vss", "en", "code0", "code1", "code2", "code3", "code4", "code5", "itrim"]
+
+cell = gdstk.Cell("suntrim_core")
+tracks = []
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cuts(low, high, size, space):
+    count = max(1, int((high - low - size) / (size + space) + 1e-6) + 1)
+    span = count * size + (count - 1) * space
+    start = (low + high - span) / 2 + size / 2
+    return [start + i * (size + space) for i in range(count)]
+
+
+def mcon(x, y):
+    square(MCON, x, y, 0.17)
+    box(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+
+def via1(x, y):
+    square(VIA1, x, y, 0.15)
+    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(x, y):
+    square(VIA2, x, y, 0.2)
+    box(MET2, x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+    square(MET3, x, y, 0.33)
+
+
+def poly_contact(x, y):
+    square(LICON, x, y, 0.17)
+    square(NPC, x, y, 0.37)
+    box(LI, x - 0.165, y - 0.095, x + 0.165, y + 0.095)
+
+
+def stub(x, y0, y1):
+    box(MET1, x - 0.115, y0, x + 0.115, y1)
+
+
+def track(region, net, x0, x1, y):
+    box(MET2, x0 - 0.2, y - TRACK_WIDTH / 2, x1 + 0.2, y + TRACK_WIDTH / 2)
+    tracks.append((region, net, x0, x1, y))
+
+
+def route(region, points, first_track):
+    """one met2 track per net above a row, a met1 stub from every terminal"""
+    order = []
+    for net, _, _ in points:
+        if net not in order:
+            order.append(net)
+    for index, net in enumerate(order):
+        y = first_track + index * TRACK_PITCH
+        xs = [px for pnet, px, _ in points if pnet == net]
+        for pnet, px, py in points:
+            if pnet == net:
+                stub(px, py, y)
+                via1(px, y)
+        track(region, net, min(xs), max(xs), y)
+    return first_track + len(order) * TRACK_PITCH
+
+
+def transistor(x, y, w, gates, terminals):
+    """gates: (l, net) in order along the strip; terminals: the net of each
+    diffusion between them, None where stacked gates share an uncontacted node"""
+    points = []
+    position = x
+    licons = cuts(y + 0.06, y + w - 0.06, 0.17, 0.17)
+    for index, net in enumerate(terminals):
+        if net is None:
+            position += STACK_GAP
+        else:
+            outer = index in (0, len(terminals) - 1)
+            length = CONTACT if outer else 0.17 * 3
+            if index == 0:
+                cx = position + 0.205
+            elif outer:
+                cx = position + CONTACT - 0.205
+            else:
+                cx = position + length / 2
+            for cy in licons:
+                square(LICON, cx, cy, 0.17)
+            box(LI, cx - 0.085, min(licons) - 0.175, cx + 0.085, max(licons) + 0.175)
+            mcon(cx, max(licons))
+            points.append((net, cx, max(licons)))
+            position += length
+        if index < len(gates):
+            length, net = gates[index]
+            top = y + w + GATE_CONTACT + 0.17 + 0.08
+            box(POLY, position, y - 0.13, position + length, top)
+            gx = position + length / 2
+            gy = y + w + GATE_CONTACT + 0.085
+            poly_contact(gx, gy)
+            mcon(gx, gy)
+            points.append((net, gx, gy))
+            position += length
+    box(DIFF, x, y, position, y + w)
+    return position, points
+
+
+def device_row(region, y0, kind, devices, x0):
+    diff_y = y0 + TAP_HEIGHT + TAP_TO_DIFF
+    x = x0
+    points = []
+    widest = 0
+    for w, gates, terminals in devices:
+        x, found = transistor(x, diff_y, w, gates, terminals)
+        points += found
+        widest = max(widest, w)
+        x += DEVICE_GAP
+    x1 = x - DEVICE_GAP
+
+    # body tap under the row
+    body = "vss" if kind == "n" else "vdda"
+    box(TAP, x0 - 0.7, y0, x1, y0 + TAP_HEIGHT)
+    for tx in cuts(x0 - 0.7 + 0.06, x1 - 0.06, 0.17, 0.17):
+        square(LICON, tx, y0 + TAP_HEIGHT / 2, 0.17)
+    box(LI, x0 - 0.7, y0 + 0.02, x1, y0 + TAP_HEIGHT - 0.02)
+    mcon(x0 - 0.45, y0 + TAP_HEIGHT / 2)
+    points.append((body, x0 - 0.45, y0 + TAP_HEIGHT / 2))
+    tap_implant, diff_implant = (PSDM, NSDM) if kind == "n" else (NSDM, PSDM)
+    box(tap_implant, x0 - 0.825, y0 - 0.125, x1 + 0.125, y0 + TAP_HEIGHT + 0.125)
+    box(diff_implant, x0 - 0.125, diff_y - 0.125, x1 + 0.125, diff_y + widest + 0.125)
+
+    first = diff_y + widest + GATE_CONTACT + 0.17 + 0.9
+    return route(region, points, first), x1
+
+
+def fet(w, l, gate, drain, source):
+    return (w, [(l, gate)], [source, drain])
+
+
+def switch_row(region, y0, x0, groups):
+    """groups: (drain net, units, steer gate, dump gate); every unit is a strip
+    from vss through the dump gate and the group drain to the steer gate and itrim"""
+    vss_y = y0 + 0.205
+    dump = (y0 + CONTACT, y0 + CONTACT + SWITCH_L)
+    mid_y = dump[1] + 0.255
+    steer = (dump[1] + 0.51, dump[1] + 0.51 + SWITCH_L)
+    itrim_y = steer[1] + 0.255
+    top = steer[1] + CONTACT
+    pad_y = top + 0.45
+    points = []
+    middles = {}
+    x = x0 + GROUP_GAP
+    for drain, units, steer_gate, dump_gate in groups:
+        xs = [x + i * SWITCH_PITCH for i in range(units)]
+        right = xs[-1] + SWITCH_W
+        for sx in xs:
+            cx = sx + SWITCH_W / 2
+            box(DIFF, sx, y0, sx + SWITCH_W, top)
+            for cy in (vss_y, mid_y, itrim_y):
+                square(LICON, cx, cy, 0.17)
+            for cy in (vss_y, itrim_y):
+                box(LI, cx - 0.085, cy - 0.175, cx + 0.085, cy + 0.175)
+                mcon(cx, cy)
+                via1(cx, cy)
+        box(LI, x + 0.045, mid_y - 0.085, right - 0.045, mid_y + 0.085)
+        box(POLY, x - 0.765, steer[0], right + 0.13, steer[1])
+        box(POLY, x - 1.365, dump[0], right + 0.13, dump[1])
+        box(PSDM, x - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+        for gx, (g0, g1), net in ((x - 0.6, steer, steer_gate), (x - 1.2, dump, dump_gate)):
+            gy = (g0 + g1) / 2
+            square(LICON, gx, gy, 0.17)
+            square(NPC, gx, gy, 0.37)
+            box(LI, gx - 0.085, gy - 0.085, gx + 0.085, pad_y + 0.175)
+            mcon(gx, pad_y)
+            points.append((net, gx, pad_y))
+        middles[drain] = (x, right, mid_y)
+        x = right + GROUP_GAP
+    x1 = x - GROUP_GAP
+    track(region, "vss", x0, x1, vss_y)
+    track(region, "itrim", x0, x1, itrim_y)
+    return route(region, points, pad_y + 0.7), x1, middles
+
+
+def array_row(y_gate, length, width, strips, buses, ring, dummy=False):
+    """strips: (left edge, drain net); the first and last are the end dummies,
+    whose gates are tied to vdda"""
+    s_y = y_gate - 0.255
+    d_y = y_gate + length + 0.255
+    left = strips[0][0]
+    right = strips[-1][0] + width
+    plate = (strips[0][0] + width + END_GAP, strips[-1][0] - END_GAP)
+    bus_y = {net: y_gate + length - 0.7 - i * TRACK_PITCH for i, net in enumerate(buses)}
+    gate_ys = cuts(y_gate + 0.4, y_gate + length - 0.4, 0.17, 0.17)
+
+    for index, (sx, net) in enumerate(strips):
+        box(DIFF, sx, y_gate - CONTACT, sx + width, y_gate + length + CONTACT)
+        for cx in cuts(sx + 0.06, sx + width - 0.06, 0.17, 0.17):
+            square(LICON, cx, s_y, 0.17)
+            square(LICON, cx, d_y, 0.17)
+        box(LI, sx + 0.02, d_y - 0.085, sx + width - 0.02, d_y + 0.085)
+        if dummy or index in (0, len(strips) - 1):
+            continue
+        cx = sx + width / 2
+        mcon(cx, d_y)
+        stub(cx, bus_y[net], d_y)
+        via1(cx, bus_y[net])
+    box(LI, ring[0] - 0.1, s_y - 0.085, ring[1] + 0.1, s_y + 0.085)
+
+    # end dummy gates and drains tied to vdda on li
+    if dummy:
+        box(POLY, left - 0.7, y_gate, right + 0.7, y_gate + length)
+        box(LI, ring[0] - 0.1, d_y - 0.085, ring[1] + 0.1, d_y + 0.085)
+    else:
+        box(POLY, left - 0.7, y_gate, left + width + 0.13, y_gate + length)
+        box(POLY, right - width - 0.13, y_gate, right + 0.7, y_gate + length)
+        box(LI, left - 0.9, d_y - 0.085, left + width - 0.02, d_y + 0.085)
+        box(LI, right - width + 0.02, d_y - 0.085, right + 0.9, d_y + 0.085)
+    for cx in (left - 0.45, right + 0.45):
+        for cy in gate_ys:
+            square(LICON, cx, cy, 0.17)
+        box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
+        box(LI, cx - 0.085 - (0.365 if cx < left else 0), s_y - 0.085,
+            cx + 0.085 + (0.365 if cx > right else 0), d_y + 0.085)
+    if dummy:
+        return plate, bus_y
+
+    box(POLY, plate[0], y_gate, plate[1], y_gate + length)
+    for cx in (plate[0] + 0.165, plate[1] - 0.165):
+        for cy in gate_ys:
+            square(LICON, cx, cy, 0.17)
+        box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
+        box(LI, cx - 0.085, gate_ys[0] - 0.085, cx + 0.085, gate_ys[-1] + 0.085)
+        for cy in gate_ys[::2]:
+            mcon(cx, cy)
+        box(MET1, cx - 0.115, gate_ys[0] - 0.145, cx + 0.115, gate_ys[::2][-1] + 0.145)
+
+    for net, y in bus_y.items():
+        if net in BITS:
+            box(MET2, plate[0] + 0.3, y - TRACK_WIDTH / 2, plate[1] - 0.3, y + TRACK_WIDTH / 2)
+            continue
+        end = ring[1] + 1.0
+        box(MET2, plate[0] - 0.2, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
+        tracks.append(("array", net, end, end, y))
+        if net == "vbp":
+            via1(plate[0] + 0.165, y)
+            via1(plate[1] - 0.165, y)
+        if net == "vdda":
+            via1(ring[1] + 0.145, y)
+    return plate, bus_y
+
+
+def trim_assignment():
+    """point-symmetric placement: bit0 at the centre, every other group in
+    mirrored pairs dealt from the centre outwards"""
+    grid = [[None] * TRIM_COLUMNS for _ in range(TRIM_ROWS)]
+    centre = (TRIM_ROWS // 2, TRIM_COLUMNS // 2)
+    grid[centre[0]][centre[1]] = "bit0"
+    # the corners stay empty: 107 units in three rows of 37
+    for row in (0, TRIM_ROWS - 1):
+        grid[row][0] = ""
+        grid[row][-1] = ""
+    free = sorted((abs(c - centre[1]) + 6 * abs(r - centre[0]), r, c)
+                  for r in range(TRIM_ROWS) for c in range(TRIM_COLUMNS) if grid[r][c] is None)
+    pairs = []
+    taken = set()
+    for _, r, c in free:
+        if (r, c) in taken:
+            continue
+        mate = (2 * centre[0] - r, 2 * centre[1] - c)
+        taken |= {(r, c), mate}
+        pairs.append(((r, c), mate))
+    # interleave the groups in proportion to their size
+    need = {"bit1": 1, "bit2": 2, "bit3": 4, "bit4": 8, "bit5": 16, "base": 22}
+    total = sum(need.values())
+    dealt = {net: 0 for net in need}
+    for step, pair in enumerate(pairs):
+        net = max(need, key=lambda n: (need[n] * (step + 1) / total - dealt[n], need[n]))
+        dealt[net] += 1
+        for r, c in pair:
+            grid[r][c] = net
+    assert all(dealt[n] == need[n] for n in need)
+    return grid
+
+
+def resistor(x0, y0):
+    """segments along x, stacked in y; a dummy segment at each end, the chain
+    snakes through the others with li jumpers"""
+    length = RES_L + 2 * (RES_HEAD + 0.08)
+    x1 = x0 + length
+    ys = [y0 + i * RES_PITCH for i in range(RES_SEGMENTS + 2)]
+    for y in ys:
+        box(POLY, x0, y, x1, y + RES_W)
+        box(POLYRES, x0 + RES_HEAD + 0.08, y, x1 - RES_HEAD - 0.08, y + RES_W)
+        for hx in (x0 + 0.08, x1 - 0.08 - RES_HEAD):
+            box(LICON, hx, y + 0.08, hx + RES_HEAD, y + 0.27)
+            box(LI, hx - 0.08, y, hx + RES_HEAD + 0.08, y + RES_W)
+        box(NPC, x0 - 0.095, y - 0.095, x1 + 0.095, y + RES_W + 0.095)
+    box(RPM, x0 - 0.2, ys[0] - 0.46, x1 + 0.2, ys[-1] + RES_W + 0.46)
+    box(PSDM, x0 - 0.11, ys[0] - 0.11, x1 + 0.11, ys[-1] + RES_W + 0.11)
+
+    # snake: segment k joins degen(k-1) to degen(k)
+    names = ["degen"] + [f"degen{k}" for k in range(1, RES_SEGMENTS)] + ["degen_bottom"]
+    for k in range(1, RES_SEGMENTS):
+        y_low, y_high = ys[k], ys[k + 1]
+        hx = x1 - 0.08 - RES_HEAD if k % 2 else x0 + 0.08
+        box(LI, hx - 0.08, y_low, hx + RES_HEAD + 0.08, y_high + RES_W)
+
+    points = []
+    right_head = x1 - 0.08 - RES_HEAD
+    left_head = x0 + 0.08
+    ends = [(ys[0], right_head + 0.3, "vss"), (ys[0], left_head + 0.3, "vss"),
+            (ys[-1], right_head + 1.7, "vss"), (ys[-1], left_head + 1.7, "vss"),
+            (ys[1], left_head + 0.9, "degen"), (ys[RES_SEGMENTS], left_head + 1.3, "degen_bottom")]
+    for y, x, net in ends:
+        mcon(x, y + RES_W / 2)
+        points.append((net, x, y + RES_W / 2))
+    return route("resistor", points, ys[-1] + RES_W + 1.2), x1
+
+
+def build():
+    # trim and mirror array, bottom row at y = array_y
+    grid = trim_assignment()
+    trim_x = [c * TRIM_PITCH for c in range(TRIM_COLUMNS)]
+    trim_span = trim_x[-1] + TRIM_W
+    mirror_nets = ["vbp", "cascode", "cascode", "vbp", "vbp", "cascode", "cascode", "vbp"]
+    mirror_span = (len(mirror_nets) - 1) * MIRROR_PITCH + MIRROR_W
+    mirror_x = [snap((trim_span - mirror_span) / 2 + u * MIRROR_PITCH) for u in range(len(mirror_nets))]
+
+    def with_ends(xs, width, row_nets):
+        left = xs[0] - SIDE_GAP - END_GAP - width
+        right = xs[-1] + width + SIDE_GAP + END_GAP
+        return [(left, "vdda")] + list(zip(xs, row_nets)) + [(right, "vdda")]
+
+    trim_strips = []
+    for r in range(TRIM_ROWS):
+        units = [(x, net) for x, net in zip(trim_x, grid[r]) if net]
+        trim_strips.append(with_ends([x for x, _ in units], TRIM_W, [net for _, net in units]))
+    mirror_strips = with_ends(mirror_x, MIRROR_W, mirror_nets)
+    outer_left = trim_x[0] - SIDE_GAP - END_GAP - MIRROR_W
+    outer_right = trim_x[-1] + TRIM_W + SIDE_GAP + END_GAP + MIRROR_W
+    dummy_x = [outer_left + u * MIRROR_PITCH for u in range(int((outer_right - outer_left - MIRROR_W) / MIRROR_PITCH) + 1)]
+    dummy_strips = [(x, "vdda") for x in dummy_x]
+    ring_left = outer_left - RING_GAP
+    ring_right = outer_right + RING_GAP
+    ring_span = (ring_left, ring_right)
+
+    # rows below the array, from the bottom up
+    x0 = outer_left
+    y = 0.0
+    res_top, res_right = resistor(x0, y + 0.6)
+    y = res_top + ROW_SPACE
+
+    rows_n = [
+        [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4 + [fet(4, 4, "vbn", "vbn", "vss")]
+        + [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4,
+        [fet(4, 1, "cascode", "vbp", "ratio_drain")] * 4 + [fet(4, 1, "cascode", "cascode", "vbn")]
+        + [fet(4, 1, "cascode", "vbp", "ratio_drain")] * 4
+        + [fet(2, 0.5, "en", "degen_bottom", "vss"), (2, [(4, "sense")], ["vss", "vss"])],
+        [(0.42, [(15, "vbn")] * 3, ["sense", None, None, "sense_down3"]),
+         fet(0.42, 0.5, "en", "r_en_b", "vss"), fet(0.42, 0.5, "r_en_b", "vbn", "vss"),
+         fet(0.42, 0.5, "r_en_b", "sense", "vss")],
+        [(0.42, [(15, "vbn")] * 3, ["sense_down3", None, None, "vss"]),
+         fet(0.42, 0.5, "sense", "arm", "vss"), fet(0.42, 0.5, "arm", "arm_b", "vss"),
+         fet(0.42, 0.5, "en", "t_en_b", "vss")],
+        [(0.42, [(10, "arm"), (10, "en"), (10, "en"), (10, "en")], ["vbp", None, None, None, "vss"])]
+        + [fet(0.42, 0.5, f"code{k}", f"code{k}_b", "vss") for k in range(6)],
+    ]
+    row_right = [res_right]
+    for index, devices in enumerate(rows_n):
+        y, right = device_row(f"n{index}", y, "n", devices, x0)
+        row_right.append(right)
+        y += ROW_SPACE
+
+    well_bottom = y - 0.5
+    y += 0.4
+    rows_p = [
+        [(0.42, [(10, "arm_b"), (10, "r_en_b"), (10, "r_en_b")], ["vdda", None, None, "vbn"])]
+        + [fet(0.42, 2.5, "vbp", "sense", "vdda")] * 3
+        + [fet(0.84, 0.5, "en", "r_en_b", "vdda"), fet(0.42, 0.5, "en", "vbp", "vdda"),
+           fet(0.42, 0.5, "sense", "arm", "vdda"), fet(0.42, 0.5, "arm", "arm_b", "vdda")],
+        [fet(0.84, 0.5, "en", "t_en_b", "vdda")]
+        + [fet(0.84, 0.5, f"code{k}", f"code{k}_b", "vdda") for k in range(6)],
+    ]
+    for index, devices in enumerate(rows_p):
+        y, right = device_row(f"p{index}", y, "p", devices, x0)
+        row_right.append(right)
+        y += ROW_SPACE
+
+    switch_groups = [
+        [("base", 44, "t_en_b", "vdda"), ("bit0", 1, "code0_b", "code0"),
+         ("bit1", 2, "code1_b", "code1"), ("bit2", 4, "code2_b", "code2")],
+        [("bit3", 8, "code3_b", "code3"), ("bit4", 16, "code4_b", "code4"),
+         ("bit5", 32, "code5_b", "code5")],
+    ]
+    middles = {}
+    for index, groups in enumerate(switch_groups):
+        y, right, found = switch_row(f"switch{index}", y, trim_x[1], groups)
+        middles.update(found)
+        row_right.append(right)
+        y += ROW_SPACE
+
+    # array rows
+    array_y = y + 0.6
+    y = array_y + 1.2
+    layout = ([("dummy", MIRROR_L), ("mirror", MIRROR_L)] + [("trim", TRIM_L)] * TRIM_ROWS
+              + [("mirror", MIRROR_L), ("dummy", MIRROR_L)])
+    trim_index = 0
+    bit_buses = {net: [] for net in BITS}
+    for kind, length in layout:
+        y_gate = y + CONTACT
+        if kind == "dummy":
+            array_row(y_gate, length, MIRROR_W, dummy_strips, [], ring_span, dummy=True)
+        elif kind == "mirror":
+            plate, _ = array_row(y_gate, length, MIRROR_W, mirror_strips, ["vbp", "cascode", "vdda"], ring_span)
+        else:
+            plate, bus_y = array_row(y_gate, length, TRIM_W, trim_strips[trim_index], ["vbp"] + BITS, ring_span)
+            trim_index += 1
+            for net in BITS:
+                bit_buses[net].append(bus_y[net])
+        y += length + 2 * CONTACT + ROW_GAP
+    array_top = y + 0.6
+
+    # collectors from the switch groups up over the array
+    used = []
+    for net in sorted(BITS, key=lambda n: middles[n][1] - middles[n][0]):
+        start, end, mid_y = middles[net]
+        centre = (start + end) / 2
+        options = [snap(centre + k * 0.5) for k in range(-40, 41)]
+        cx = min((x for x in options if start + 0.1 < x < end - 0.1 and all(abs(x - u) > 1.0 for u in used)),
+                 key=lambda x: abs(x - centre))
+        used.append(cx)
+        mcon(cx, mid_y)
+        via1(cx, mid_y)
+        via2(cx, mid_y)
+        box(MET3, cx - 0.15, mid_y, cx + 0.15, max(bit_buses[net]))
+        for by in bit_buses[net]:
+            via2(cx, by)
+
+    # guard ring
+    ring = [(ring_left - 0.29, array_y, ring_right + 0.29, array_y + 0.29),
+            (ring_left - 0.29, array_top - 0.29, ring_right + 0.29, array_top),
+            (ring_left - 0.29, array_y, ring_left, array_top),
+            (ring_right, array_y, ring_right + 0.29, array_top)]
+    for xa, ya, xb, yb in ring:
+        box(TAP, xa, ya, xb, yb)
+        box(LI, xa, ya, xb, yb)
+        box(MET1, xa, ya, xb, yb)
+        if xb - xa > yb - ya:
+            for cx in cuts(xa + 0.06, xb - 0.06, 0.17, 0.17):
+                square(LICON, cx, (ya + yb) / 2, 0.17)
+            for cx in cuts(xa + 0.06, xb - 0.06, 0.17, 0.2):
+                square(MCON, cx, (ya + yb) / 2, 0.17)
+        else:
+            for cy in cuts(ya + 0.06, yb - 0.06, 0.17, 0.17):
+                square(LICON, (xa + xb) / 2, cy, 0.17)
+            for cy in cuts(ya + 0.06, yb - 0.06, 0.17, 0.2):
+                square(MCON, (xa + xb) / 2, cy, 0.17)
+        box(NSDM, xa - 0.125, ya - 0.125, xb + 0.125, yb + 0.125)
+    box(PSDM, ring_left + 0.3, array_y + 0.7, ring_right - 0.3, array_top - 0.7)
+    box(NWELL, ring_left - 0.9, well_bottom, ring_right + 0.9, array_top + 0.6)
+
+    # spines: one met3 line for every net that leaves its own region
+    regions = {}
+    for region, net, *_ in tracks:
+        regions.setdefault(net, set()).add(region)
+    shared = [net for net in regions if len(regions[net]) > 1 or net in PORTS]
+    spine_x0 = max(row_right + [ring_right + 0.29]) + 2.0
+    spine_x = {net: spine_x0 + i * SPINE_PITCH for i, net in enumerate(shared)}
+    reach = {}
+    for region, net, xa, xb, ty in tracks:
+        if net not in spine_x:
+            continue
+        sx = spine_x[net]
+        box(MET2, xb, ty - TRACK_WIDTH / 2, sx, ty + TRACK_WIDTH / 2)
+        via2(sx, ty)
+        reach.setdefault(net, []).append(ty)
+    for net, sx in spine_x.items():
+        y0, y1 = min(reach[net]), max(reach[net])
+        if net in PORTS:
+            y1 = max(y1, array_top)
+        box(MET3, sx - SPINE_WIDTH / 2, y0 - 0.165, sx + SPINE_WIDTH / 2, y1 + 0.165)
+        if net in PORTS:
+            cell.add(gdstk.Label(net, (snap(sx), snap(y1)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/suntrim_core.gds")
+    build()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(cell)
+    library.write_gds(out)
+
+
+if __name__ == "__main__":
+    main()
