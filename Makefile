@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all venv tables test calibrate check ringstart clean
+.PHONY: all venv tables test calibrate check ringstart layout layout-png clean
 
 all: tables rtl
 
@@ -24,6 +24,12 @@ tables: $(VENV)/.stamp
 test: $(VENV)/.stamp
 	$(PYTHON) -m pytest -q tests
 
+layout: $(VENV)/.stamp
+	$(PYTHON) layout/suntrim_core.py build/gds/suntrim_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/gds/suntrim_core.gds doc/suntrim_core.png
+
 # main job: the on-chip search on transistors at the typical corner
 calibrate: $(VENV)/.stamp rtl
 	signoff sim signoff/suntrim.toml system --corner tt
@@ -32,7 +38,7 @@ calibrate: $(VENV)/.stamp rtl
 ringstart:
 	for corner in $(CORNERS); do signoff sim signoff/suntrim.toml ringstart --corner $$corner || exit 1; done
 
-check: $(VENV)/.stamp tables rtl test
+check: $(VENV)/.stamp tables rtl layout test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -4,6 +4,4 @@
 .subckt suntrim_core vdda vss en code0 code1 code2 code3 code4 code5 itrim
 xreference vdda vss en vbp vbn suntrim_bmref
 xtrim vdda vss en code0 code1 code2 code3 code4 code5 vbp itrim suntrim_trim
-cvbp vbp vss 100f $ est. wire, about 1 mm over the array
-citrim itrim vss 50f $ est. wire, array output bus
 .ends suntrim_core

@@ -44,7 +44,7 @@ TRIM_L = 12.0
 MIRROR_PITCH = 3.08
 MIRROR_W = 2.67
 MIRROR_L = 4.0
-ROW_GAP = 0.6
+ROW_GAP = 1.2
 SIDE_GAP = 0.62
 END_GAP = 0.34
 RING_GAP = 1.2
@@ -195,7 +195,7 @@ def device_row(region, y0, kind, devices, x0):
     # body tap under the row
     body = "vss" if kind == "n" else "vdda"
     box(TAP, x0 - 0.7, y0, x1, y0 + TAP_HEIGHT)
-    for tx in cuts(x0 - 0.7 + 0.06, x1 - 0.06, 0.17, 0.17):
+    for tx in cuts(x0 - 0.7 + 0.13, x1 - 0.13, 0.17, 0.17):
         square(LICON, tx, y0 + TAP_HEIGHT / 2, 0.17)
     box(LI, x0 - 0.7, y0 + 0.02, x1, y0 + TAP_HEIGHT - 0.02)
     mcon(x0 - 0.45, y0 + TAP_HEIGHT / 2)
@@ -215,6 +215,8 @@ def fet(w, l, gate, drain, source):
 def switch_row(region, y0, x0, groups):
     """groups: (drain net, units, steer gate, dump gate); every unit is a strip
     from vss through the dump gate and the group drain to the steer gate and itrim"""
+    tap_y = y0
+    y0 += TAP_HEIGHT + 0.45
     vss_y = y0 + 0.205
     dump = (y0 + CONTACT, y0 + CONTACT + SWITCH_L)
     mid_y = dump[1] + 0.255
@@ -245,12 +247,20 @@ def switch_row(region, y0, x0, groups):
             gy = (g0 + g1) / 2
             square(LICON, gx, gy, 0.17)
             square(NPC, gx, gy, 0.37)
-            box(LI, gx - 0.085, gy - 0.085, gx + 0.085, pad_y + 0.175)
+            box(LI, gx - 0.085, gy - 0.165, gx + 0.085, pad_y + 0.175)
             mcon(gx, pad_y)
             points.append((net, gx, pad_y))
         middles[drain] = (x, right, mid_y)
         x = right + GROUP_GAP
     x1 = x - GROUP_GAP
+
+    box(TAP, x0 - 0.7, tap_y, x1, tap_y + TAP_HEIGHT)
+    for tx in cuts(x0 - 0.7 + 0.13, x1 - 0.13, 0.17, 0.17):
+        square(LICON, tx, tap_y + TAP_HEIGHT / 2, 0.17)
+    box(LI, x0 - 0.7, tap_y + 0.02, x1, tap_y + TAP_HEIGHT - 0.02)
+    box(NSDM, x0 - 0.825, tap_y - 0.125, x1 + 0.125, tap_y + TAP_HEIGHT + 0.125)
+    mcon(x0 - 0.45, tap_y + TAP_HEIGHT / 2)
+    points.append(("vdda", x0 - 0.45, tap_y + TAP_HEIGHT / 2))
     track(region, "vss", x0, x1, vss_y)
     track(region, "itrim", x0, x1, itrim_y)
     return route(region, points, pad_y + 0.7), x1, middles
@@ -269,10 +279,10 @@ def array_row(y_gate, length, width, strips, buses, ring, dummy=False):
 
     for index, (sx, net) in enumerate(strips):
         box(DIFF, sx, y_gate - CONTACT, sx + width, y_gate + length + CONTACT)
-        for cx in cuts(sx + 0.06, sx + width - 0.06, 0.17, 0.17):
+        for cx in cuts(sx + 0.14, sx + width - 0.14, 0.17, 0.17):
             square(LICON, cx, s_y, 0.17)
             square(LICON, cx, d_y, 0.17)
-        box(LI, sx + 0.02, d_y - 0.085, sx + width - 0.02, d_y + 0.085)
+        box(LI, sx + 0.04, d_y - 0.085, sx + width - 0.04, d_y + 0.085)
         if dummy or index in (0, len(strips) - 1):
             continue
         cx = sx + width / 2
@@ -280,6 +290,7 @@ def array_row(y_gate, length, width, strips, buses, ring, dummy=False):
         stub(cx, bus_y[net], d_y)
         via1(cx, bus_y[net])
     box(LI, ring[0] - 0.1, s_y - 0.085, ring[1] + 0.1, s_y + 0.085)
+    box(PSDM, ring[0] + 0.3, y_gate - CONTACT - 0.125, ring[1] - 0.3, y_gate + length + CONTACT + 0.125)
 
     # end dummy gates and drains tied to vdda on li
     if dummy:
@@ -304,7 +315,7 @@ def array_row(y_gate, length, width, strips, buses, ring, dummy=False):
         for cy in gate_ys:
             square(LICON, cx, cy, 0.17)
         box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
-        box(LI, cx - 0.085, gate_ys[0] - 0.085, cx + 0.085, gate_ys[-1] + 0.085)
+        box(LI, cx - 0.165, gate_ys[0] - 0.085, cx + 0.165, gate_ys[-1] + 0.085)
         for cy in gate_ys[::2]:
             mcon(cx, cy)
         box(MET1, cx - 0.115, gate_ys[0] - 0.145, cx + 0.115, gate_ys[::2][-1] + 0.145)
@@ -480,6 +491,7 @@ def build():
     layout = ([("dummy", MIRROR_L), ("mirror", MIRROR_L)] + [("trim", TRIM_L)] * TRIM_ROWS
               + [("mirror", MIRROR_L), ("dummy", MIRROR_L)])
     trim_index = 0
+    taps_between = []
     bit_buses = {net: [] for net in BITS}
     for kind, length in layout:
         y_gate = y + CONTACT
@@ -493,6 +505,9 @@ def build():
             for net in BITS:
                 bit_buses[net].append(bus_y[net])
         y += length + 2 * CONTACT + ROW_GAP
+        # n-well tap between rows keeps every unit within the latch-up distance
+        if len(taps_between) < len(layout) - 1:
+            taps_between.append(y - ROW_GAP / 2 - TAP_HEIGHT / 2)
     array_top = y + 0.6
 
     # collectors from the switch groups up over the array
@@ -511,27 +526,28 @@ def build():
         for by in bit_buses[net]:
             via2(cx, by)
 
-    # guard ring
+    # guard ring and the taps between rows
     ring = [(ring_left - 0.29, array_y, ring_right + 0.29, array_y + 0.29),
             (ring_left - 0.29, array_top - 0.29, ring_right + 0.29, array_top),
             (ring_left - 0.29, array_y, ring_left, array_top),
             (ring_right, array_y, ring_right + 0.29, array_top)]
+    for ty in taps_between:
+        ring.append((ring_left - 0.29, ty, ring_right + 0.29, ty + TAP_HEIGHT))
     for xa, ya, xb, yb in ring:
         box(TAP, xa, ya, xb, yb)
         box(LI, xa, ya, xb, yb)
         box(MET1, xa, ya, xb, yb)
         if xb - xa > yb - ya:
-            for cx in cuts(xa + 0.06, xb - 0.06, 0.17, 0.17):
+            for cx in cuts(xa + 0.4, xb - 0.4, 0.17, 0.17):
                 square(LICON, cx, (ya + yb) / 2, 0.17)
-            for cx in cuts(xa + 0.06, xb - 0.06, 0.17, 0.2):
+            for cx in cuts(xa + 0.4, xb - 0.4, 0.17, 0.2):
                 square(MCON, cx, (ya + yb) / 2, 0.17)
         else:
-            for cy in cuts(ya + 0.06, yb - 0.06, 0.17, 0.17):
+            for cy in cuts(ya + 0.4, yb - 0.4, 0.17, 0.17):
                 square(LICON, (xa + xb) / 2, cy, 0.17)
-            for cy in cuts(ya + 0.06, yb - 0.06, 0.17, 0.2):
+            for cy in cuts(ya + 0.4, yb - 0.4, 0.17, 0.2):
                 square(MCON, (xa + xb) / 2, cy, 0.17)
         box(NSDM, xa - 0.125, ya - 0.125, xb + 0.125, yb + 0.125)
-    box(PSDM, ring_left + 0.3, array_y + 0.7, ring_right - 0.3, array_top - 0.7)
     box(NWELL, ring_left - 0.9, well_bottom, ring_right + 0.9, array_top + 0.6)
 
     # spines: one met3 line for every net that leaves its own region
