@@ -41,9 +41,9 @@ TRIM_COLUMNS = 37
 TRIM_ROWS = 3
 TRIM_W = 1.0
 TRIM_L = 12.0
-MIRROR_PITCH = 3.08
-MIRROR_W = 2.67
-MIRROR_L = 4.0
+MIRROR_PITCH = 1.54
+MIRROR_W = 1.0
+MIRROR_L = 6.0
 ROW_GAP = 1.2
 SIDE_GAP = 0.62
 END_GAP = 0.34
@@ -385,7 +385,6 @@ def resistor(x0, y0):
     box(PSDM, x0 - 0.11, ys[0] - 0.11, x1 + 0.11, ys[-1] + RES_W + 0.11)
 
     # snake: segment k joins degen(k-1) to degen(k)
-    names = ["degen"] + [f"degen{k}" for k in range(1, RES_SEGMENTS)] + ["degen_bottom"]
     for k in range(1, RES_SEGMENTS):
         y_low, y_high = ys[k], ys[k + 1]
         hx = x1 - 0.08 - RES_HEAD if k % 2 else x0 + 0.08
@@ -408,7 +407,7 @@ def build():
     grid = trim_assignment()
     trim_x = [c * TRIM_PITCH for c in range(TRIM_COLUMNS)]
     trim_span = trim_x[-1] + TRIM_W
-    mirror_nets = ["vbp", "cascode", "cascode", "vbp", "vbp", "cascode", "cascode", "vbp"]
+    mirror_nets = ["vbp", "cascode", "cascode", "vbp"] * 8
     mirror_span = (len(mirror_nets) - 1) * MIRROR_PITCH + MIRROR_W
     mirror_x = [snap((trim_span - mirror_span) / 2 + u * MIRROR_PITCH) for u in range(len(mirror_nets))]
 
@@ -424,8 +423,7 @@ def build():
     mirror_strips = with_ends(mirror_x, MIRROR_W, mirror_nets)
     outer_left = trim_x[0] - SIDE_GAP - END_GAP - MIRROR_W
     outer_right = trim_x[-1] + TRIM_W + SIDE_GAP + END_GAP + MIRROR_W
-    dummy_x = [outer_left + u * MIRROR_PITCH for u in range(int((outer_right - outer_left - MIRROR_W) / MIRROR_PITCH) + 1)]
-    dummy_strips = [(x, "vdda") for x in dummy_x]
+    dummy_strips = [(x, "vdda") for x in [outer_left] + trim_x + [outer_right - MIRROR_W]]
     ring_left = outer_left - RING_GAP
     ring_right = outer_right + RING_GAP
     ring_span = (ring_left, ring_right)
