@@ -37,7 +37,7 @@ ROW_SPACE = 0.8
 
 # trim and mirror array
 TRIM_PITCH = 1.54
-TRIM_COLUMNS = 37
+TRIM_COLUMNS = 35
 TRIM_ROWS = 3
 TRIM_W = 1.0
 TRIM_L = 12.0
@@ -64,6 +64,9 @@ RES_SEGMENTS = 8
 
 SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.3
+
+BASE_UNITS = 38
+MIRROR_UNITS = 30
 
 BITS = ["base", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5"]
 PORTS = ["vdda", "vss", "en", "code0", "code1", "code2", "code3", "code4", "code5", "itrim"]
@@ -341,7 +344,7 @@ def trim_assignment():
     grid = [[None] * TRIM_COLUMNS for _ in range(TRIM_ROWS)]
     centre = (TRIM_ROWS // 2, TRIM_COLUMNS // 2)
     grid[centre[0]][centre[1]] = "bit0"
-    # the corners stay empty: 107 units in three rows of 37
+    # the corners stay empty: 101 units in three rows of 35
     for row in (0, TRIM_ROWS - 1):
         grid[row][0] = ""
         grid[row][-1] = ""
@@ -356,7 +359,7 @@ def trim_assignment():
         taken |= {(r, c), mate}
         pairs.append(((r, c), mate))
     # interleave the groups in proportion to their size
-    need = {"bit1": 1, "bit2": 2, "bit3": 4, "bit4": 8, "bit5": 16, "base": 22}
+    need = {"bit1": 1, "bit2": 2, "bit3": 4, "bit4": 8, "bit5": 16, "base": BASE_UNITS // 2}
     total = sum(need.values())
     dealt = {net: 0 for net in need}
     for step, pair in enumerate(pairs):
@@ -407,7 +410,8 @@ def build():
     grid = trim_assignment()
     trim_x = [c * TRIM_PITCH for c in range(TRIM_COLUMNS)]
     trim_span = trim_x[-1] + TRIM_W
-    mirror_nets = ["vbp", "cascode", "cascode", "vbp"] * 8
+    # the lower row is the upper one turned about the centre
+    mirror_nets = (["vbp", "cascode", "cascode", "vbp"] * 8)[:MIRROR_UNITS]
     mirror_span = (len(mirror_nets) - 1) * MIRROR_PITCH + MIRROR_W
     mirror_x = [snap((trim_span - mirror_span) / 2 + u * MIRROR_PITCH) for u in range(len(mirror_nets))]
 
@@ -420,7 +424,7 @@ def build():
     for r in range(TRIM_ROWS):
         units = [(x, net) for x, net in zip(trim_x, grid[r]) if net]
         trim_strips.append(with_ends([x for x, _ in units], TRIM_W, [net for _, net in units]))
-    mirror_strips = with_ends(mirror_x, MIRROR_W, mirror_nets)
+    mirror_rows = [with_ends(mirror_x, MIRROR_W, mirror_nets[::-1]), with_ends(mirror_x, MIRROR_W, mirror_nets)]
     outer_left = trim_x[0] - SIDE_GAP - END_GAP - MIRROR_W
     outer_right = trim_x[-1] + TRIM_W + SIDE_GAP + END_GAP + MIRROR_W
     dummy_strips = [(x, "vdda") for x in [outer_left] + trim_x + [outer_right - MIRROR_W]]
@@ -471,7 +475,7 @@ def build():
         y += ROW_SPACE
 
     switch_groups = [
-        [("base", 44, "t_en_b", "vdda"), ("bit0", 1, "code0_b", "code0"),
+        [("base", BASE_UNITS, "t_en_b", "vdda"), ("bit0", 1, "code0_b", "code0"),
          ("bit1", 2, "code1_b", "code1"), ("bit2", 4, "code2_b", "code2")],
         [("bit3", 8, "code3_b", "code3"), ("bit4", 16, "code4_b", "code4"),
          ("bit5", 32, "code5_b", "code5")],
@@ -496,7 +500,7 @@ def build():
         if kind == "dummy":
             array_row(y_gate, length, MIRROR_W, dummy_strips, [], ring_span, dummy=True)
         elif kind == "mirror":
-            plate, _ = array_row(y_gate, length, MIRROR_W, mirror_strips, ["vbp", "cascode", "vdda"], ring_span)
+            plate, _ = array_row(y_gate, length, MIRROR_W, mirror_rows.pop(0), ["vbp", "cascode", "vdda"], ring_span)
         else:
             plate, bus_y = array_row(y_gate, length, TRIM_W, trim_strips[trim_index], ["vbp"] + BITS, ring_span)
             trim_index += 1
