@@ -75,6 +75,50 @@ Simulation time of the whole circuit
    The quiescent deck gives the same figures to five digits, and a counted window runs 2.3
    times faster.
 
+Trim units of 1.05 um2 missed the major step
+   With the first cut's units (pfet_01v8 w = 0.42 um, l = 2.5 um) the code 31 to 32 step had
+   a sigma of 0.77 LSB over 30 fixed-seed samples at tt, and 5 of 30 samples reversed a major
+   step. Fix: larger units, below.
+
+Reference pair sized by W/L carried twice its share
+   The second cut first drew the reference pair as 8 fingers of w = 2.67 um, l = 4 um, the W/L
+   of 64 trim units. The trim units then carried 8.6 nA instead of 3.7 nA and the untrimmed
+   ring ran at 5.6 MHz at tt. A w = 1 um, l = 12 um unit carries far more than its W/L share
+   against wide or short devices, so W/L does not carry over between the two. Fix: reference
+   fingers at the trim unit's own width (w = 1 um, l = 6 um), each measured at 2.12 trim units
+   at tt and within 2.02 to 2.19 over the corners.
+
+Base of 44 units left 6% at the low end
+   With 44 base units the untrimmed ring at ff, 1.62 V, 70 C and low passives (3.38 MHz) came to
+   1.88 MHz at code 0, 6% below 2 MHz, while 30 fixed-seed samples at tt gave the untrimmed
+   frequency a sigma of 4.8% (14% at 3 sigma). The high end had 16% in hand. Fix: a base of 38
+   units and 30 reference fingers, which leave 16% at code 0 at that crossing and 17% at code
+   63 at ss, 1.98 V, 0 C and high passives.
+
+Larger ring bias devices at the same W/L
+   The ring's current sources were enlarged fourfold at the same W/L (pfet w = 2 um, l = 8 um;
+   nfet w = 0.84 um, l = 15 um) to narrow the untrimmed spread. The ring then ran near 4 MHz
+   and the untrimmed sigma rose to 8.5%, because width effects moved the pull-down copies
+   against the pull-up copies. Reverted. The range of the array covers the spread instead.
+
+Major step against the wake
+   The trim units set both the code 31 to 32 step and the capacitance on vbp. Three unit sizes
+   were run (trimstep, 30 samples at tt; wake at ss_cold, code 100000):
+
+   ==========================  ====================  =========================
+   Unit (pfet_01v8)            31 to 32 step sigma   Wake, outputs within 1%
+   ==========================  ====================  =========================
+   w = 1 um, l = 12 um         0.297 LSB             10.6 us
+   w = 1.5 um, l = 12 um       0.244 LSB             about 20 us
+   w = 2 um, l = 12 um         0.211 LSB             26.8 us
+   ==========================  ====================  =========================
+
+   The tail of the wake settles with C / (gm (1 - T)), where T is the reference's return ratio
+   (about 0.35), and a 1 pF load on each output takes another 3 to 4 us to slew down from VDDA.
+   The larger units miss wake_time, so the 12 um2 unit is kept and the step row stays open.
+   A faster wake needs more reference current or a pull-down held until the reference is
+   near its final current, both of which are left for a later cut.
+
 Ring oscillator
 ---------------
 
