@@ -11,12 +11,28 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
 
+# the ends of the trim range, which bound every code that the search can settle on
+CODES = (0, 63)
 
-def wake(folder):
-    time, (i0, i1, i2, i3, vbp, en) = waves.read_wrdata(folder / "wake.dat", 6)
+
+def each_code(folder, stem, measure):
+    """One record a code, named STEM_codeN.dat, measured alike."""
+    return {code: measure(folder / f"{stem}_code{code}.dat") for code in CODES}
+
+
+def combine(per_code, worst):
+    """The worst over the codes under the plain name, then each code's own figures."""
+    figures = {name: pick(per_code[code][name] for code in CODES) for name, pick in worst.items()}
+    for code in CODES:
+        figures.update({f"{name}_code{code}": value for name, value in per_code[code].items()})
+    return figures
+
+
+def wake_record(path):
+    time, (i0, i1, i2, i3, vbp, en) = waves.read_wrdata(path, 6)
     rise = waves.crossings(time, en, en.max() / 2)
     if rise.size != 1:
-        raise ValueError(f"expected one EN edge, found {rise.size}")
+        raise ValueError(f"{path}: expected one EN edge, found {rise.size}")
     start = rise[0]
     before = vbp[time < start]
     return {
@@ -25,6 +41,10 @@ def wake(folder):
         "vbp_settle_us": 1e6 * waves.settle_time(time, vbp, start),
         "iout_na": 1e9 * float(np.mean([i0[-1], i1[-1], i2[-1], i3[-1]])),
     }
+
+
+def wake(folder):
+    return combine(each_code(folder, "wake", wake_record), {"settle_us": max, "vbp_settle_us": max})
 
 
 def startup(folder):
@@ -38,8 +58,8 @@ def startup(folder):
     }
 
 
-def supply(folder):
-    time, signals = waves.read_wrdata(folder / "supply.dat", 13)
+def supply_record(path):
+    time, signals = waves.read_wrdata(path, 13)
     currents, vdda, outputs, sources = signals[:4], signals[4], signals[5:9], signals[9:13]
     steps = waves.plateau_means(time, vdda, currents + outputs + sources)
     levels = [level for level, _ in steps]
@@ -53,6 +73,13 @@ def supply(folder):
         "supply_low_v": levels[0],
         "supply_high_v": levels[-1],
     }
+
+
+def supply(folder):
+    # the supply range is the one that both codes covered
+    worst = {"change_pct": max, "iout_low_v": min, "cascode_margin_v": min, "supply_low_v": max,
+             "supply_high_v": min}
+    return combine(each_code(folder, "supply", supply_record), worst)
 
 
 def system(folder):

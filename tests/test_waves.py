@@ -117,16 +117,81 @@ def test_code_trace_and_windows():
     assert windows[0][2] == pytest.approx(samples[78])
 
 
-def test_wake_figures_from_a_known_record(tmp_path):
+def write_wake(path, taus):
     time = np.linspace(0, 70e-6, 70001)
     en = np.where(time < 20e-6, 0.0, 1.8)
-    currents = [first_order(time, 20e-6, tau, 0.0, 250e-9) for tau in (1e-6, 2e-6, 1.5e-6, 1e-6)]
+    currents = [first_order(time, 20e-6, tau, 0.0, 250e-9) for tau in taus]
     vbp = first_order(time, 20e-6, 1e-6, 1.8, 0.8)
-    write_wrdata(tmp_path / "wake.dat", time, currents + [vbp, en])
+    write_wrdata(path, time, currents + [vbp, en])
+
+
+@pytest.mark.parametrize("slow_code", [0, 63])
+def test_wake_worst_of_both_codes(tmp_path, slow_code):
+    fast_code = 63 - slow_code
+    write_wake(tmp_path / f"wake_code{slow_code}.dat", (1e-6, 2e-6, 1.5e-6, 1e-6))
+    write_wake(tmp_path / f"wake_code{fast_code}.dat", (1e-6, 1e-6, 0.5e-6, 1e-6))
     figures = post.wake(tmp_path)
     assert figures["settle_us"] == pytest.approx(2 * math.log(100), rel=5e-3)
-    assert figures["vbp_swing_v"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["iout_na"] == pytest.approx(250, rel=1e-3)
+    assert figures[f"settle_us_code{slow_code}"] == pytest.approx(2 * math.log(100), rel=5e-3)
+    assert figures[f"settle_us_code{fast_code}"] == pytest.approx(math.log(100), rel=5e-3)
+    # vbp falls by 1 V to 0.8 V, so its 1% band is 1/125 of the step
+    assert figures["vbp_settle_us"] == pytest.approx(math.log(125), rel=5e-3)
+    assert figures["vbp_swing_v_code0"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["iout_na_code63"] == pytest.approx(250, rel=1e-3)
+
+
+def test_wake_needs_both_codes(tmp_path):
+    write_wake(tmp_path / "wake_code0.dat", (1e-6,) * 4)
+    with pytest.raises(FileNotFoundError):
+        post.wake(tmp_path)
+
+
+def test_wake_garbled_record_fails(tmp_path):
+    write_wake(tmp_path / "wake_code0.dat", (1e-6,) * 4)
+    (tmp_path / "wake_code63.dat").write_text("0 0 0 0\n1e-9 nan 1e-9\n")
+    with pytest.raises(ValueError):
+        post.wake(tmp_path)
+
+
+def write_supply(path, slope, cascode_low):
+    """Output current rising by `slope` of its 1.8 V value per volt, and the output and
+    cascode source voltages at the lowest supply step."""
+    time = np.linspace(0, 100e-6, 10001)
+    steps = [1.62, 1.71, 1.8, 1.89, 1.98]
+    vdda = np.array(steps)[np.minimum((time / 20e-6).astype(int), 4)]
+    current = 250e-9 * (1 + slope * (vdda - 1.8))
+    output = 0.6 + 0.5 * (vdda - 1.62)
+    source = output - cascode_low
+    write_wrdata(path, time, [current] * 4 + [vdda] + [output] * 4 + [source] * 4)
+
+
+@pytest.mark.parametrize("steep_code", [0, 63])
+def test_supply_worst_of_both_codes(tmp_path, steep_code):
+    flat_code = 63 - steep_code
+    write_supply(tmp_path / f"supply_code{steep_code}.dat", 0.1, 0.45)
+    write_supply(tmp_path / f"supply_code{flat_code}.dat", 0.05, 0.3)
+    figures = post.supply(tmp_path)
+    # 0.36 V of supply at 10 % a volt is 3.6 %
+    assert figures["change_pct"] == pytest.approx(3.6, rel=1e-6)
+    assert figures[f"change_pct_code{flat_code}"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["cascode_margin_v"] == pytest.approx(0.3, rel=1e-6)
+    assert figures[f"cascode_margin_v_code{steep_code}"] == pytest.approx(0.45, rel=1e-6)
+    assert figures["iout_low_v"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["supply_low_v"] == pytest.approx(1.62)
+    assert figures["supply_high_v"] == pytest.approx(1.98)
+
+
+def test_supply_needs_both_codes(tmp_path):
+    write_supply(tmp_path / "supply_code63.dat", 0.1, 0.45)
+    with pytest.raises(FileNotFoundError):
+        post.supply(tmp_path)
+
+
+def test_supply_garbled_record_fails(tmp_path):
+    write_supply(tmp_path / "supply_code0.dat", 0.1, 0.45)
+    (tmp_path / "supply_code63.dat").write_text("0 1.62 0 1.62\n")
+    with pytest.raises(ValueError):
+        post.supply(tmp_path)
 
 
 def test_system_figures_from_a_known_record(tmp_path):
