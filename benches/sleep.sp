@@ -20,7 +20,7 @@ xrd 0 done vreg 0 0 vreg vreg done sky130_fd_sc_hd__dfrtp_1
 .ic v(code5_src)={vdd} v(code0_src)=0 v(code1_src)=0 v(code2_src)=0 v(code3_src)=0 v(code4_src)=0 v(done)={vdd}
 
 .control
-save i(vdda) i(vreg) @m.xa.xcore.xreference.xloop.xinject3.msky130_fd_pr__pfet_01v8[id] @m.xa.xcore.xreference.xloop.xpull4.msky130_fd_pr__nfet_01v8[id]
+save i(vdda) i(vreg)
 tran 50n 60u
 meas tran idd avg i(vdda) from=40u to=60u
 meas tran ireg avg i(vreg) from=40u to=60u
@@ -28,11 +28,5 @@ let idd_na = -idd * 1e9
 let retention_na = -ireg * 1e9
 echo "idd_na = $&idd_na"
 echo "retention_na = $&retention_na"
-meas tran inject avg @m.xa.xcore.xreference.xloop.xinject3.msky130_fd_pr__pfet_01v8[id] from=40u to=60u
-meas tran pull avg @m.xa.xcore.xreference.xloop.xpull4.msky130_fd_pr__nfet_01v8[id] from=40u to=60u
-let sleep_inject_na = 1e9 * abs(inject)
-let sleep_pull_na = 1e9 * abs(pull)
-echo "sleep_inject_na = $&sleep_inject_na"
-echo "sleep_pull_na = $&sleep_pull_na"
 .endc
 .end

@@ -17,15 +17,8 @@ vc5 code5_src vdda 0
 .param tstep = {min(tramp / 200, 20n)}
 .tran {tstep} {tramp + 60u} 0 {max(tramp / 2000, 20n)}
 .control
-save i(vm0) i(vm1) i(vm2) i(vm3) xa.xcore.vbp vdda @m.xa.xcore.xreference.xloop.xinject3.msky130_fd_pr__pfet_01v8[id] @m.xa.xcore.xreference.xloop.xpull4.msky130_fd_pr__nfet_01v8[id]
+save i(vm0) i(vm1) i(vm2) i(vm3) xa.xcore.vbp vdda
 run
 wrdata startup.dat i(vm0) i(vm1) i(vm2) i(vm3) v(xa.xcore.vbp) v(vdda)
-let last = length(time) - 1
-let inject = @m.xa.xcore.xreference.xloop.xinject3.msky130_fd_pr__pfet_01v8[id]
-let pull = @m.xa.xcore.xreference.xloop.xpull4.msky130_fd_pr__nfet_01v8[id]
-let start_inject_na = 1e9 * abs(inject[last])
-let start_pull_na = 1e9 * abs(pull[last])
-echo "start_inject_na = $&start_inject_na"
-echo "start_pull_na = $&start_pull_na"
 .endc
 .end
