@@ -4,8 +4,15 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
+CROSSINGS ?= ss_cold_hv_high ss_cold_hv_low ff_hot_lv_low ff_hot_lv_high ss_cold_low ff_hot_high
+CROSSING_BENCHES := calibration trim wake supply loop sleep
+CROSSING_JOBS ?= 4
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSING_LIST := $(subst $(space),$(comma),$(strip $(CROSSINGS)))
 
-.PHONY: all venv tables test calibrate check ringstart clean
+.PHONY: all venv tables test calibrate check ringstart crossings clean
 
 all: tables rtl
 
@@ -31,6 +38,19 @@ calibrate: $(VENV)/.stamp rtl
 # ring start from three travelling edges, outside CI
 ringstart:
 	for corner in $(CORNERS); do signoff sim signoff/suntrim.toml ringstart --corner $$corner || exit 1; done
+
+# shortest bench of each block at the crossings of the specification's ranges, outside CI.
+# A failed run still leaves its cells in the table, and the target then fails.
+crossings: $(VENV)/.stamp tables rtl
+	mkdir -p build/crossings
+	status=0; \
+	signoff sim crossings/suntrim_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_LIST) \
+		-j $(CROSSING_JOBS) --out build/crossings/benches > build/crossings/benches.log 2>&1 || status=1; \
+	signoff sim crossings/suntrim_crossings.toml startup --at tramp=1u --corner $(CROSSING_LIST) \
+		-j $(CROSSING_JOBS) --out build/crossings/startup > build/crossings/startup.log 2>&1 || status=1; \
+	$(PYTHON) scripts/crossings.py --corners $(CROSSING_LIST) build/crossings/benches.log \
+		build/crossings/startup.log || status=1; \
+	exit $$status
 
 check: $(VENV)/.stamp tables rtl test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
