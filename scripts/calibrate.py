@@ -18,6 +18,10 @@ import waves  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 RING_CURRENTS_NA = [150, 180, 210, 240, 270, 300, 330, 360]
 DRIFT_TEMPS = (0, 70)
+# largest transient step of the ring sweep and the counted windows. At tt a 5 ns step reads
+# the ring 0.5% low and 2 ns 0.16% low against 0.5 ns, while 1 ns is within 0.11% at half
+# the run time of 0.5 ns.
+RING_STEP = "1n"
 
 
 class Corner:
@@ -81,13 +85,14 @@ vo o0 0 0.7
     return parse_points(output, model.CODES)
 
 
-def ring_sweep(corner):
+def ring_sweep(corner, step=None):
     """Ring frequency against the current into the distribution mirror."""
     vdd = corner.vdd
+    step = step or RING_STEP
     steps = []
     for point, current in enumerate(RING_CURRENTS_NA):
         steps.append(f"""alter iin dc={current}n
-tran 5n 16u
+tran {step} 16u
 meas tran t3 when v(ring_clk)={vdd / 2} rise=3
 meas tran t13 when v(ring_clk)={vdd / 2} rise=13
 let f = 10 / (t13 - t3)
@@ -120,9 +125,10 @@ def parse_points(output, count):
     return np.array([values[k] for k in range(count)])
 
 
-def counted_window(corner, code, temp=None, name="window"):
+def counted_window(corner, code, temp=None, name="window", step=None):
     """The analog top at a fixed code: ring preset, 8 cycles to settle, one 64-cycle window."""
     vdd = corner.vdd
+    step = step or RING_STEP
     settle_at = 5e-6
     start = settle_at + model.SETTLE_CYCLES / model.CLOCK_HZ
     stop = start + model.WINDOW_CYCLES / model.CLOCK_HZ
@@ -141,7 +147,7 @@ xl2 o2 o2 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd
 xl3 o3 o3 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .control
 save ring_clk
-tran 5n {stop + 1e-6}
+tran {step} {stop + 1e-6}
 wrdata {name}.dat v(ring_clk)
 .endc"""
     ngspice(corner, name, corner.deck(f"* counted window at code {code}", body, temp))
