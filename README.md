@@ -57,20 +57,24 @@ Two commands are all the set-up that a fresh machine needs. Each creates the Pyt
 | Command | What it does |
 |---|---|
 | `make calibrate` | Runs the whole circuit at the typical corner (transistors with the RTL in ngspice's d_cosim) and prints the code found and the ring frequency. |
-| `make check` | Builds the sizing tables and the co-simulated RTL, runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`. This is the test command. |
+| `make check` | Builds the sizing tables, the co-simulated RTL and the layout, runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`. This is the test command. |
 | `make tables` | Sweeps nfet_01v8 and pfet_01v8 in ngspice and writes the gm/ID and delay tables under `build/tables/`. |
 | `make ringstart` | Starts the ring from three travelling edges at each corner (outside CI). |
+| `make layout` | Draws suntrim_core with the gdstk script and writes `build/gds/suntrim_core.gds`. `make layout-png` also renders `doc/suntrim_core.png`. |
+| `make crossings` | Runs the calibration, trim, wake, supply, loop, sleep and start-up benches at the six crossings of `crossings/suntrim_crossings.toml` and prints one table (outside CI, about 50 minutes on 8 cores). |
 
-The project needs these tools on the path: ngspice 45 with d_cosim, Icarus Verilog 13 (`iverilog`, `vvp`), GNU make, Python 3.11 with `venv`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every bench against the specification's limits. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
+The project needs these tools on the path: ngspice 45 with d_cosim, Icarus Verilog 13 (`iverilog`, `vvp`), GNU make, Python 3.11 with `venv`, the sky130A PDK under `$PDK_ROOT`, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and extraction of the drawn core), and `signoff`, the sign-off command that judges every bench against the specification's limits. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | One hand-written SPICE subcircuit a block: suntrim_bmref, suntrim_trim, suntrim_core (includes the two), suntrim_dist, suntrim_ring, and the analog top suntrim_analog |
+| `layout/` | The gdstk script that draws suntrim_core, and the script that renders its picture |
+| `crossings/` | The configuration of the crossing corners, run by `make crossings` and never by CI |
 | `rtl/` | Control logic in SystemVerilog (suntrim_ctrl) |
 | `benches/` | ngspice decks and command benches of `signoff/suntrim.toml` |
 | `scripts/` | Sizing tables, the calibration model and the waveform measurements |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (`suntrim.toml` for every row, `suntrim_core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement scripts, the logic testbenches, planted faults and test decks |
 | `doc/` | Design review and design failures |
