@@ -18,6 +18,7 @@ import waves  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 RING_CURRENTS_NA = [150, 180, 210, 240, 270, 300, 330, 360]
 DRIFT_TEMPS = (0, 70)
+DRIFT_CYCLES = 16
 # largest transient step of the ring sweep and the counted windows. At tt a 5 ns step reads
 # the ring 0.5% low and 2 ns 0.16% low against 0.5 ns, while 1 ns is within 0.11% at half
 # the run time of 0.5 ns.
@@ -125,13 +126,13 @@ def parse_points(output, count):
     return np.array([values[k] for k in range(count)])
 
 
-def counted_window(corner, code, temp=None, name="window", step=None):
+def counted_window(corner, code, temp=None, name="window", step=None, cycles=model.WINDOW_CYCLES):
     """The analog top at a fixed code: ring preset, 8 cycles to settle, one 64-cycle window."""
     vdd = corner.vdd
     step = step or RING_STEP
     settle_at = 5e-6
     start = settle_at + model.SETTLE_CYCLES / model.CLOCK_HZ
-    stop = start + model.WINDOW_CYCLES / model.CLOCK_HZ
+    stop = start + cycles / model.CLOCK_HZ
     body = f"""vdda vdda 0 {vdd}
 vload vload 0 {vdd}
 ven en 0 {vdd}
@@ -190,7 +191,8 @@ def calibrate(corner):
     code = model.search(lambda c: frequencies[c])
     f_model = float(frequencies[code])
     count, f_window = counted_window(corner, code)
-    drift = [counted_window(corner, code, temp, f"window_{temp}c")[1] for temp in DRIFT_TEMPS]
+    # the drift needs a frequency, not a count, so its windows are cut short to save run time
+    drift = [counted_window(corner, code, temp, f"window_{temp}c", cycles=DRIFT_CYCLES)[1] for temp in DRIFT_TEMPS]
     done_cycles, logic_code = reset_to_done(corner, frequencies)
     figures = {
         "ring_mhz": f_window * 1e-6,
