@@ -12,7 +12,7 @@ empty :=
 space := $(empty) $(empty)
 CROSSING_LIST := $(subst $(space),$(comma),$(strip $(CROSSINGS)))
 
-.PHONY: all venv tables test calibrate check ringstart crossings layout layout-png clean
+.PHONY: all venv tables test calibrate check ringstart crossings layout layout-png extract clean
 
 all: tables rtl
 
@@ -34,6 +34,11 @@ test: $(VENV)/.stamp
 layout: $(VENV)/.stamp
 	$(PYTHON) layout/suntrim_core.py build/gds/suntrim_core.gds
 
+# Magic's extraction with each group's parallel units merged, which every bench simulates
+extract: layout
+	signoff extract -D core_netlist= signoff/suntrim_core.toml
+	$(PYTHON) scripts/merge_extracted.py build/extracted/suntrim_core.spice build/extracted/suntrim_core.merged.spice
+
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/suntrim_core.gds doc/suntrim_core.png
 
@@ -47,7 +52,7 @@ ringstart:
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI.
 # A failed run still leaves its cells in the table, and the target then fails.
-crossings: $(VENV)/.stamp tables rtl layout
+crossings: $(VENV)/.stamp tables rtl extract
 	mkdir -p build/crossings
 	status=0; \
 	signoff sim crossings/suntrim_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_LIST) \
@@ -58,7 +63,7 @@ crossings: $(VENV)/.stamp tables rtl layout
 		build/crossings/startup.log || status=1; \
 	exit $$status
 
-check: $(VENV)/.stamp tables rtl layout test
+check: $(VENV)/.stamp tables rtl extract test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2. The status column gives the figures of the last ``signoff run signoff/suntrim.toml`` (or of ``make ringstart`` where named) for the bench in the column before it. Every figure comes from the schematic, as no block is drawn yet.
+The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2, a reading of the first cut's netlists and waveforms added R1 to R9, and a review of the revised plan added C1 to C5. The status column gives the figures of the last ``signoff run signoff/suntrim.toml`` (or of the named make target) for the bench in the column before it. suntrim_core is drawn, so every bench that simulates it uses its extraction (Magic, capacitance only). The distribution mirror, the ring and the logic are schematics, and the loop and refstate benches include the schematic reference directly.
 
 .. list-table::
    :header-rows: 1
