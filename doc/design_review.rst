@@ -16,27 +16,27 @@ The plan was reviewed before any design work by reading and arithmetic, against 
    * - 1
      - The search kept the largest code with a count below 128, so it erred low only. At ff_hot one step is 1.2% to 1.4%, and a 0.25% model or settling error could read 124 counts, below the 1.94 MHz limit.
      - high
-     - A count above 128 clears the trial bit, centring the result between 2 MHz less one step and 2.016 MHz. ring_mhz is taken from edge times, not from the count.
-     - calibration bench (ring_mhz, agree_pct) at all three corners; logic bench cases for counts of 128 and 129; the model sweep across one trim step belongs to the full model
-     - Met at tt: 2.006 MHz, agreement 0.26%. The model sweep is pending with the full model.
+     - A count above the target clears the trial bit, and ring_mhz is taken from edge times, not from the count. The rule is now a count of 130 or more (C2).
+     - calibration bench (ring_mhz, agree_pct) at all three corners; logic bench cases for counts of 129 and 130; the model sweep across one trim step belongs to the full model
+     - Met: 2.028 MHz worst, agreement 0.30% at most. The model sweep is pending with the full model.
    * - 2
      - The start-up device injected while vbn was low, and sleep clamps vbn low, so it drew 70 to 560 nA through sleep at ff_hot.
      - high
      - The injector and the wake pull-down pass through EN-gated devices and release once the mirror current passes about 1/12 of the diode current.
-     - sleep deck at ff_hot (sleep_inject_na, idd_na); startup deck (start_inject_na); planted fault startup_armed_in_sleep
-     - Met: 1.4 nA in sleep at ff_hot with the injector at 7e-8 nA; 0.008 nA after start at ss_cold. The planted fault draws 570 nA and fails sleep_current.
+     - sleep deck at ff_hot (idd_na); refstate deck on the schematic reference (sleep_inject_na, start_inject_na); planted fault startup_armed_in_sleep
+     - Met: 1.07 nA in sleep at ff_hot, with the injector at 7e-8 nA in sleep and 0.006 nA at most after start. The planted fault draws 569 nA and fails sleep_current.
    * - 3
      - vbp fell about 1.0 V at ss_cold on 200 nA, so with 3 pF on vbp the wake took 22 to 27 us.
      - high
      - vbp carries 1.2 pF with the wire estimate, and an EN-armed pull-down of 1.0 to 1.8 uA acts until the reference conducts.
      - wake deck (settle_us, vbp_swing_v, vbp_settle_us) and startup deck with the 1 us ramp, at each corner
-     - Met: wake 4.8 us at ss_cold with a vbp swing of 0.83 V reached in 2.3 us; start-up from a 1 us ramp 4.0 us at ss_cold.
+     - Met: wake 13.1 us at worst (codes 0 and 63), start-up from a 1 us ramp 10.4 us at worst. vbp now carries about 5 pF (C1).
    * - 4
      - The untrimmed frequency at the crossings asked 58 to 145 units against the 64 to 127 of the array.
      - high
      - Stage loads are thin-oxide gate capacitance, whose shift opposes the current's. B and the loads are set from the measured spread.
      - trim bench at the three corners; calibration bench at the crossings, outside CI
-     - At the three corners the untrimmed frequency needs codes inside the array (trim range above 36% each way at ff_hot). At the crossings the ring alone moves -10% and +12% at a fixed current and the reference gives 211 and 314 nA (the ringsweep and loop decks run once with plain ngspice outside CI). The calibration run at the crossings is pending.
+     - Met at the corners and crossings (R1 and the crossings table below): the searches end between codes 6 and 49.
    * - 5
      - EN falling during a search, with CLK stopped right after, left the ring running with the window gate open, and DONE could rise over a code 11% to 20% off.
      - high
@@ -60,13 +60,13 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - medium
      - Mirror devices at gm/ID near 19 /V with 32 um2 of gate. The cascodes are nfet_01v8_lvt devices on the mirror gate, which put the mirror drains near 0.1 V with no bias branch.
      - supply deck at each corner (change_pct, iout_low_v, cascode_margin_v)
-     - Met: 3.5% at ss_cold, with V(IOUT) 0.53 V and 0.44 V across the cascode at 1.62 V.
+     - Met: 1.67% at worst. At the crossings the outputs sit 0.48 V above ground with 0.39 V across the cascode at 1.62 V.
    * - 9
      - The quiescent table left out the trim units steered to the dump node.
      - low
      - Dump row added to the budget.
-     - quiescent deck at tt (dump_na, idd_ua)
-     - Met: 0.83 uA in all with 81 nA dumped at code 100000.
+     - quiescent deck at tt at codes 0 and 63 (idd_ua); refstate deck (dump_na)
+     - Met: 0.90 uA at both codes. The dump carries 166 nA at code 0 and 0.3 nA at code 63 (tt).
    * - S1
      - EN falling a few hundred picoseconds before the edge that raises DONE could reset the code to 100000, or partly, while DONE still rose, and sleep would keep that code.
      - high
@@ -77,8 +77,210 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - Trim units of about 1 um2 give the code 31 to 32 step a sigma near 0.6 LSB, so about one part in 18 reverses there, and no bench applied mismatch to the units.
      - high
      - A fixed-seed mismatch run of the major code steps with its own rows. Units for a step sigma of 0.25 LSB need about 8 um2 each, which puts about 11 pF on vbp, so the unit, vbp capacitance, pull-down and wake must be budgeted again before layout.
-     - trimstep deck, 30 fixed-seed samples at tt (major_step_lsb, min_step_lsb)
-     - Open and pending: 0.77 LSB sigma, and 5 of 30 samples reverse a major step.
+     - trimstep deck, 30 fixed-seed samples at tt (major_step_lsb, min_step_lsb, worst_error_pct)
+     - Met on the merged extraction (R2).
+
+After the first cut
+-------------------
+
+The first cut's netlists, decks and logic were read as a designer reads them at a review, together with the start-up, wake, supply and search waveforms of its sign-off run, and its calibration bench was run once at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R1
+     - The trim range ran out at a crossing. At ff, 1.98 V, 70 C with high passives the search ended at code 63 with 1.960 MHz, and two other crossings ended at codes 61 and 5.
+     - high
+     - A base of 38 units and a unit of 3.7 nA at tt (the second cut), set from the untrimmed frequency at every corner and crossing with 3 sigma of its own mismatch in hand at both ends.
+     - ``make crossings`` outside CI; trim bench at the corners; untrimmed bench (30 samples at tt)
+     - Met: the searches end between codes 6 and 49 at the crossings and at code 23 to 31 at the corners. The untrimmed sigma is 4.3% of the mean.
+   * - R2
+     - The code 31 to 32 step had a sigma of 0.77 LSB, and 5 of 30 samples reversed a major step.
+     - high
+     - Trim units of 12 um2 (pfet_01v8, w = 1 um, l = 12 um), with the larger units that a smaller sigma needs ruled out by the wake (doc/failures.rst).
+     - trimstep rows over every step where a bit group changes, and the model search on each sample's 64 levels
+     - Met on the merged extraction: 0.207 LSB sigma, smallest step 0.60 LSB, worst calibrated error 1.76%. The same seeds draw otherwise on Magic's flat extraction, where the step sigma reads 0.269 LSB, so the figure lies close to its limit.
+   * - R3
+     - The rows taken after trim ran at code 100000 only, while the search ends anywhere in the array.
+     - medium
+     - Wake, supply and quiescent run at codes 0 and 63, which bound every code that the search finds, and print the worse.
+     - wake, supply and quiescent decks
+     - Met (figures in findings 3, 8 and 9).
+   * - R4
+     - supply_change was 3.5% at ss_cold against 4%, from the channel-length modulation of the l = 2.5 um trim units.
+     - medium
+     - Units of l = 12 um and reference fingers of l = 6 um. Target 2.5%.
+     - supply deck at both codes
+     - Met: 1.67% at worst, 1.81% at worst over the crossings.
+   * - R5
+     - The squarer is a dynamic C-element whose output floats for two stage delays, and the ring's charge per cycle over the trim range is not shown.
+     - medium
+     - A keeper and a printed charge per cycle, with the full model.
+     - ring bench; ``make ringstart``
+     - Not done here. The ring is unchanged and listed with the full model.
+   * - R6
+     - The loop bench instantiates the schematic reference, so its figure stays the schematic's once the core is drawn.
+     - low
+     - The title line of the loop deck and the README say that its loop is the schematic's.
+     - loop deck
+     - Done: -9.09 dB at worst, schematic reference.
+   * - R7
+     - The counted windows ran with a 5 ns maximum step, which reads the ring up to 0.6% low.
+     - low
+     - A 1 ns step in the counted window and the ring sweep (doc/failures.rst).
+     - calibration bench
+     - Done. 1 ns reads within 0.11% of 0.5 ns and 0.05% of 2 ns at tt. Finer steps do not converge, so the absolute figure keeps an uncertainty near 0.4%.
+   * - R8
+     - A 1 us supply ramp at ss_cold drives each output to about 1.6 uA, 8 times its final value, for about 1 us. No row limits it.
+     - low
+     - Reported in the datasheet.
+     - startup deck
+     - Not done here. The datasheet is listed as not built.
+   * - R9
+     - Two empty scratch files were committed at the root.
+     - low
+     - Removed.
+     - none needed
+     - Done.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - C1
+     - With units large enough for 0.25 LSB, vbp carries 7 to 9 pF, and a pull-down released at 10% of the final current leaves a wake of 21 to 29 us at ss_cold.
+     - high
+     - The pull-down is to stay armed until about 70% of the final current. The second cut keeps vbp near 5 pF with 12 um2 units and a reference pair of 30 fingers at l = 6 um (a sixth of the gate area of 64 units), and its sense releases the pull-down near the final current at ss_cold, so the release point was not moved. Units of 18 and 24 um2 missed the wake (doc/failures.rst).
+     - wake deck at codes 0 and 63 and startup deck with the 1 us ramp, at each corner and crossing
+     - Met: wake 13.1 us at worst, 14.8 us over the crossings; start-up 10.4 us, 13.2 us over the crossings.
+   * - C2
+     - With the lowest codes stepping near 2.6%, a count above 128 clearing the bit lets the result fall to 1.9397 MHz.
+     - high
+     - A count of 130 or more clears the trial bit, in the RTL, the model's search and the logic bench together.
+     - logic bench cases for counts of 129 and 130; a test that runs the RTL search and the model's search on the same tables; trimstep's worst calibrated error
+     - Met: logic bench failures = 0; the model and the RTL agree on every table; worst calibrated error 1.76%.
+   * - C3
+     - A segmented array exchanges as many units at its 7 to 8 step as the binary array and carries twice the sigma there.
+     - high
+     - No segmented array. The binary array of the specification.
+     - trimstep rows
+     - Met (R2).
+   * - C4
+     - A 6% end margin covers under 2 sigma of the untrimmed frequency's own mismatch.
+     - medium
+     - End margins from a fixed-seed run of the untrimmed frequency. Larger ring bias devices at the same W/L made the spread worse (doc/failures.rst), so the range covers it instead.
+     - untrimmed bench (30 samples at tt); ``make crossings``
+     - Met: sigma 4.3%. The margins are 16% at code 0 at ff, 1.62 V, 70 C, low passives and 17% at code 63 at ss, 1.98 V, 0 C, high passives, against 13% at 3 sigma.
+   * - C5
+     - Magic's flat extraction holds every drawn unit and dummy (516 devices), and the system bench's time follows the device count.
+     - medium
+     - Every bench simulates Magic's extraction with each group's parallel units merged into one kit device with ``mult`` and ``m`` and the tied-off dummies dropped, its wiring capacitance kept (``make extract``, scripts/merge_extracted.py, signoff's ``extracted`` key). The kit divides each mismatch draw by the root of ``mult``, so a merged group keeps the statistics of its summed current.
+     - the whole CI run
+     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 minutes on the merged one.
+
+Crossings
+---------
+
+``make crossings`` ran once on 2026-12-22, outside CI, on the drawn core (Magic's flat extraction) with the distribution mirror and ring as schematics. The four calibration runs that ran past signoff's 20-minute allowance on a loaded machine were run again with fewer beside them, after the drift windows were cut to 16 cycles. Every row holds at every crossing except temperature_drift, which is a stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Calibrated MHz
+     - Code
+     - Model against transistors, %
+     - Trim down, %
+     - Trim up, %
+     - Wake, us
+     - Supply change, %
+     - Start-up (1 us ramp), us
+     - Loop, dB
+     - Sleep, nA
+   * - ss, 1.98 V, 0 C, high passives
+     - 2.018
+     - 49
+     - 0.15
+     - 46.9
+     - 47.6
+     - 14.5
+     - 1.67
+     - 12.2
+     - -9.11
+     - 1.03
+   * - ss, 1.98 V, 0 C, low passives
+     - 2.024
+     - 26
+     - 0.13
+     - 47.4
+     - 48.9
+     - 11.1
+     - 1.81
+     - 9.2
+     - -8.97
+     - 1.03
+   * - ff, 1.62 V, 70 C, low passives
+     - 2.032
+     - 6
+     - 0.43
+     - 48.3
+     - 51.6
+     - 11.0
+     - 1.31
+     - 7.5
+     - -9.12
+     - 0.77
+   * - ff, 1.62 V, 70 C, high passives
+     - 2.012
+     - 21
+     - 0.43
+     - 47.6
+     - 49.4
+     - 14.6
+     - 1.27
+     - 10.6
+     - -9.25
+     - 0.77
+   * - ss, 1.62 V, 0 C, low passives
+     - 2.025
+     - 13
+     - 0.10
+     - 44.1
+     - 40.3
+     - 12.3
+     - 1.81
+     - 13.2
+     - -8.96
+     - 0.65
+   * - ff, 1.98 V, 70 C, high passives
+     - 2.018
+     - 45
+     - 0.23
+     - 48.3
+     - 51.7
+     - 14.8
+     - 1.27
+     - 12.5
+     - -9.29
+     - 1.07
+
+The drift over 0 to 70 C with the code held reads 18% to 33% at the crossings.
 
 Changes since the review
 ------------------------
@@ -90,3 +292,9 @@ The trim array steers each bit group with one switch pair whose width follows th
 suntrim_trim has a vss port after vdda, which the plan's port list lacked. The block makes its own code complements and returns the dumped units to ground, and both need it.
 
 EN low no longer sets the code to 100000, as case S1 requires. The code is loaded with 100000 when a search starts and by RST_N, so an abandoned search still restarts from 100000.
+
+The second cut draws the reference pair as 30 fingers of w = 1 um, l = 6 um on each side instead of units of the trim array. A finger carries 2.12 trim units at tt (2.02 to 2.19 over the corners), so a trim unit carries about 1/64 of the reference current, and the pair puts a sixth of the gate area of 64 units on vbp. The base is 38 units, below the 42 to 48 of the plan, because the measured untrimmed spread (4.4% sigma at tt) and the crossings asked for a range of about 2.7 to 1.
+
+suntrim_core lost its estimated wire capacitors once drawn, and every bench simulates its merged extraction. Device currents inside the core cannot be probed there, so the injector, pull-down and dump currents come from the refstate deck, which includes the schematic reference and trim array directly.
+
+The planted fault startup_armed_in_sleep changes the schematic and the layout script alike, because the sleep bench simulates the extracted core.

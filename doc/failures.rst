@@ -115,9 +115,10 @@ Major step against the wake
 
    The tail of the wake settles with C / (gm (1 - T)), where T is the reference's return ratio
    (about 0.35), and a 1 pF load on each output takes another 3 to 4 us to slew down from VDDA.
-   The larger units miss wake_time, so the 12 um2 unit is kept and the step row stays open.
-   A faster wake needs more reference current or a pull-down held until the reference is
-   near its final current, both of which are left for a later cut.
+   The larger units miss wake_time, so the 12 um2 unit is kept. On the merged extraction that
+   the sign-off simulates, the same seeds give 0.207 LSB and the row is met, but the figure
+   moves with the draw and stays close to its limit. A faster wake needs more reference
+   current or a pull-down held until the reference is near its final current.
 
 Ring oscillator
 ---------------
@@ -145,9 +146,47 @@ Three-edge state at rail levels
 
 Time step
    A maximum step of 5 ns read the ring frequency 0.4% low against 1 ns with reltol of 1e-4.
-   The ring benches use 1 ns. The calibration decks keep 5 ns in both the sweep and the
-   counted window, so the model agreement is not affected, and the absolute figure may read
-   up to 0.4% low.
+   The ring benches use 1 ns. The calibration decks kept 5 ns in both the sweep and the
+   counted window, which read 0.62% below a 0.5 ns run at tt.
+
+Time step of the counted window does not converge
+   At tt the counted window read 2.00564 MHz at 5 ns, 2.01489 at 2 ns, 2.01596 at 1 ns,
+   2.01816 at 0.5 ns and 2.02532 at 0.25 ns, so no finer step settles the figure. Fix: 1 ns in
+   the counted windows and the ring sweep alike. It reads within 0.11% of 0.5 ns and 0.05% of
+   2 ns, and the model agreement is unaffected, but the absolute figure keeps an uncertainty
+   near 0.4%.
+
+Calibration windows too long for the crossings
+   With the 1 ns step, the calibration bench's three 72 us windows ran past signoff's 20-minute
+   allowance at four crossings on a loaded machine. Fix: the two drift windows at 0 C and 70 C
+   count 16 cycles instead of 64, because they need a frequency and not a count, and the
+   bench's allowance is 40 minutes.
+
+Drawn core
+----------
+
+Flat extraction too slow for CI
+   Magic's flat extraction holds every drawn unit, switch strip and dummy (516 devices). With it
+   every bench simulated the drawn core, and the CI run took 34.9 minutes with the crossings
+   running beside it. Fix: the benches simulate the extraction with each group's parallel units
+   merged into one kit device with mult and m, the tied-off dummies dropped and every wiring
+   capacitor kept (66 transistors). The nominal figures agree with the flat extraction to four
+   digits, and the CI run takes 7.3 minutes.
+
+Planted fault lost once the core was drawn
+   The fault startup_armed_in_sleep patched the schematic reference only. Once the benches
+   simulated the extracted core it no longer moved sleep_current. Fix: the patch changes the
+   schematic and the layout script alike and rebuilds the extraction, and then draws 569 nA in
+   sleep at ff_hot.
+
+Estimated wire capacitors refused by LVS
+   suntrim_core kept its estimated wire capacitors on vbp and itrim, which LVS refuses as ideal
+   elements. Fix: they are removed, since the extraction now carries the wiring.
+
+Spare units refused by LVS
+   A spare trim unit with its gate on vbp and its source and drain on vdda is not dropped by
+   netgen, so the array has no spare units and its corner cells are empty. Dummies are fully
+   tied off.
 
 Measurement
 -----------

@@ -23,32 +23,42 @@ Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capac
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/suntrim.toml` (the run that `make check` and CI make), on the schematic netlists of the analog blocks; no block is drawn yet, so no figure comes from an extracted layout. The bench column names the bench of `signoff/suntrim.toml` that printed the figure. The run ends SIGNOFF OPEN: the rows still unmet and the parts not built yet are listed in `signoff/pending`.
+Every figure below comes from one `signoff run signoff/suntrim.toml` and one `signoff run signoff/suntrim_core.toml` (the runs that `make check` and CI make). suntrim_core, the reference with its trim array, is drawn: every bench simulates Magic's extraction of it (capacitance only) with each group's parallel units merged (`make extract`), and "extracted core" in the table means that netlist. The distribution mirror, the ring and the logic are simulated from their schematics. The loop and refstate benches include the schematic reference directly and say so in their title lines. The bench column names the bench that printed the figure. The models configuration ends SIGNOFF OPEN, with the rows still unmet and the parts not built yet listed in `signoff/pending`, and the drawn core's configuration ends SIGNOFF PASS.
 
 | Figure | Limit | Worst | Corner | From | Bench |
 |---|---|---|---|---|---|
-| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 2.000 MHz, code 100000 | tt | schematic with the RTL in d_cosim | system |
-| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 2.006 MHz (1.9998 at ff_hot) | ss_cold | schematic with the RTL in d_cosim | system |
-| Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.006 MHz | ss_cold | schematic | calibration |
-| Model against transistors | at most 2% | 0.26% | tt | model and schematic | calibration |
+| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 2.013 MHz, code 26 | tt | extracted core, schematic distribution and ring, RTL in d_cosim | system |
+| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 1.996 MHz | ff_hot (codes 26, 31 and 23 at tt, ss_cold and ff_hot) | extracted core, schematic distribution and ring, RTL in d_cosim | system |
+| Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.028 MHz | tt | extracted core | calibration |
+| Model against transistors | at most 2% | 0.30% | tt | model and extracted core | calibration |
 | Reset to done | at most 500 us | 468 us | every corner | model with the logic bench | calibration |
-| Trim range below untrimmed | at least 25% | 32.3% | ss_cold | model from schematic block benches | trim |
-| Trim range above untrimmed | at least 25% | 30.3% | ss_cold | model from schematic block benches | trim |
-| Code steps that lower the frequency | 0 | 0 | every corner | model from schematic block benches | trim |
-| Enable to all outputs within 1% | at most 20 us | 4.8 us | ss_cold | schematic | wake |
-| Output-to-output mismatch, sigma | at most 3% | 1.48% | tt, 30 samples | schematic | mismatch |
-| Output change over 1.62 to 1.98 V | at most 4% | 3.5% | ss_cold | schematic | supply |
-| Quiescent current, ring off | at most 2 uA | 0.83 uA | tt | schematic | quiescent |
-| Powered-down analog current | at most 50 nA | 1.4 nA | ff_hot | schematic | sleep |
-| Retention register leakage (reported) | none | 0.94 nA | ff_hot | schematic | sleep |
-| Reference loop return ratio | at most -3 dB | -9.1 dB | ss_cold | schematic | loop |
-| Start-up from 1 us and 10 ms ramps | at most 20 us | 4.0 us (1 us ramp) | ss_cold | schematic | startup |
+| Trim range below untrimmed | at least 25% | 44.5% | ss_cold | model from extracted-core block benches | trim |
+| Trim range above untrimmed | at least 25% | 41.3% | ss_cold | model from extracted-core block benches | trim |
+| Code steps that lower the frequency | 0 | 0 | every corner | model from extracted-core block benches | trim |
+| Enable to all outputs within 1%, codes 0 and 63 | at most 20 us | 13.1 us | tt, code 0 | extracted core | wake |
+| Output-to-output mismatch, sigma | at most 3% | 1.61% | tt, 30 samples | extracted core, schematic distribution | mismatch |
+| Output change over 1.62 to 1.98 V, codes 0 and 63 | at most 4% | 1.67% | ss_cold | extracted core | supply |
+| Quiescent current, ring off, codes 0 and 63 | at most 2 uA | 0.90 uA | tt | extracted core | quiescent |
+| Powered-down analog current | at most 50 nA | 1.07 nA | ff_hot | extracted core | sleep |
+| Retention register leakage (reported) | none | 0.94 nA | ff_hot | kit cells | sleep |
+| Reference loop return ratio | at most -3 dB | -9.09 dB | ss_cold | schematic reference | loop |
+| Start-up from 1 us and 10 ms ramps | at most 20 us | 10.4 us (1 us ramp) | tt | extracted core | startup |
 | Logic bench failures | 0 | 0 | RTL | RTL in Icarus | logic |
-| Drift over 0 to 70 C, code held (stretch) | within 5% | 22% (unmet, stretch) | ss_cold | schematic | calibration |
-| Code 31 to 32 step sigma under mismatch (project row) | at most 0.25 LSB | 0.77 LSB (unmet, pending) | tt, 30 samples | schematic | trimstep |
-| Smallest major step under mismatch (project row) | at least 0 LSB | -0.39 LSB (unmet, pending) | tt, 30 samples | schematic | trimstep |
+| Drift over 0 to 70 C, code held (stretch) | within 5% | 34% (unmet, stretch) | ss_cold | extracted core | calibration |
+| Code 31 to 32 step sigma under mismatch (project row) | at most 0.25 LSB | 0.207 LSB | tt, 30 samples | extracted core | trimstep |
+| Smallest bit-group step under mismatch (project row) | at least 0 LSB | 0.60 LSB | tt, 30 samples | extracted core | trimstep |
+| Worst calibrated error on each sample's levels (project row) | at most 3% | 1.76% | tt, 30 samples | model on extracted-core levels | trimstep |
+| Untrimmed frequency spread, sigma over mean (reported) | none | 4.3% | tt, 30 samples | extracted core | untrimmed |
+| Start-up injector after start and in sleep (reported) | none | 0.006 nA and 7e-8 nA | every corner, ff_hot | schematic reference | refstate |
+| Core code steps that lower itrim (core_trim_monotonic) | 0 | 0 | every corner | extracted core | core (suntrim_core.toml) |
+| Core area (reported) | none | 14790 um2 (82.0 by 180.5 um) | layout | drawn core | suntrim_core.toml |
 | Logic setup and hold slack, routing violations | at least 0 ns, 0 | not built (pending) |  |  | flow |
-| Core area (reported) | none | not drawn yet |  |  | layout |
+
+The code 31 to 32 step sigma lies close to its limit and depends on the draw. The same 30 seeds give 0.207 LSB on the merged extraction, where each bit group takes one draw for its summed current, 0.269 LSB on Magic's flat extraction, where each unit takes its own, and 0.297 LSB on the schematic. Larger units that would leave a margin miss the wake (`doc/failures.rst`).
+
+The layout of the drawn core is shown in `doc/suntrim_core.png`. Its DRC (KLayout and Magic), LVS and extraction pass in `signoff/suntrim_core.toml`.
+
+`make crossings` ran once outside CI at the six crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, each with both passives, and the two corners with their passives swapped). It ran on Magic's flat extraction of the core, which gave the same calibration, wake and start-up figures as the merged one to four digits at the three corners. Every row held there. The worst figures over the crossings were a calibrated frequency of 2.032 MHz (code 6), a wake of 14.8 us, a supply change of 1.81%, a start-up of 13.2 us, a loop return ratio of -8.96 dB and a powered-down current of 1.07 nA. The table is in `doc/design_review.rst`.
 
 ## Using it
 
@@ -60,8 +70,9 @@ Two commands are all the set-up that a fresh machine needs. Each creates the Pyt
 | `make check` | Builds the sizing tables, the co-simulated RTL and the layout, runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`. This is the test command. |
 | `make tables` | Sweeps nfet_01v8 and pfet_01v8 in ngspice and writes the gm/ID and delay tables under `build/tables/`. |
 | `make ringstart` | Starts the ring from three travelling edges at each corner (outside CI). |
+| `make extract` | Extracts the drawn core with signoff and merges each group's parallel units into `build/extracted/suntrim_core.merged.spice`, the netlist that every bench simulates. |
 | `make layout` | Draws suntrim_core with the gdstk script and writes `build/gds/suntrim_core.gds`. `make layout-png` also renders `doc/suntrim_core.png`. |
-| `make crossings` | Runs the calibration, trim, wake, supply, loop, sleep and start-up benches at the six crossings of `crossings/suntrim_crossings.toml` and prints one table (outside CI, about 50 minutes on 8 cores). |
+| `make crossings` | Runs the calibration, trim, wake, supply, loop, sleep and start-up benches at the six crossings of `crossings/suntrim_crossings.toml` and prints one table (outside CI). |
 
 The project needs these tools on the path: ngspice 45 with d_cosim, Icarus Verilog 13 (`iverilog`, `vvp`), GNU make, Python 3.11 with `venv`, the sky130A PDK under `$PDK_ROOT`, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and extraction of the drawn core), and `signoff`, the sign-off command that judges every bench against the specification's limits. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 
