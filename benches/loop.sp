@@ -1,4 +1,4 @@
-* reference loop return ratio
+suntrim reference loop return ratio, on the schematic reference included directly
 .include $ROOT/analog/suntrim_bmref.spice
 .include $ROOT/analog/suntrim_trim.spice
 
