@@ -136,7 +136,7 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
      - low
      - A 1 ns step in the counted window and the ring sweep (doc/failures.rst).
      - calibration bench
-     - Done. 1 ns reads within 0.11% of 0.5 ns and 0.05% of 2 ns at tt. Finer steps do not converge, so the absolute figure keeps an uncertainty near 0.4%.
+     - Done. At tt with reltol = 1e-5 the window reads 2.0279, 2.0281 and 2.0281 MHz at 1, 0.5 and 0.25 ns, and the bench's 1 ns run reads 2.0282 MHz, within 0.01% of them.
    * - R8
      - A 1 us supply ramp at ss_cold drives each output to about 1.6 uA, 8 times its final value, for about 1 us. No row limits it.
      - low

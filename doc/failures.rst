@@ -149,12 +149,13 @@ Time step
    The ring benches use 1 ns. The calibration decks kept 5 ns in both the sweep and the
    counted window, which read 0.62% below a 0.5 ns run at tt.
 
-Time step of the counted window does not converge
-   At tt the counted window read 2.00564 MHz at 5 ns, 2.01489 at 2 ns, 2.01596 at 1 ns,
-   2.01816 at 0.5 ns and 2.02532 at 0.25 ns, so no finer step settles the figure. Fix: 1 ns in
-   the counted windows and the ring sweep alike. It reads within 0.11% of 0.5 ns and 0.05% of
-   2 ns, and the model agreement is unaffected, but the absolute figure keeps an uncertainty
-   near 0.4%.
+Time step of the counted window
+   At tt, on the first cut, the counted window read 2.00564 MHz at 5 ns, 2.01489 at 2 ns,
+   2.01596 at 1 ns, 2.01816 at 0.5 ns and 2.02532 at 0.25 ns. The figures walk with the step
+   because the default reltol leaves a truncation error of its own. With reltol = 1e-5 the
+   second cut's window at tt reads 2.02785 MHz at 1 ns, 2.02806 at 0.5 ns and 2.02810 at
+   0.25 ns, and the default reltol at 1 ns reads 2.02821, within 0.01% of those. Fix: 1 ns in
+   the counted windows and the ring sweep alike, which reads the ring within 0.1%.
 
 Calibration windows too long for the crossings
    With the 1 ns step, the calibration bench's three 72 us windows ran past signoff's 20-minute
