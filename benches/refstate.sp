@@ -12,11 +12,11 @@ vc3 code3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vc4 code4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vc5 code5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 
-* reference and trim array wired as in suntrim_core
+* reference and trim array wired as in suntrim_core, with estimated wiring
 xreference vdda 0 en vbp vbn suntrim_bmref
 xtrim vdda dump en code0 code1 code2 code3 code4 code5 vbp itrim suntrim_trim
-cvbp vbp 0 100f $ est. wire, as in suntrim_core
-citrim itrim 0 50f $ est. wire, as in suntrim_core
+cvbp vbp 0 100f $ est. wire
+citrim itrim 0 50f $ est. wire
 
 * the array returns its dumped units through its vss pin, where only the leakage of its
 * code inverters joins them
