@@ -172,7 +172,7 @@ Flat extraction too slow for CI
    running beside it. Fix: the benches simulate the extraction with each group's parallel units
    merged into one kit device with mult and m, the tied-off dummies dropped and every wiring
    capacitor kept (66 transistors). The nominal figures agree with the flat extraction to four
-   digits, and the CI run takes 7.3 minutes.
+   digits, and the CI run takes 7 to 8 minutes.
 
 Planted fault lost once the core was drawn
    The fault startup_armed_in_sleep patched the schematic reference only. Once the benches
