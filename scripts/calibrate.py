@@ -19,9 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RING_CURRENTS_NA = [150, 180, 210, 240, 270, 300, 330, 360]
 DRIFT_TEMPS = (0, 70)
 DRIFT_CYCLES = 16
-# largest transient step of the ring sweep and the counted windows. At tt a 5 ns step reads
-# the ring 0.5% low and 2 ns 0.16% low against 0.5 ns, while 1 ns is within 0.11% at half
-# the run time of 0.5 ns.
+# largest transient step of the ring sweep and the counted windows. At tt 1 ns reads within
+# 0.01% of 0.5 ns and 0.25 ns run with reltol = 1e-5, while 5 ns reads the ring 0.6% low.
 RING_STEP = "1n"
 
 
@@ -86,14 +85,13 @@ vo o0 0 0.7
     return parse_points(output, model.CODES)
 
 
-def ring_sweep(corner, step=None):
+def ring_sweep(corner):
     """Ring frequency against the current into the distribution mirror."""
     vdd = corner.vdd
-    step = step or RING_STEP
     steps = []
     for point, current in enumerate(RING_CURRENTS_NA):
         steps.append(f"""alter iin dc={current}n
-tran {step} 16u
+tran {RING_STEP} 16u
 meas tran t3 when v(ring_clk)={vdd / 2} rise=3
 meas tran t13 when v(ring_clk)={vdd / 2} rise=13
 let f = 10 / (t13 - t3)
@@ -126,10 +124,9 @@ def parse_points(output, count):
     return np.array([values[k] for k in range(count)])
 
 
-def counted_window(corner, code, temp=None, name="window", step=None, cycles=model.WINDOW_CYCLES):
+def counted_window(corner, code, temp=None, name="window", cycles=model.WINDOW_CYCLES):
     """The analog top at a fixed code: ring preset, 8 cycles to settle, one 64-cycle window."""
     vdd = corner.vdd
-    step = step or RING_STEP
     settle_at = 5e-6
     start = settle_at + model.SETTLE_CYCLES / model.CLOCK_HZ
     stop = start + cycles / model.CLOCK_HZ
@@ -148,7 +145,7 @@ xl2 o2 o2 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd
 xl3 o3 o3 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .control
 save ring_clk
-tran {step} {stop + 1e-6}
+tran {RING_STEP} {stop + 1e-6}
 wrdata {name}.dat v(ring_clk)
 .endc"""
     ngspice(corner, name, corner.deck(f"* counted window at code {code}", body, temp))
