@@ -32,6 +32,15 @@ EN-after-DONE case hung
    edge, so the case waited for the watchdog. Fix: the check runs 0.3 ns after each edge and
    delays from there.
 
+Icarus co-simulation deadlocked
+   One whole-circuit run at ff_hot hung with no CPU time for half an hour. Its two threads,
+   ngspice in the Icarus shim's step and vvp in its own thread, each waited on a condition
+   variable for the other, which the shim's handshake allows. The same bench had passed at
+   every corner in earlier runs. Fix: d_cosim runs the logic as a Verilator model
+   (vlnggen, with a wrapper of one input vector and one output vector), whose shim has no
+   second thread. It found the same codes and frequencies at the three corners and runs the
+   logic about four times faster. The logic bench still runs in Icarus.
+
 Environment variable in the co-simulation path
    ngspice does not expand an environment variable inside d_cosim's ``sim_args``, so the
    compiled logic was not found and the outputs stayed stuck with only a warning. Fix: the

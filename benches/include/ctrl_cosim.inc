@@ -1,6 +1,6 @@
-* suntrim_ctrl in d_cosim (Icarus), compiled by make rtl
+* suntrim_ctrl in d_cosim (Verilator), compiled by make rtl
 .subckt suntrim_ctrl_cosim clk rst_n en ring_clk code0 code1 code2 code3 code4 code5
-+ done ring_en ring_run vdd vss vdd=1.8 vvp="$ROOT/build/rtl/suntrim_ctrl.vvp"
++ done ring_en ring_run vdd vss vdd=1.8 model="$ROOT/build/rtl/suntrim_ctrl_cosim.so"
 
 * input comparators at half supply
 * in_low equal to in_high keeps unknown states out of the RTL, where a 0-x-1
@@ -9,10 +9,10 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(en vss) %vd(ring_clk vss)]
 + [d_clk d_rst_n d_en d_ring_clk] ctrl_in
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-* logic, outputs in port order with code MSB first
+* logic: inputs clk, rst_n, en, ring_clk, then outputs with code MSB first
 actrl [d_clk d_rst_n d_en d_ring_clk]
-+ [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_ring_en d_ring_run] ctrl_vvp
-.model ctrl_vvp d_cosim simulation="ivlng" sim_args=[{vvp}]
++ [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_ring_en d_ring_run] ctrl_model
+.model ctrl_model d_cosim simulation={model}
 
 * output drivers
 aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_ring_en d_ring_run]
