@@ -1,6 +1,6 @@
 * suntrim_ctrl in d_cosim (Verilator), compiled by make rtl
 .subckt suntrim_ctrl_cosim clk rst_n en ring_clk code0 code1 code2 code3 code4 code5
-+ done ring_en ring_run vdd vss vdd=1.8 model="$ROOT/build/rtl/suntrim_ctrl_cosim.so"
++ done ring_en ring_run vdd vss vdd=1.8
 
 * input comparators at half supply
 * in_low equal to in_high keeps unknown states out of the RTL, where a 0-x-1
@@ -12,7 +12,9 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(en vss) %vd(ring_clk vss)]
 * logic: inputs clk, rst_n, en, ring_clk, then outputs with code MSB first
 actrl [d_clk d_rst_n d_en d_ring_clk]
 + [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_ring_en d_ring_run] ctrl_model
-.model ctrl_model d_cosim simulation={model}
+* the path stays a quoted literal, because ngspice lowercases a string parameter and the
+* library would not be found in a folder with capitals
+.model ctrl_model d_cosim simulation="$ROOT/build/rtl/suntrim_ctrl_cosim.so"
 
 * output drivers
 aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_ring_en d_ring_run]
