@@ -298,3 +298,5 @@ The second cut draws the reference pair as 30 fingers of w = 1 um, l = 6 um on e
 suntrim_core lost its estimated wire capacitors once drawn, and every bench simulates its merged extraction. Device currents inside the core cannot be probed there, so the injector, pull-down and dump currents come from the refstate deck, which includes the schematic reference and trim array directly.
 
 The planted fault startup_armed_in_sleep changes the schematic and the layout script alike, because the sleep bench simulates the extracted core.
+
+The system bench runs the control logic in d_cosim as a Verilator model instead of Icarus, because the Icarus shim's two threads deadlocked in one whole-circuit run (doc/failures.rst). The logic bench and the model's reset-to-done run stay in Icarus.
