@@ -16,6 +16,7 @@ import model  # noqa: E402
 import waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
 RING_CURRENTS_NA = [150, 180, 210, 240, 270, 300, 330, 360]
 DRIFT_TEMPS = (0, 70)
 DRIFT_CYCLES = 16
@@ -36,14 +37,27 @@ class Corner:
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
 
-    def deck(self, title, body, temp=None):
+    def deck(self, name, values, temp=None):
+        """A deck of benches/model/ with the corner's header, the netlists and the analog top after its title."""
         header = self.header
         if temp is not None:
             header, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
             if count != 1:
                 raise RuntimeError("the corner header has no single .temp line")
+        title, _, body = fill(DECKS / f"{name}.sp", {"vdd": self.vdd, **values}).partition("\n")
         top = (ROOT / "analog" / "suntrim_analog.spice").read_text()
-        return f"{title}\n{header}\n{self.netlist}\n{top}\n{body}\n.end\n"
+        return f"{title}\n{header}\n{self.netlist}\n{top}\n{body}"
+
+
+def fill(path, values):
+    """The deck's text with every {name} of `values` replaced; a name that the deck lacks is an error."""
+    text = path.read_text()
+    for key, value in values.items():
+        token = "{" + key + "}"
+        if token not in text:
+            raise RuntimeError(f"{path.name} has no {token}")
+        text = text.replace(token, str(value))
+    return text
 
 
 def ngspice(corner, name, text):
@@ -61,55 +75,17 @@ def levels(code, vdd):
     return [vdd if (code >> k) & 1 else 0.0 for k in range(model.BITS)]
 
 
-def code_sources(code, vdd):
-    return "\n".join(f"vc{k} code{k} 0 {level}" for k, level in enumerate(levels(code, vdd)))
-
-
 def trim_sweep(corner):
     """itrim of the core into the distribution mirror, at every code."""
-    vdd = corner.vdd
-    steps = []
-    for code in range(model.CODES):
-        alters = "\n".join(f"alter vc{k} dc={level}" for k, level in enumerate(levels(code, vdd)))
-        steps.append(f"{alters}\nop\nlet itrim = i(vmt)\necho \"point {code} $&itrim\"")
-    body = f"""vdda vdda 0 {vdd}
-ven en 0 {vdd}
-{code_sources(0, vdd)}
-xcore vdda 0 en code0 code1 code2 code3 code4 code5 itrim suntrim_core
-vmt itrim itrim_load 0
-xdist vdda 0 en 0 itrim_load o0 o1 o2 o3 ir suntrim_dist
-vo o0 0 0.7
-.control
-""" + "\n".join(steps) + "\n.endc"
-    output = ngspice(corner, "trim", corner.deck("* trim sweep", body))
+    output = ngspice(corner, "trim", corner.deck("trim", {}))
     return parse_points(output, model.CODES)
 
 
 def ring_sweep(corner):
     """Ring frequency against the current into the distribution mirror."""
-    vdd = corner.vdd
-    steps = []
-    for point, current in enumerate(RING_CURRENTS_NA):
-        steps.append(f"""alter iin dc={current}n
-tran {RING_STEP} 16u
-meas tran t3 when v(ring_clk)={vdd / 2} rise=3
-meas tran t13 when v(ring_clk)={vdd / 2} rise=13
-let f = 10 / (t13 - t3)
-echo "point {point} $&f"
-reset""")
-    body = f"""vdda vdda 0 {vdd}
-ven en 0 {vdd}
-iin vdda itrim 250n
-xdist vdda 0 en en itrim o0 o1 o2 o3 iring suntrim_dist
-xring vdda 0 run iring ring_clk suntrim_ring
-vrun run_src 0 pwl(0 0 1u 0 1.002u {vdd})
-rrun run_src run 1k
-cw run 0 5f
-cl ring_clk 0 5f
-vo o0 0 0.7
-.control
-""" + "\n".join(steps) + "\n.endc"
-    output = ngspice(corner, "ring", corner.deck("* ring sweep", body))
+    values = {"currents": " ".join(f"{current}n" for current in RING_CURRENTS_NA),
+              "step": RING_STEP, "threshold": corner.vdd / 2}
+    output = ngspice(corner, "ring", corner.deck("ring", values))
     return parse_points(output, len(RING_CURRENTS_NA))
 
 
@@ -130,25 +106,10 @@ def counted_window(corner, code, temp=None, name="window", cycles=model.WINDOW_C
     settle_at = 5e-6
     start = settle_at + model.SETTLE_CYCLES / model.CLOCK_HZ
     stop = start + cycles / model.CLOCK_HZ
-    body = f"""vdda vdda 0 {vdd}
-vload vload 0 {vdd}
-ven en 0 {vdd}
-{code_sources(code, vdd)}
-vre ring_en 0 {vdd}
-vrun run_src 0 pwl(0 0 {settle_at} 0 {settle_at + 2e-9} {vdd})
-rrun run_src run 1k
-xa vdda 0 en ring_en run code0 code1 code2 code3 code4 code5 o0 o1 o2 o3 ring_clk suntrim_analog
-cl ring_clk 0 5f
-xl0 o0 o0 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xl1 o1 o1 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xl2 o2 o2 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xl3 o3 o3 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.control
-save ring_clk
-tran {RING_STEP} {stop + 1e-6}
-wrdata {name}.dat v(ring_clk)
-.endc"""
-    ngspice(corner, name, corner.deck(f"* counted window at code {code}", body, temp))
+    values = {f"code{k}": level for k, level in enumerate(levels(code, vdd))}
+    values.update({"settle_at": settle_at, "run_at": settle_at + 2e-9, "step": RING_STEP,
+                   "stop": stop + 1e-6, "name": name})
+    ngspice(corner, name, corner.deck("window", values, temp))
     time, (ring_clk,) = waves.read_wrdata(corner.folder / f"{name}.dat", 1)
     edges = waves.crossings(time, ring_clk, vdd / 2)
     count = int(np.sum((edges >= start) & (edges < stop)))
@@ -175,18 +136,19 @@ def reset_to_done(corner, frequencies):
 
 
 def block_model(corner):
-    """itrim at every code, the ring sweep and the ring fitted to it."""
+    """The trim array and the ring, each fitted to its block bench at this corner."""
     itrim = trim_sweep(corner)
     ring_f = ring_sweep(corner)
-    ring = model.Ring.fit(np.array(RING_CURRENTS_NA) * 1e-9, ring_f)
-    return itrim, ring_f, ring
+    currents = np.array(RING_CURRENTS_NA) * 1e-9
+    return itrim, model.TrimArray.fit(itrim), ring_f, model.Ring.fit(currents, ring_f)
 
 
 def calibrate(corner):
-    itrim, ring_f, ring = block_model(corner)
-    frequencies = ring.frequency(itrim)
+    itrim, trim, ring_f, ring = block_model(corner)
+    frequencies = ring.frequency(trim.currents())
     code = model.search(lambda c: frequencies[c])
     f_model = float(frequencies[code])
+    sweep = model.step_sweep(frequencies)
     count, f_window = counted_window(corner, code)
     # the drift needs a frequency, not a count, so its windows are cut short to save run time
     drift = [counted_window(corner, code, temp, f"window_{temp}c", cycles=DRIFT_CYCLES)[1] for temp in DRIFT_TEMPS]
@@ -200,7 +162,18 @@ def calibrate(corner):
         "logic_code": logic_code,
         "window_count": count,
         "model_mhz": f_model * 1e-6,
+        "sweep_low_mhz": sweep["low_hz"] * 1e-6,
+        "sweep_high_mhz": sweep["high_hz"] * 1e-6,
+        "sweep_low_code": sweep["low_code"],
+        "sweep_high_code": sweep["high_code"],
+        "sweep_step_pct": sweep["step_pct"],
         "untrimmed_mhz": float(frequencies[model.START_CODE]) * 1e-6,
+        "unit_na": trim.unit * 1e9,
+        "base_units": trim.base,
+        **{f"group{k}_error_pct": 100 * float(e) for k, e in enumerate(trim.errors)},
+        "trim_fit_error_pct": trim.worst_residual_pct(itrim),
+        "ring_charge_fc": ring.charge * 1e15,
+        "ring_fixed_ns": ring.fixed * 1e9,
         "ring_fit_error_pct": ring.worst_error_pct(np.array(RING_CURRENTS_NA) * 1e-9, ring_f),
         "itrim_code32_na": float(itrim[model.START_CODE]) * 1e9,
     }
@@ -208,8 +181,8 @@ def calibrate(corner):
 
 
 def trim_range(corner):
-    """Trim range and monotonicity of the ring frequency over the 64 codes."""
-    itrim, _, ring = block_model(corner)
+    """Trim range and monotonicity of the ring frequency over the 64 codes, on the measured currents."""
+    itrim, _, _, ring = block_model(corner)
     figures = model.trim_figures(ring.frequency(itrim))
     figures["untrimmed_mhz"] = float(ring.frequency(itrim[model.START_CODE])) * 1e-6
     figures["smallest_step_pct"] = float(np.min(np.diff(itrim) / itrim[1:])) * 100

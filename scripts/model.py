@@ -1,4 +1,10 @@
-"""Behavioural model of the Suntrim calibration: trim steps, ring frequency and the search."""
+"""Model of the Suntrim calibration: trim steps, ring period, the counted window and the search.
+
+    trim array     I(code) = Iu (B + sum_k c_k 2^k (1 + e_k))
+    ring           T(I) = Q / I + t0
+    window         count = floor(64 us / T + phase)
+    search         from the top bit, a count of 130 or more clears the trial bit
+"""
 
 import math
 from dataclasses import dataclass
@@ -19,13 +25,52 @@ PRESET_CYCLES = 2
 SETTLE_CYCLES = 8
 READ_CYCLES = 2
 
-# ring frequency against current near its operating point
+# slope of log f against log I near 2 MHz, from T = Q / I + t0 over the corners
 RING_CURRENT_EXPONENT = 1.06
+
+
+def bits(code):
+    return np.array([(code >> k) & 1 for k in range(BITS)], dtype=float)
+
+
+@dataclass
+class TrimArray:
+    """I(code) = Iu (B + sum_k c_k 2^k (1 + e_k)).
+
+    Iu is the mean unit current over the 63 switched units, B the base in units, and e_k the
+    error of bit group k against its 2^k units.
+    """
+
+    unit: float
+    base: float
+    errors: np.ndarray
+
+    @classmethod
+    def fit(cls, currents):
+        currents = np.asarray(currents, dtype=float)
+        if currents.shape != (CODES,) or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+            raise ValueError(f"a trim fit needs {CODES} positive currents")
+        unit = (currents[-1] - currents[0]) / (CODES - 1)
+        if unit <= 0:
+            raise ValueError("the current at code 63 is not above that at code 0")
+        weights = 2.0 ** np.arange(BITS)
+        groups = currents[(1 << np.arange(BITS))] - currents[0]
+        return cls(float(unit), float(currents[0] / unit), groups / (unit * weights) - 1)
+
+    def current(self, code):
+        weights = 2.0 ** np.arange(BITS) * (1 + self.errors)
+        return self.unit * (self.base + float(bits(code) @ weights))
+
+    def currents(self):
+        return np.array([self.current(code) for code in range(CODES)])
+
+    def worst_residual_pct(self, currents):
+        return float(np.max(np.abs(self.currents() / np.asarray(currents, dtype=float) - 1)) * 100)
 
 
 @dataclass
 class Ring:
-    """Period of a current-starved ring: T = Q / I + t0.
+    """T = Q / I + t0.
 
     Q is the charge moved per period (N C (2 VDD - Vtn' - |Vtp'|)) and t0 the part of the
     period that the current does not set (the squaring stage and the switching edges).
@@ -43,8 +88,11 @@ class Ring:
         charge, fixed = np.polyfit(1 / currents, periods, 1)
         return cls(float(charge), float(fixed))
 
+    def period(self, current):
+        return self.charge / np.asarray(current, dtype=float) + self.fixed
+
     def frequency(self, current):
-        return 1 / (self.charge / np.asarray(current, dtype=float) + self.fixed)
+        return 1 / self.period(current)
 
     def worst_error_pct(self, currents, frequencies):
         model = self.frequency(currents)
@@ -68,6 +116,42 @@ def search(frequency_of_code, phase=0.0):
         if window_count(frequency_of_code(trial), phases[step]) < CLEAR_COUNT:
             code = trial
     return code
+
+
+def phase_set(phases=16, draws=32, seed=7):
+    """Window phases for a sweep: one phase shared by every step, then independent draws for each step."""
+    shared = [np.full(BITS, p) for p in np.arange(phases) / phases]
+    drawn = list(np.random.default_rng(seed).random((draws, BITS)))
+    return shared + drawn
+
+
+def step_sweep(frequencies, points=48, phases=None):
+    """Calibrated frequency while the untrimmed frequency moves across one whole trim step.
+
+    Every code's frequency is scaled by (1 + s) ** u for u in [0, 1), where s is the step
+    above the code that the unscaled search finds, and the search runs at every window
+    phase of the set. Returns the lowest and highest calibrated frequency and their codes.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (CODES,) or np.any(frequencies <= 0):
+        raise ValueError(f"expected {CODES} positive frequencies")
+    phases = phase_set() if phases is None else phases
+    found = search(lambda c: frequencies[c])
+    above = min(found + 1, CODES - 1)
+    step = frequencies[above] / frequencies[above - 1] - 1
+    if step <= 0:
+        raise ValueError(f"the step above code {above - 1} is not positive")
+
+    results = []
+    for u in np.arange(points) / points:
+        scaled = frequencies * (1 + step) ** u
+        for phase in phases:
+            code = search(lambda c: scaled[c], phase)
+            results.append((scaled[code], code))
+    low = min(results)
+    high = max(results)
+    return {"low_hz": low[0], "low_code": low[1], "high_hz": high[0], "high_code": high[1],
+            "step_pct": 100 * step}
 
 
 def calibrated_error_pct(levels, points=200, phases=8):

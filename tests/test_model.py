@@ -103,3 +103,99 @@ def test_parse_points_in_order_and_complete():
 def test_corner_needs_signoff_environment():
     with pytest.raises(RuntimeError):
         calibrate.Corner({})
+
+
+def array_currents(unit=4e-9, base=38, errors=(0, 0, 0, 0, 0, 0)):
+    weights = 2.0 ** np.arange(6) * (1 + np.asarray(errors, dtype=float))
+    return np.array([unit * (base + model.bits(code) @ weights) for code in range(64)])
+
+
+def test_trim_fit_recovers_unit_base_and_group_errors():
+    errors = (0.02, -0.01, 0.0, 0.005, -0.003, 0.001)
+    currents = array_currents(errors=errors)
+    trim = model.TrimArray.fit(currents)
+    # Iu is the mean over the 63 switched units, so the errors come back relative to it
+    mean = 1 + np.dot(2.0 ** np.arange(6), errors) / 63
+    assert trim.unit == pytest.approx(4e-9 * mean, rel=1e-9)
+    assert trim.base == pytest.approx(38 / mean, rel=1e-9)
+    assert trim.errors == pytest.approx((1 + np.array(errors)) / mean - 1, abs=1e-12)
+    assert trim.worst_residual_pct(currents) < 1e-9
+    assert trim.current(32) == pytest.approx(currents[32], rel=1e-12)
+
+
+def test_trim_fit_sees_a_short_top_group():
+    # bit 5 two units short: the 31 to 32 step reverses
+    currents = array_currents(errors=(0, 0, 0, 0, 0, -2 / 32))
+    trim = model.TrimArray.fit(currents)
+    assert trim.errors[5] < -0.03
+    assert trim.current(32) < trim.current(31)
+
+
+def test_trim_fit_refuses_bad_input():
+    with pytest.raises(ValueError):
+        model.TrimArray.fit(np.ones(63))
+    with pytest.raises(ValueError):
+        model.TrimArray.fit(array_currents()[::-1])
+    garbled = array_currents()
+    garbled[7] = np.nan
+    with pytest.raises(ValueError):
+        model.TrimArray.fit(garbled)
+
+
+def test_ring_period_is_charge_over_current_plus_fixed():
+    ring = model.Ring(100e-15, 50e-9)
+    assert ring.period(200e-9) == pytest.approx(550e-9)
+    assert ring.frequency(200e-9) == pytest.approx(1 / 550e-9)
+
+
+def test_step_sweep_on_a_linear_array():
+    # 2 MHz at code 26 of an array of 38 base units, 1.6% step near there
+    frequencies = 2e6 * (38 + np.arange(64)) / (38 + 26)
+    sweep = model.step_sweep(frequencies)
+    assert sweep["step_pct"] == pytest.approx(100 / 64, rel=1e-6)
+    # a count of 130 clears, so the result never exceeds 130/64 MHz and stays within a step below 2.0156
+    assert sweep["high_hz"] < 130 / 64 * 1e6
+    assert sweep["high_hz"] > 2.0e6
+    assert sweep["low_hz"] > 2.0156e6 / 1.017
+    assert sweep["low_hz"] < 2.0e6
+
+
+def test_step_sweep_low_and_high_are_ordered_whatever_the_scale():
+    frequencies = 2e6 * (38 + np.arange(64)) / (38 + 40)
+    for scale in (0.9, 1.1):
+        sweep = model.step_sweep(scale * frequencies)
+        assert sweep["low_hz"] < sweep["high_hz"]
+
+
+def test_step_sweep_refuses_bad_input():
+    with pytest.raises(ValueError):
+        model.step_sweep(np.ones(10))
+    falling = 2e6 * (100 - np.arange(64)) / 70
+    with pytest.raises(ValueError):
+        model.step_sweep(falling)
+
+
+def test_phase_set_is_fixed():
+    first = model.phase_set()
+    second = model.phase_set()
+    assert len(first) == 48
+    assert all(np.array_equal(a, b) for a, b in zip(first, second))
+    assert all(p.shape == (6,) for p in first)
+
+
+def test_fill_replaces_named_tokens_and_refuses_a_missing_one(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\nvdda vdda 0 {vdd}\nr1 a b {2*rload}\n")
+    assert calibrate.fill(deck, {"vdd": 1.8}) == "* title\nvdda vdda 0 1.8\nr1 a b {2*rload}\n"
+    with pytest.raises(RuntimeError):
+        calibrate.fill(deck, {"vdd": 1.8, "step": "1n"})
+
+
+def test_model_decks_have_every_token_that_the_script_fills():
+    values = {"trim": {"vdd": 1.8},
+              "ring": {"vdd": 1.8, "currents": "250n", "step": "1n", "threshold": 0.9},
+              "window": {"vdd": 1.8, "settle_at": 5e-6, "run_at": 5.002e-6, "step": "1n", "stop": 8e-5,
+                         "name": "window", **{f"code{k}": 0 for k in range(6)}}}
+    for name, fills in values.items():
+        text = calibrate.fill(calibrate.DECKS / f"{name}.sp", fills)
+        assert "{vdd}" not in text and text.startswith("* ")
