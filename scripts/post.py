@@ -52,10 +52,14 @@ def startup(folder):
     time, (i0, i1, i2, i3, vbp, vdda) = waves.read_wrdata(folder / "startup.dat", 6)
     top = vdda[-1]
     start = time[np.nonzero(vdda >= top - 1e-3)[0][0]]
+    final = float(np.mean([i0[-1], i1[-1], i2[-1], i3[-1]]))
+    peak = float(np.max([i0, i1, i2, i3]))
     return {
         "settle_us": 1e6 * waves.worst_settle(time, [i0, i1, i2, i3], start),
         "vbp_settle_us": 1e6 * waves.settle_time(time, vbp, start),
-        "iout_na": 1e9 * float(np.mean([i0[-1], i1[-1], i2[-1], i3[-1]])),
+        "iout_na": 1e9 * final,
+        "peak_na": 1e9 * peak,
+        "peak_ratio": peak / final,
     }
 
 

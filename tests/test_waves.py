@@ -220,3 +220,32 @@ def test_system_without_done_fails(tmp_path):
     write_wrdata(tmp_path / "system.dat", time, [flat] * 10)
     with pytest.raises(ValueError):
         post.system(tmp_path)
+
+
+def write_startup(path, peak_output, peak):
+    """A 1 us ramp, then every output settling to 250 nA; one of them overshoots to `peak`."""
+    time = np.linspace(0, 60e-6, 60001)
+    vdda = np.minimum(time / 1e-6, 1.0) * 1.8
+    currents = []
+    for k in range(4):
+        current = first_order(time, 1e-6, 2e-6, 0.0, 250e-9)
+        if k == peak_output:
+            current = current + (peak - 250e-9) * np.exp(-((time - 20e-6) / 0.3e-6) ** 2)
+        currents.append(current)
+    vbp = first_order(time, 1e-6, 1e-6, 1.8, 0.8)
+    write_wrdata(path, time, currents + [vbp, vdda])
+
+
+@pytest.mark.parametrize("peak_output", [0, 3])
+def test_startup_peak_from_any_output(tmp_path, peak_output):
+    write_startup(tmp_path / "startup.dat", peak_output, 1.6e-6)
+    figures = post.startup(tmp_path)
+    assert figures["peak_na"] == pytest.approx(1600, rel=0.02)
+    assert figures["peak_ratio"] == pytest.approx(6.4, rel=0.02)
+    assert figures["iout_na"] == pytest.approx(250, rel=1e-3)
+
+
+def test_startup_garbled_record_fails(tmp_path):
+    (tmp_path / "startup.dat").write_text("0 0 0\n")
+    with pytest.raises(ValueError):
+        post.startup(tmp_path)
