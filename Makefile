@@ -12,7 +12,7 @@ empty :=
 space := $(empty) $(empty)
 CROSSING_LIST := $(subst $(space),$(comma),$(strip $(CROSSINGS)))
 
-.PHONY: all venv tables test calibrate check ringstart crossings layout layout-png extract clean
+.PHONY: all venv tables test calibrate check ringstart crossings layout layout-png extract area clean
 
 all: tables rtl
 
@@ -38,6 +38,10 @@ layout: $(VENV)/.stamp
 extract: layout
 	signoff extract -D core_netlist= signoff/suntrim_core.toml
 	$(PYTHON) scripts/merge_extracted.py build/extracted/suntrim_core.spice build/extracted/suntrim_core.merged.spice
+
+# gate area of each schematic block and the drawn core's bounding box
+area: layout
+	$(PYTHON) scripts/area.py --gds build/gds/suntrim_core.gds
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/suntrim_core.gds doc/suntrim_core.png
