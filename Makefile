@@ -12,7 +12,7 @@ empty :=
 space := $(empty) $(empty)
 CROSSING_LIST := $(subst $(space),$(comma),$(strip $(CROSSINGS)))
 
-.PHONY: all venv tables test calibrate check ringstart crossings layout layout-png extract clean
+.PHONY: all venv tables test calibrate check ringstart crossings layout layout-png extract flow clean
 
 all: tables rtl
 
@@ -65,6 +65,10 @@ crossings: $(VENV)/.stamp tables rtl extract
 
 check: $(VENV)/.stamp tables rtl extract test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the logic through the stock OpenROAD flow at the slow and fast corners
+flow: $(VENV)/.stamp
+	sh flow/run.sh
 
 clean:
 	rm -rf build
