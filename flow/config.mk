@@ -10,7 +10,7 @@ LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export ABC_CLOCK_PERIOD_IN_PS = 50000
+export ABC_CLOCK_PERIOD_IN_PS = 20000
 export HOLD_SLACK_MARGIN = 0.1
 
 # the tree's latency moves the port budgets, so timing is repaired once it is built
