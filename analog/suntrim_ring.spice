@@ -91,8 +91,8 @@ xmk7 n7 stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 
 * squarer
 * n3 moves two stages ahead of n5 in the same direction and opens the stack before n5
-* closes it, so the slow edge of n5 never finds both halves on. clk_n floats between
-* the two edges, for two stage delays.
+* closes it, so the slow edge of n5 never finds both halves on. The keeper below holds clk_n
+* between the two edges.
 xmqpo square_up n3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum load on the tap
 xmqpi clk_n n5 square_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum load on the tap
 xmqni clk_n n5 square_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum load on the tap
@@ -100,5 +100,14 @@ xmqno square_down n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=
 xmop ring_clk clk_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ drives about 5 fF in under 1 ns at ss_cold
 xmon ring_clk clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 cwq clk_n vss 0.5f $ est. wire
+
+* keeper
+* a feedback inverter from ring_clk whose pull-up and pull-down are copies of iring. A keeper
+* ratioed by size alone stuck clk_n at mid-rail against the series pfets, while a copy of the
+* stage current is outdriven by the stack well before n5 is through its swing at every corner.
+xmkpc keep_up iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same unit as the pull-up copies, under 1/20 of the pfet stack at ss_cold and over 1e4 times its leakage at ff_hot
+xmkps clk_n ring_clk keep_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
+xmkns clk_n ring_clk keep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmknc keep_down vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same unit as the pull-down copies, under 1/200 of the nfet stack at ss_cold and over 1e4 times its leakage at ff_hot
 
 .ends suntrim_ring
