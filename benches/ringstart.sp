@@ -28,7 +28,7 @@ cref ref_clk 0 5f
 + v(iring)={vdd-1.12} v(xring.vbn)=0.75
 + v(xring.up1)={vdd} v(xring.up2)={vdd} v(xring.up3)={vdd} v(xring.up4)={vdd}
 + v(xring.up5)={vdd} v(xring.up6)={vdd} v(xring.up7)={vdd}
-+ v(xring.hold_up)={vdd} v(xring.stop)=0 v(xring.clk_n)={vdd}
++ v(xring.hold_up)={vdd} v(xring.stop)=0 v(xring.clk_n)={vdd} v(xring.keep_up)={vdd}
 
 .csparam vdd={vdd}
 
