@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import datasheet  # noqa: E402
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+
+
+def test_read_values_groups_by_row(tmp_path):
+    write_values(tmp_path / "values.csv", ["wake_time,tt,13.1,us,schematic", "wake_time,ss_cold,13.0,us,schematic",
+                                           "sleep_current,ff_hot,1.07,nA,schematic"])
+    values = datasheet.read_values(tmp_path / "values.csv")
+    assert values["wake_time"] == [("tt", 13.1, "us"), ("ss_cold", 13.0, "us")]
+    assert values["sleep_current"] == [("ff_hot", 1.07, "nA")]
+
+
+def test_read_values_missing_and_garbled(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.read_values(tmp_path / "values.csv")
+    write_values(tmp_path / "values.csv", ["wake_time,tt,fast,us,schematic"])
+    with pytest.raises(ValueError):
+        datasheet.read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("name;value\nwake;1\n")
+    with pytest.raises(ValueError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_the_nearest_to_failing_in_either_order(order):
+    entries = [("tt", 13.1, "us"), ("ss_cold", 19.0, "us"), ("ff_hot", 11.7, "us")][::order]
+    assert datasheet.worst({"max": 20}, entries)[0] == "ss_cold"
+    assert datasheet.worst({"min": 0}, entries)[0] == "ff_hot"
+    band = [("tt", 2.013, "MHz"), ("ss_cold", 1.95, "MHz"), ("ff_hot", 2.05, "MHz")][::order]
+    assert datasheet.worst({"min": 1.94, "max": 2.06}, band)[0] == "ss_cold"
+    band = [("tt", 2.013, "MHz"), ("ss_cold", 1.96, "MHz"), ("ff_hot", 2.055, "MHz")][::order]
+    assert datasheet.worst({"min": 1.94, "max": 2.06}, band)[0] == "ff_hot"
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 1.94, "max": 2.06}) == "≥ 1.94 and ≤ 2.06"
+    assert datasheet.limit_text({"max": 5, "stretch": True}) == "≤ 5 (stretch)"
+    assert datasheet.limit_text({"stretch": True}) == "reported"
+
+
+def test_every_row_of_the_configuration_has_a_source():
+    rows = datasheet.read_rows("signoff/suntrim.toml")
+    assert "function_typical" in rows and "calibration_sweep_low" in rows
+    for row in rows.values():
+        assert datasheet.source(row["figure"])
+    with pytest.raises(KeyError):
+        datasheet.source("nobench.figure")
+
+
+def test_characteristics_lists_missing_rows(tmp_path):
+    rows = {"wake_time": {"figure": "wake.settle_us", "max": 20, "unit": "us", "about": "Wake"},
+            "loop_gain": {"figure": "loop.peak_gain_db", "max": -3, "unit": "dB", "about": "Loop"}}
+    lines, missing = datasheet.characteristics(rows, {"wake_time": [("tt", 13.1, "us"), ("ss_cold", 13.0, "us")]})
+    assert missing == ["loop_gain"]
+    assert "     - 13.1 (13 to 13.1)" in lines
+
+
+def test_ring_supply_from_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nf_mhz_162 = 2.58\nf_mhz_180 = 2.23\nf_mhz_198 = 1.90\nspread_pct = 30\n")
+    levels, frequency = datasheet.ring_supply(log)
+    assert levels == pytest.approx([1.62, 1.8, 1.98])
+    assert frequency == pytest.approx([2.58, 2.23, 1.90])
+    log.write_text("f_mhz_162 = 2.58\n")
+    with pytest.raises(ValueError):
+        datasheet.ring_supply(log)
+
+
+def test_search_trace_known_record(tmp_path):
+    # clock at 1 MHz, release at 3.2 us, code 100000 then 010000 from 50 us, DONE at 90 us
+    time = np.arange(0, 100e-6, 10e-9)
+    clk = np.where((time % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    rst_n = np.where(time > 3.2e-6, 1.8, 0.0)
+    done = np.where(time > 90e-6, 1.8, 0.0)
+    word = np.where(time < 50e-6, 32, 16)
+    bits = [np.where((word >> k) & 1, 1.8, 0.0) for k in range(6)]
+    columns = []
+    for signal in [clk, rst_n, clk, done] + bits:
+        columns += [time, signal]
+    np.savetxt(tmp_path / "system.dat", np.column_stack(columns))
+    cycles, trace, done_at = datasheet.search_trace(tmp_path / "system.dat")
+    assert done_at == pytest.approx(86.8e-6, abs=20e-9)
+    assert trace[0] == 32 and trace[-1] == 16
+    assert cycles[np.argmax(trace == 16)] == pytest.approx(46.8e-6, abs=1e-6)
