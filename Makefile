@@ -12,7 +12,7 @@ empty :=
 space := $(empty) $(empty)
 CROSSING_LIST := $(subst $(space),$(comma),$(strip $(CROSSINGS)))
 
-.PHONY: all venv tables test calibrate check ringstart crossings layout layout-png extract area flow clean
+.PHONY: all venv tables test calibrate check ringstart crossings layout layout-png extract area flow datasheet clean
 
 all: tables rtl
 
@@ -73,6 +73,12 @@ check: $(VENV)/.stamp tables rtl extract test
 # the logic through the stock OpenROAD flow at the slow and fast corners
 flow: $(VENV)/.stamp
 	sh flow/run.sh
+
+# tables and plots of the datasheet from the last signoff run of signoff/suntrim.toml
+DATASHEET_OUT ?= doc
+DATASHEET_RUN ?= the last signoff run of signoff/suntrim.toml
+datasheet: $(VENV)/.stamp
+	$(PYTHON) scripts/datasheet.py build/signoff/suntrim --out $(DATASHEET_OUT) --name "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf build

@@ -133,9 +133,17 @@ Ring oscillator
 ---------------
 
 Squarer keeper too strong
-   An nfet keeper at l = 4 um outdrove the two series pfets, so the squarer output stuck at
-   0.58 V and ring_clk never toggled. Fix: no keeper. The node floats for two stage delays,
-   where leakage is a few pA.
+   An nfet keeper at l = 4 um, sized by its ratio to the stack alone, outdrove the two series
+   pfets, so the squarer output stuck at 0.58 V and ring_clk never toggled. The first cut then
+   had no keeper and let the node float for two stage delays. Fix: the keeper's pull-up and
+   pull-down are copies of iring from the stage source units. At ss_cold the stack outdrives
+   them more than 20 times over, and at ff_hot they carry over 10^4 times the off stack's
+   leakage of 3 to 8 pA. The keeper adds about 2.3% to the ring's charge per cycle at tt.
+
+Charge bench lost its first figure
+   Vectors made with let belong to the plot of the transient that made them, so after the
+   second transient the charge at code 0 was gone and the ratio failed. Fix: the code 0
+   charge is carried over as a string variable.
 
 Current sources inside the switches
    Sized for matching (pfet 2/2, nfet 1/2), the sources' own parasitics gave a 543 ns period at

@@ -44,7 +44,7 @@ SOURCES = {
     "flow": "routed logic, stock OpenROAD flow, slow and fast Liberty",
     "suntrim_core": "extracted layout",
 }
-for bench in ("wake", "supply", "quiescent", "sleep", "startup"):
+for bench in ("wake", "supply", "quiescent", "sleep", "startup", "ringcharge", "ringsupply"):
     SOURCES[bench] = TRANSISTORS
 
 
