@@ -17,8 +17,8 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - The search kept the largest code with a count below 128, so it erred low only. At ff_hot one step is 1.2% to 1.4%, and a 0.25% model or settling error could read 124 counts, below the 1.94 MHz limit.
      - high
      - A count above the target clears the trial bit, and ring_mhz is taken from edge times, not from the count. The rule is now a count of 130 or more (C2).
-     - calibration bench (ring_mhz, agree_pct) at all three corners; logic bench cases for counts of 129 and 130; the model sweep across one trim step belongs to the full model
-     - Met: 2.028 MHz worst, agreement 0.30% at most. The model sweep is pending with the full model.
+     - calibration bench (ring_mhz, agree_pct, sweep_low_mhz, sweep_high_mhz) at all three corners; logic bench cases for counts of 129 and 130
+     - Met: 2.031 MHz worst, agreement 0.31% at most. The model's sweep across one trim step and the window phase gives 1.979 to 2.031 MHz over the three corners (rows calibration_sweep_low and calibration_sweep_high).
    * - 2
      - The start-up device injected while vbn was low, and sleep clamps vbn low, so it drew 70 to 560 nA through sleep at ff_hot.
      - high
@@ -122,9 +122,9 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
    * - R5
      - The squarer is a dynamic C-element whose output floats for two stage delays, and the ring's charge per cycle over the trim range is not shown.
      - medium
-     - A keeper and a printed charge per cycle, with the full model.
-     - ring bench; ``make ringstart``
-     - Not done here. The ring is unchanged and listed with the full model.
+     - A keeper on the squarer output whose pull-up and pull-down are copies of iring, and a bench that prints the charge per cycle at codes 0 and 63.
+     - ringcharge deck at each corner; ``make ringstart``; the calibration and trim benches at the crossings
+     - Done. The charge per cycle is RINGCHARGE. ``make ringstart`` reaches the single-edge period in 0.42, 0.49 and 0.48 us at tt, ss_cold and ff_hot. At the six crossings the calibration ends at 2.014 to 2.035 MHz and the trim range is 40.3% or more each way with no reversal.
    * - R6
      - The loop bench instantiates the schematic reference, so its figure stays the schematic's once the core is drawn.
      - low
@@ -141,8 +141,8 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
      - A 1 us supply ramp at ss_cold drives each output to about 1.6 uA, 8 times its final value, for about 1 us. No row limits it.
      - low
      - Reported in the datasheet.
-     - startup deck
-     - Not done here. The datasheet is listed as not built.
+     - startup deck (peak_na, stretch row startup_peak)
+     - Done: STARTUPPEAK
    * - R9
      - Two empty scratch files were committed at the root.
      - low
@@ -174,7 +174,7 @@ Review of the revised plan
      - high
      - A count of 130 or more clears the trial bit, in the RTL, the model's search and the logic bench together.
      - logic bench cases for counts of 129 and 130; a test that runs the RTL search and the model's search on the same tables; trimstep's worst calibrated error
-     - Met: logic bench failures = 0; the model and the RTL agree on every table; worst calibrated error 1.76%.
+     - Met: logic bench failures = 0; the model and the RTL agree on every table; worst calibrated error 1.76%; the model's sweep over one step and the window phase stays within 1.979 to 2.031 MHz at the three corners.
    * - C3
      - A segmented array exchanges as many units at its 7 to 8 step as the binary array and carries twice the sigma there.
      - high
