@@ -28,7 +28,7 @@ foreach tag 162 171 180 189 198
   let level = $tag / 100
   alterparam supply = $&level
   reset
-  tran 1n 32u 0 1n
+  tran 1n 36u 0 1n
   let threshold = level / 2
   meas tran first when v(ring_clk)=$&threshold rise=1 td=20u
   meas tran last when v(ring_clk)=$&threshold rise=21 td=20u
