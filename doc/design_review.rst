@@ -124,7 +124,7 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
      - medium
      - A keeper on the squarer output whose pull-up and pull-down are copies of iring, and a bench that prints the charge per cycle at codes 0 and 63.
      - ringcharge deck at each corner; ``make ringstart``; the calibration and trim benches at the crossings
-     - Done. The charge per cycle is RINGCHARGE. ``make ringstart`` reaches the single-edge period in 0.42, 0.49 and 0.48 us at tt, ss_cold and ff_hot. At the six crossings the calibration ends at 2.014 to 2.035 MHz and the trim range is 40.3% or more each way with no reversal.
+     - Done. The charge per cycle is 0.468 and 0.440 pC at codes 0 and 63 at tt (0.458 and 0.428 pC before the keeper), 0.363 and 0.371 pC at ss_cold and 0.636 and 0.574 pC at ff_hot, so the consumption follows the frequency within 10% over the trim range. ``make ringstart`` reaches the single-edge period in 0.42, 0.49 and 0.48 us at tt, ss_cold and ff_hot. At the six crossings the calibration ends at 2.014 to 2.035 MHz and the trim range is 40.3% or more each way with no reversal.
    * - R6
      - The loop bench instantiates the schematic reference, so its figure stays the schematic's once the core is drawn.
      - low
@@ -142,7 +142,7 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
      - low
      - Reported in the datasheet.
      - startup deck (peak_na, stretch row startup_peak)
-     - Done: STARTUPPEAK
+     - Done: from a 1 us ramp the highest output current is 1.79 uA at tt (6.4 times final), 1.58 uA at ss_cold (7.1 times) and 1.98 uA at ff_hot (5.3 times); the datasheet reports it.
    * - R9
      - Two empty scratch files were committed at the root.
      - low
@@ -282,6 +282,15 @@ Crossings
 
 The drift over 0 to 70 C with the code held reads 18% to 33% at the crossings.
 
+Model, noise and logic flow
+---------------------------
+
+scripts/model.py holds the equations that the calibration bench fits at each corner: the trim array I(code) = Iu (B + code) with each group's error, the ring period T = Q / I + t0, the count of the 64-cycle window with its phase, and the search with a count of 130 or more clearing the bit. The bench takes its parameters from the trim sweep and the ring sweep of the same corner (decks under benches/model, filled in with the corner's header and the extracted core). The model's search agrees with one counted window on transistors within 0.31%. The step sweep of finding 1 moves every code's frequency across one whole step above the code found, at 16 shared window phases and 32 fixed-seed draws of one phase per step, and ends between 1.979 and 2.031 MHz at the three corners.
+
+The reference-noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The refnoise deck runs .noise on itrim and on iring at codes 32 and 26, and its post script weights the density by the sinc response of one 64 us window above 1/468 us. The count sigma is 0.024 to 0.029 counts, and a decision within one count of the threshold flips with a chance of 1% to 1.2%. The res_high_po segments' thermal noise is modelled: it is 7% of the density at 1 kHz and 17% at 100 kHz, and matches 4kTR through the loop within 1% by hand. The estimate leaves out the ring's own jitter, clock jitter, mismatch and noise below 1 Hz.
+
+The control logic goes through the stock OpenROAD flow for sky130hd (``make flow``, the flow bench) with the slow and fast Liberty corners and a 5% derate: setup slack 14.6 ns, hold slack 0.125 ns, no violation. The second circuit fault, trim_bit5_two_units_short, puts two bit 5 units on the base drain in the schematic and the layout script alike, so the 31 to 32 step falls by one unit, and trim_monotonic catches it at every corner.
+
 Changes since the review
 ------------------------
 
@@ -300,3 +309,5 @@ suntrim_core lost its estimated wire capacitors once drawn, and every bench simu
 The planted fault startup_armed_in_sleep changes the schematic and the layout script alike, because the sleep bench simulates the extracted core.
 
 The system bench runs the control logic in d_cosim as a Verilator model instead of Icarus, because the Icarus shim's two threads deadlocked in one whole-circuit run (doc/failures.rst). The logic bench and the model's reset-to-done run stay in Icarus.
+
+The ring's squarer holds its output with a keeper whose pull-up and pull-down are copies of iring (R5). It moved the ring's frequency at 250 nA by 0.11%, so the node loads were kept. The on-chip search at tt now ends at code 25 (1.986 MHz) where it ended at code 26 before, because the window at code 26 reads exactly 130 edges.

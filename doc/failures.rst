@@ -47,6 +47,11 @@ Environment variable in the co-simulation path
    path is a string parameter of the co-simulation subcircuit built from ``$ROOT``, which
    signoff substitutes in the deck text.
 
+Synthesis target read from the SDC
+   The stock flow takes its synthesis clock period from the SDC's first clock and reads it
+   in ps, so CLK's 1000 ns became a 1000 ps target. Fix: ABC_CLOCK_PERIOD_IN_PS is set in
+   flow/config.mk to the ring_clk period, the shortest of the two clocks.
+
 Reference and trim mirror
 -------------------------
 

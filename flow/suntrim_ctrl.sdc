@@ -3,7 +3,7 @@ source /opt/signoff/sdc.tcl
 # clocks
 create_clock -name clk -period 1000 [get_ports clk]
 
-# The ring runs near 2 MHz at its calibrated code, near 4.5 MHz at code 63 at
+# The ring runs near 2 MHz at its calibrated code, near 5 MHz at code 63 at
 # the fast corner and low supply, and three times that while three edges travel
 # before the preset clears them. 50 MHz covers all of these with margin.
 create_clock -name ring_clk -period 20 [get_ports ring_clk]

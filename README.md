@@ -23,17 +23,18 @@ Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capac
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/suntrim.toml` and one `signoff run signoff/suntrim_core.toml` (the runs that `make check` and CI make). suntrim_core, the reference with its trim array, is drawn: every bench simulates Magic's extraction of it (capacitance only) with each group's parallel units merged (`make extract`), and "extracted core" in the table means that netlist. The distribution mirror, the ring and the logic are simulated from their schematics. The loop and refstate benches include the schematic reference directly and say so in their title lines. The bench column names the bench that printed the figure. The models configuration ends SIGNOFF OPEN, with the rows still unmet and the parts not built yet listed in `signoff/pending`, and the drawn core's configuration ends SIGNOFF PASS.
+Every figure below comes from one `signoff run signoff/suntrim.toml` and one `signoff run signoff/suntrim_core.toml` (the runs that `make check` and CI make). suntrim_core, the reference with its trim array, is drawn: every bench simulates Magic's extraction of it (capacitance only) with each group's parallel units merged (`make extract`), and "extracted core" in the table means that netlist. The distribution mirror, the ring and the logic are simulated from their schematics. The loop and refstate benches include the schematic reference directly and say so in their title lines. The bench column names the bench that printed the figure. Both configurations end SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every row with its source and the figures that no row limits.
 
 | Figure | Limit | Worst | Corner | From | Bench |
 |---|---|---|---|---|---|
-| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 2.013 MHz, code 26 | tt | extracted core, schematic distribution and ring, RTL in d_cosim | system |
-| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 1.996 MHz | ff_hot (codes 26, 31 and 23 at tt, ss_cold and ff_hot) | extracted core, schematic distribution and ring, RTL in d_cosim | system |
-| Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.028 MHz | tt | extracted core | calibration |
-| Model against transistors | at most 2% | 0.30% | tt | model and extracted core | calibration |
+| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 1.986 MHz, code 25 | tt | extracted core, schematic distribution and ring, RTL in d_cosim | system |
+| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 1.986 MHz | tt (codes 25, 31 and 23 at tt, ss_cold and ff_hot) | extracted core, schematic distribution and ring, RTL in d_cosim | system |
+| Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.031 MHz | tt | extracted core | calibration |
+| Model against transistors | at most 2% | 0.31% | tt | model and extracted core | calibration |
+| Model's search over one trim step and the window phase (project rows) | 1.94 to 2.06 MHz | 1.979 to 2.031 MHz | ff_hot, ss_cold | model from extracted-core block benches | calibration |
 | Reset to done | at most 500 us | 468 us | every corner | model with the logic bench | calibration |
 | Trim range below untrimmed | at least 25% | 44.5% | ss_cold | model from extracted-core block benches | trim |
-| Trim range above untrimmed | at least 25% | 41.3% | ss_cold | model from extracted-core block benches | trim |
+| Trim range above untrimmed | at least 25% | 41.2% | ss_cold | model from extracted-core block benches | trim |
 | Code steps that lower the frequency | 0 | 0 | every corner | model from extracted-core block benches | trim |
 | Enable to all outputs within 1%, codes 0 and 63 | at most 20 us | 13.1 us | tt, code 0 | extracted core | wake |
 | Output-to-output mismatch, sigma | at most 3% | 1.61% | tt, 30 samples | extracted core, schematic distribution | mismatch |
@@ -52,7 +53,11 @@ Every figure below comes from one `signoff run signoff/suntrim.toml` and one `si
 | Start-up injector after start and in sleep (reported) | none | 0.006 nA and 7e-8 nA | every corner, ff_hot | schematic reference | refstate |
 | Core code steps that lower itrim (core_trim_monotonic) | 0 | 0 | every corner | extracted core | core (suntrim_core.toml) |
 | Core area (reported) | none | 14790 um2 (82.0 by 180.5 um) | layout | drawn core | suntrim_core.toml |
-| Logic setup and hold slack, routing violations | at least 0 ns, 0 | not built (pending) |  |  | flow |
+| Logic setup and hold slack, routing violations | at least 0 ns, 0 | 14.6 ns setup, 0.125 ns hold, 0 violations | slow and fast Liberty, 5% derate | routed logic, stock OpenROAD flow | flow |
+| Count sigma of one window from reference noise (reported) | none | 0.029 counts, flip chance 1.16% at the threshold | ss_cold | estimate from .noise, extracted core | refnoise |
+| Ring charge per cycle at codes 0 and 63 (reported) | none | 0.468 and 0.440 pC at tt; 0.636 and 0.574 pC at ff_hot | every corner | extracted core, schematic distribution and ring | ringcharge |
+| Ring frequency over 1.62 to 1.98 V, code held (reported) | none | 23% to 36% of its 1.8 V value | every corner | extracted core, schematic distribution and ring | ringsupply |
+| Highest output current from a 1 us ramp (reported) | none | 1.98 uA (5.3 times final) | ff_hot | extracted core | startup |
 
 The code 31 to 32 step sigma lies close to its limit and depends on the draw. The same 30 seeds give 0.207 LSB on the merged extraction, where each bit group takes one draw for its summed current, 0.269 LSB on Magic's flat extraction, where each unit takes its own, and 0.297 LSB on the schematic. Larger units that would leave a margin miss the wake (`doc/failures.rst`).
 
@@ -72,9 +77,12 @@ Two commands are all the set-up that a fresh machine needs. Each creates the Pyt
 | `make ringstart` | Starts the ring from three travelling edges at each corner (outside CI). |
 | `make extract` | Extracts the drawn core with signoff and merges each group's parallel units into `build/extracted/suntrim_core.merged.spice`, the netlist that every bench simulates. |
 | `make layout` | Draws suntrim_core with the gdstk script and writes `build/gds/suntrim_core.gds`. `make layout-png` also renders `doc/suntrim_core.png`. |
+| `make flow` | Takes the control logic through the stock OpenROAD flow at `$FLOW_HOME` for sky130hd (slow and fast Liberty, 5% derate) under `build/flow/` and prints its slack and violations. |
+| `make area` | Prints the gate area of each schematic block and the drawn core's area. |
+| `make datasheet` | Makes the tables and plots of `doc/datasheet.rst` from the last `signoff run signoff/suntrim.toml`. |
 | `make crossings` | Runs the calibration, trim, wake, supply, loop, sleep and start-up benches at the six crossings of `crossings/suntrim_crossings.toml` and prints one table (outside CI). |
 
-The project needs these tools on the path: ngspice 45 with d_cosim, Icarus Verilog 13 (`iverilog`, `vvp`) for the logic bench, Verilator 5 with g++ for the logic that d_cosim runs in the whole-circuit bench (built by ngspice's `vlnggen` script), GNU make, Python 3.11 with `venv`, the sky130A PDK under `$PDK_ROOT`, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and extraction of the drawn core), and `signoff`, the sign-off command that judges every bench against the specification's limits. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
+The project needs these tools on the path: ngspice 45 with d_cosim, Icarus Verilog 13 (`iverilog`, `vvp`) for the logic bench, Verilator 5 with g++ for the logic that d_cosim runs in the whole-circuit bench (built by ngspice's `vlnggen` script), GNU make, Python 3.11 with `venv`, the sky130A PDK under `$PDK_ROOT`, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and extraction of the drawn core), Yosys with OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` for the logic's flow, and `signoff`, the sign-off command that judges every bench against the specification's limits. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -84,8 +92,9 @@ The project needs these tools on the path: ngspice 45 with d_cosim, Icarus Veril
 | `layout/` | The gdstk script that draws suntrim_core, and the script that renders its picture |
 | `crossings/` | The configuration of the crossing corners, run by `make crossings` and never by CI |
 | `rtl/` | Control logic in SystemVerilog (suntrim_ctrl) |
+| `flow/` | The script, configuration and SDC that take the logic through the stock OpenROAD flow |
 | `benches/` | ngspice decks and command benches of `signoff/suntrim.toml` |
-| `scripts/` | Sizing tables, the calibration model and the waveform measurements |
+| `scripts/` | Sizing tables, the calibration model, the noise estimate, the area report, the datasheet's tables and plots, and the waveform measurements |
 | `signoff/` | The sign-off configurations (`suntrim.toml` for every row, `suntrim_core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement scripts, the logic testbenches, planted faults and test decks |
-| `doc/` | Design review and design failures |
+| `doc/` | Datasheet with its plots, design review and design failures |
