@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import calibrate  # noqa: E402
 import model  # noqa: E402
+import post  # noqa: E402
 import waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,17 +148,9 @@ def trim_curves(run):
 
 def search_trace(path):
     """Trial code against time from reset release, and the time of DONE, from system.dat."""
-    time, signals = waves.read_wrdata(path, 10)
-    clk, rst_n, _, done = signals[:4]
-    threshold = clk.max() / 2
-    release = waves.crossings(time, rst_n, threshold)
-    done_rise = waves.crossings(time, done, threshold)
-    if release.size < 1 or done_rise.size < 1:
-        raise ValueError(f"{path}: no reset release or no DONE")
-    edges = waves.crossings(time, clk, threshold)
-    edges = edges[edges > release[0]]
-    cycles, word = waves.code_trace(edges, time, signals[4:10], threshold)
-    return cycles - release[0], word, done_rise[0] - release[0]
+    time, signals, release, done_at, edges = post.search_record(path)
+    cycles, word = waves.code_trace(edges, time, signals[4:10], signals[0].max() / 2)
+    return cycles - release, word, done_at - release
 
 
 def plot_trim(curves, path):

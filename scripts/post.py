@@ -23,8 +23,9 @@ def each_code(folder, stem, measure):
 
 def combine(per_code, worst):
     """The worst over the codes under the plain name, then each code's own figures."""
-    figures = {name: pick(per_code[code][name] for code in CODES) for name, pick in worst.items()}
-    for code in CODES:
+    codes = sorted(per_code)
+    figures = {name: pick(per_code[code][name] for code in codes) for name, pick in worst.items()}
+    for code in codes:
         figures.update({f"{name}_code{code}": value for name, value in per_code[code].items()})
     return figures
 
@@ -87,19 +88,24 @@ def supply(folder):
     return combine(each_code(folder, "supply", supply_record), worst)
 
 
-def system(folder):
-    time, signals = waves.read_wrdata(folder / "system.dat", 10)
-    clk, rst_n, ring_clk, done = signals[:4]
-    bits = signals[4:10]
+def search_record(path):
+    """The system bench's record: time, signals, reset release, DONE and the clock edges after the release."""
+    time, signals = waves.read_wrdata(path, 10)
+    clk, rst_n, _, done = signals[:4]
     threshold = clk.max() / 2
     release = waves.crossings(time, rst_n, threshold)
     done_rise = waves.crossings(time, done, threshold)
     if release.size < 1 or done_rise.size < 1:
-        raise ValueError("no reset release or no DONE in the record")
-    done_at = done_rise[0]
+        raise ValueError(f"{path}: no reset release or no DONE in the record")
     edges = waves.crossings(time, clk, threshold)
-    edges = edges[(edges > release[0]) & (edges < done_at)]
-    cycles, word = waves.code_trace(edges, time, bits, threshold)
+    return time, signals, release[0], done_rise[0], edges[edges > release[0]]
+
+
+def system(folder):
+    time, signals, release, done_at, edges = search_record(folder / "system.dat")
+    threshold = signals[0].max() / 2
+    cycles, word = waves.code_trace(edges[edges < done_at], time, signals[4:10], threshold)
+    ring_clk = signals[2]
     final = int(word[-1])
     windows = [w for w in waves.search_windows(cycles, word) if w[0] == final]
     if not windows:
@@ -108,7 +114,7 @@ def system(folder):
     ring_edges = waves.crossings(time, ring_clk, threshold)
     return {
         "ring_mhz": 1e-6 * waves.edge_frequency(ring_edges, start, stop),
-        "done_us": 1e6 * (done_at - release[0]),
+        "done_us": 1e6 * (done_at - release),
         "code": final,
     }
 

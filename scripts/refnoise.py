@@ -15,6 +15,7 @@ from scipy.stats import norm
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model  # noqa: E402
+import post  # noqa: E402
 import waves  # noqa: E402
 
 WINDOW_S = model.WINDOW_CYCLES / model.CLOCK_HZ
@@ -98,12 +99,8 @@ def spot_name(frequency):
 
 def worst_of(per_code):
     """Largest value of each figure over the codes, then each code's own figures."""
-    codes = sorted(per_code)
-    names = per_code[codes[0]]
-    figures = {name: max(per_code[code][name] for code in codes) for name in names}
-    for code in codes:
-        figures.update({f"{name}_code{code}": value for name, value in per_code[code].items()})
-    return figures
+    names = next(iter(per_code.values()))
+    return post.combine(per_code, {name: max for name in names})
 
 
 def read_raw(path):
