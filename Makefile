@@ -46,8 +46,8 @@ area: layout
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/suntrim_core.gds doc/suntrim_core.png
 
-# main job: the on-chip search on transistors at the typical corner
-calibrate: $(VENV)/.stamp rtl
+# main job: the on-chip search on transistors at the typical corner, on the drawn core's extraction
+calibrate: $(VENV)/.stamp rtl extract
 	signoff sim signoff/suntrim.toml system --corner tt
 
 # ring start from three travelling edges, outside CI
