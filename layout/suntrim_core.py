@@ -36,12 +36,11 @@ TAP_TO_DIFF = 0.6
 ROW_SPACE = 0.8
 
 # trim and mirror array
-TRIM_PITCH = 1.54
+UNIT_SPACE = 0.54
 TRIM_COLUMNS = 35
 TRIM_ROWS = 3
 TRIM_W = 1.0
 TRIM_L = 12.0
-MIRROR_PITCH = 1.54
 MIRROR_W = 1.0
 MIRROR_L = 6.0
 ROW_GAP = 1.2
@@ -55,18 +54,24 @@ SWITCH_W = 0.42
 SWITCH_L = 0.5
 GROUP_GAP = 1.8
 
-# degeneration resistor
+# resistor segments
 RES_W = 0.35
 RES_L = 35.0
 RES_PITCH = 0.83
 RES_HEAD = 2.0
-RES_SEGMENTS = 8
+RISER_PITCH = 0.6
 
 SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.3
 
 BASE_UNITS = 38
-MIRROR_UNITS = 30
+
+# each pair of mirror rows shares one gate; the upper row holds half of every
+# group and the lower row is the upper one turned about the array's centre
+MIRROR_PAIRS = [("vbp", {"vbp": 30, "cascode": 30})]
+
+# resistor chains side by side: first net, last net, segments
+RESISTOR_CHAINS = [("degen", "degen_bottom", 8)]
 
 BITS = ["base", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5"]
 PORTS = ["vdda", "vss", "en", "code0", "code1", "code2", "code3", "code4", "code5", "itrim"]
@@ -123,13 +128,15 @@ def stub(x, y0, y1):
     box(MET1, x - 0.115, y0, x + 0.115, y1)
 
 
-def track(region, net, x0, x1, y):
+def track(region, net, x0, x1, y, spine=True):
     box(MET2, x0 - 0.2, y - TRACK_WIDTH / 2, x1 + 0.2, y + TRACK_WIDTH / 2)
-    tracks.append((region, net, x0, x1, y))
+    if spine:
+        tracks.append((region, net, x0, x1, y))
 
 
-def route(region, points, first_track):
-    """one met2 track per net above a row, a met1 stub from every terminal"""
+def route(region, points, first_track, spine=True):
+    """one met2 track per net above a row, a met1 stub from every terminal;
+    without spine the tracks stay local"""
     order = []
     for net, _, _ in points:
         if net not in order:
@@ -141,7 +148,7 @@ def route(region, points, first_track):
             if pnet == net:
                 stub(px, py, y)
                 via1(px, y)
-        track(region, net, min(xs), max(xs), y)
+        track(region, net, min(xs), max(xs), y, spine)
     return first_track + len(order) * TRACK_PITCH
 
 
@@ -215,9 +222,15 @@ def fet(w, l, gate, drain, source):
     return (w, [(l, gate)], [source, drain])
 
 
-def switch_row(region, y0, x0, groups):
+def fingers(w, l, gate, drain, source, count):
+    """parallel fingers on one strip, with a drain at each end"""
+    return (w, [(l, gate)] * count, [drain, source] * (count // 2) + [drain])
+
+
+def switch_row(region, y0, x0, groups, devices=()):
     """groups: (drain net, units, steer gate, dump gate); every unit is a strip
-    from vss through the dump gate and the group drain to the steer gate and itrim"""
+    from vss through the dump gate and the group drain to the steer gate and itrim.
+    Plain pfets in devices follow the groups on the same tap and tracks."""
     tap_y = y0
     y0 += TAP_HEIGHT + 0.45
     vss_y = y0 + 0.205
@@ -256,6 +269,17 @@ def switch_row(region, y0, x0, groups):
         middles[drain] = (x, right, mid_y)
         x = right + GROUP_GAP
     x1 = x - GROUP_GAP
+    groups_end = x1
+
+    widest = 0
+    for w, gates, terminals in devices:
+        x, found = transistor(x, y0, w, gates, terminals)
+        points += found
+        widest = max(widest, w)
+        x1 = x
+        x += DEVICE_GAP
+    if devices:
+        box(PSDM, groups_end + GROUP_GAP - 0.125, y0 - 0.125, x1 + 0.125, y0 + widest + 0.125)
 
     box(TAP, x0 - 0.7, tap_y, x1, tap_y + TAP_HEIGHT)
     for tx in cuts(x0 - 0.7 + 0.13, x1 - 0.13, 0.17, 0.17):
@@ -264,14 +288,15 @@ def switch_row(region, y0, x0, groups):
     box(NSDM, x0 - 0.825, tap_y - 0.125, x1 + 0.125, tap_y + TAP_HEIGHT + 0.125)
     mcon(x0 - 0.45, tap_y + TAP_HEIGHT / 2)
     points.append(("vdda", x0 - 0.45, tap_y + TAP_HEIGHT / 2))
-    track(region, "vss", x0, x1, vss_y)
-    track(region, "itrim", x0, x1, itrim_y)
+    track(region, "vss", x0, groups_end, vss_y)
+    track(region, "itrim", x0, groups_end, itrim_y)
     return route(region, points, pad_y + 0.7), x1, middles
 
 
-def array_row(y_gate, length, width, strips, buses, ring, dummy=False):
+def array_row(y_gate, length, width, strips, buses, ring, gate=None):
     """strips: (left edge, drain net); the first and last are the end dummies,
-    whose gates are tied to vdda"""
+    whose gates are tied to vdda. A row without a gate net is all dummies."""
+    dummy = gate is None
     s_y = y_gate - 0.255
     d_y = y_gate + length + 0.255
     left = strips[0][0]
@@ -330,7 +355,7 @@ def array_row(y_gate, length, width, strips, buses, ring, dummy=False):
         end = ring[1] + 1.0
         box(MET2, plate[0] - 0.2, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
         tracks.append(("array", net, end, end, y))
-        if net == "vbp":
+        if net == gate:
             via1(plate[0] + 0.165, y)
             via1(plate[1] - 0.165, y)
         if net == "vdda":
@@ -341,13 +366,18 @@ def array_row(y_gate, length, width, strips, buses, ring, dummy=False):
 def trim_assignment():
     """point-symmetric placement: bit0 at the centre, every other group in
     mirrored pairs dealt from the centre outwards"""
+    assert TRIM_ROWS % 2 and TRIM_COLUMNS % 2, "the trim array needs a centre unit"
+    assert BASE_UNITS % 2 == 0, "the base group must split into mirrored pairs"
     grid = [[None] * TRIM_COLUMNS for _ in range(TRIM_ROWS)]
     centre = (TRIM_ROWS // 2, TRIM_COLUMNS // 2)
     grid[centre[0]][centre[1]] = "bit0"
-    # the corners stay empty: 101 units in three rows of 35
-    for row in (0, TRIM_ROWS - 1):
-        grid[row][0] = ""
-        grid[row][-1] = ""
+    # spare cells stay empty in mirrored pairs, from the ends of the outer rows
+    spare = TRIM_ROWS * TRIM_COLUMNS - (BASE_UNITS + 63)
+    assert 0 <= spare <= 2 * TRIM_COLUMNS - 2, f"{spare} spare cells in the trim array"
+    for k in range(spare // 2):
+        column = k // 2 if k % 2 == 0 else TRIM_COLUMNS - 1 - k // 2
+        grid[0][column] = ""
+        grid[-1][TRIM_COLUMNS - 1 - column] = ""
     free = sorted((abs(c - centre[1]) + 6 * abs(r - centre[0]), r, c)
                   for r in range(TRIM_ROWS) for c in range(TRIM_COLUMNS) if grid[r][c] is None)
     pairs = []
@@ -371,49 +401,89 @@ def trim_assignment():
     return grid
 
 
-def resistor(x0, y0):
-    """segments along x, stacked in y; a dummy segment at each end, the chain
-    snakes through the others with li jumpers"""
+def mirror_sequence(groups):
+    """upper row of a mirror pair, the groups dealt forwards and backwards in turn"""
+    assert all(count % 2 == 0 for count in groups.values()), "a mirror group splits over two rows"
+    left = {net: count // 2 for net, count in groups.items()}
+    order = list(groups)
+    sequence = []
+    while any(left.values()):
+        for net in order:
+            if left[net]:
+                sequence.append(net)
+                left[net] -= 1
+        order.reverse()
+    return sequence
+
+
+def resistor(x0, y0, chains):
+    """chains: (first net, last net, segments) side by side between one dummy
+    at each end; x0 is the left edge and y0 the lowest track. Segments run
+    along y, each chain snakes through its own with li joints and every end
+    leaves on a track under the resistor. The last end of an odd chain is at
+    the top and comes down a met1 riser at the left."""
+    risers = [last for _, last, count in chains if count % 2]
+    riser_x = {net: x0 + 0.115 + i * RISER_PITCH for i, net in enumerate(risers)}
+    left = x0 + len(risers) * RISER_PITCH + 0.46
+    segments = 2 + sum(count for _, _, count in chains)
+    xs = [left + i * RES_PITCH for i in range(segments)]
+
     length = RES_L + 2 * (RES_HEAD + 0.08)
-    x1 = x0 + length
-    ys = [y0 + i * RES_PITCH for i in range(RES_SEGMENTS + 2)]
-    for y in ys:
-        box(POLY, x0, y, x1, y + RES_W)
-        box(POLYRES, x0 + RES_HEAD + 0.08, y, x1 - RES_HEAD - 0.08, y + RES_W)
-        for hx in (x0 + 0.08, x1 - 0.08 - RES_HEAD):
-            box(LICON, hx, y + 0.08, hx + RES_HEAD, y + 0.27)
-            box(LI, hx - 0.08, y, hx + RES_HEAD + 0.08, y + RES_W)
-        box(NPC, x0 - 0.095, y - 0.095, x1 + 0.095, y + RES_W + 0.095)
-    box(RPM, x0 - 0.2, ys[0] - 0.46, x1 + 0.2, ys[-1] + RES_W + 0.46)
-    box(PSDM, x0 - 0.11, ys[0] - 0.11, x1 + 0.11, ys[-1] + RES_W + 0.11)
+    bottom = y0 + 2 * len(chains) * TRACK_PITCH + 1.2
+    top = bottom + length
+    heads = {"bottom": bottom + 0.08, "top": top - 0.08 - RES_HEAD}
+    pads = {"bottom": bottom + 0.4, "top": top - 0.4}
+    for sx in xs:
+        box(POLY, sx, bottom, sx + RES_W, top)
+        box(POLYRES, sx, bottom + RES_HEAD + 0.08, sx + RES_W, top - RES_HEAD - 0.08)
+        for hy in heads.values():
+            box(LICON, sx + 0.08, hy, sx + 0.27, hy + RES_HEAD)
+            box(LI, sx, hy - 0.08, sx + RES_W, hy + RES_HEAD + 0.08)
+        box(NPC, sx - 0.095, bottom - 0.095, sx + RES_W + 0.095, top + 0.095)
+    box(RPM, xs[0] - 0.46, bottom - 0.2, xs[-1] + RES_W + 0.46, top + 0.2)
+    box(PSDM, xs[0] - 0.11, bottom - 0.11, xs[-1] + RES_W + 0.11, top + 0.11)
 
-    # snake: segment k joins degen(k-1) to degen(k)
-    for k in range(1, RES_SEGMENTS):
-        y_low, y_high = ys[k], ys[k + 1]
-        hx = x1 - 0.08 - RES_HEAD if k % 2 else x0 + 0.08
-        box(LI, hx - 0.08, y_low, hx + RES_HEAD + 0.08, y_high + RES_W)
-
+    # dummies tied to vss at both heads through a met1 strap
     points = []
-    right_head = x1 - 0.08 - RES_HEAD
-    left_head = x0 + 0.08
-    ends = [(ys[0], right_head + 0.3, "vss"), (ys[0], left_head + 0.3, "vss"),
-            (ys[-1], right_head + 1.7, "vss"), (ys[-1], left_head + 1.7, "vss"),
-            (ys[1], left_head + 0.9, "degen"), (ys[RES_SEGMENTS], left_head + 1.3, "degen_bottom")]
-    for y, x, net in ends:
-        mcon(x, y + RES_W / 2)
-        points.append((net, x, y + RES_W / 2))
-    return route("resistor", points, ys[-1] + RES_W + 1.2), x1
+    for sx in (xs[0], xs[-1]):
+        cx = sx + RES_W / 2
+        mcon(cx, pads["bottom"])
+        mcon(cx, pads["top"])
+        stub(cx, pads["bottom"], pads["top"])
+        points.append(("vss", cx, pads["bottom"]))
+
+    # snakes: a chain's first joint is at the top, so its first end is at the bottom
+    top_points = []
+    start = 1
+    for first, last, count in chains:
+        for j in range(count - 1):
+            hy = heads["top" if j % 2 == 0 else "bottom"]
+            box(LI, xs[start + j], hy - 0.08, xs[start + j + 1] + RES_W, hy + RES_HEAD + 0.08)
+        ends = [(first, start, "bottom"), (last, start + count - 1, "top" if count % 2 else "bottom")]
+        for net, segment, side in ends:
+            cx = xs[segment] + RES_W / 2
+            mcon(cx, pads[side])
+            if side == "bottom":
+                points.append((net, cx, pads["bottom"]))
+            else:
+                top_points += [(net, cx, pads["top"]), (net, riser_x[net], pads["top"])]
+                points.append((net, riser_x[net], top + 1.0))
+        start += count
+
+    edge = top + 0.2
+    if top_points:
+        edge = route("resistor_top", top_points, top + 1.0, spine=False) - TRACK_PITCH + 0.13
+    floor = route("resistor", points, y0)
+    return edge, xs[-1] + RES_W + 0.46, floor
 
 
 def build():
     # trim and mirror array, bottom row at y = array_y
     grid = trim_assignment()
-    trim_x = [c * TRIM_PITCH for c in range(TRIM_COLUMNS)]
-    trim_span = trim_x[-1] + TRIM_W
-    # the lower row is the upper one turned about the centre
-    mirror_nets = (["vbp", "cascode", "cascode", "vbp"] * 8)[:MIRROR_UNITS]
-    mirror_span = (len(mirror_nets) - 1) * MIRROR_PITCH + MIRROR_W
-    mirror_x = [snap((trim_span - mirror_span) / 2 + u * MIRROR_PITCH) for u in range(len(mirror_nets))]
+    pitch = TRIM_W + UNIT_SPACE
+    mirror_pitch = MIRROR_W + UNIT_SPACE
+    trim_x = [c * pitch for c in range(TRIM_COLUMNS)]
+    centre_x = (trim_x[-1] + TRIM_W) / 2
 
     def with_ends(xs, width, row_nets):
         left = xs[0] - SIDE_GAP - END_GAP - width
@@ -424,86 +494,99 @@ def build():
     for r in range(TRIM_ROWS):
         units = [(x, net) for x, net in zip(trim_x, grid[r]) if net]
         trim_strips.append(with_ends([x for x, _ in units], TRIM_W, [net for _, net in units]))
-    mirror_rows = [with_ends(mirror_x, MIRROR_W, mirror_nets[::-1]), with_ends(mirror_x, MIRROR_W, mirror_nets)]
-    outer_left = trim_x[0] - SIDE_GAP - END_GAP - MIRROR_W
-    outer_right = trim_x[-1] + TRIM_W + SIDE_GAP + END_GAP + MIRROR_W
-    dummy_strips = [(x, "vdda") for x in [outer_left] + trim_x + [outer_right - MIRROR_W]]
+    # the lower row of each pair is the upper one turned about the centre
+    lower_mirrors, upper_mirrors = [], []
+    for gate, groups in MIRROR_PAIRS:
+        nets = mirror_sequence(groups)
+        span = (len(nets) - 1) * mirror_pitch + MIRROR_W
+        xs = [snap(centre_x - span / 2 + u * mirror_pitch) for u in range(len(nets))]
+        buses = [gate] + [net for net in groups if net != gate] + ["vdda"]
+        lower_mirrors.insert(0, (gate, buses, with_ends(xs, MIRROR_W, nets[::-1])))
+        upper_mirrors.append((gate, buses, with_ends(xs, MIRROR_W, nets)))
+    unit_rows = [(strips, TRIM_W) for strips in trim_strips]
+    unit_rows += [(strips, MIRROR_W) for _, _, strips in lower_mirrors]
+    outer_left = min(strips[0][0] for strips, _ in unit_rows)
+    outer_right = max(strips[-1][0] + width for strips, width in unit_rows)
+    grid_x = [x + (TRIM_W - MIRROR_W) / 2 for x in trim_x]
+    dummy_strips = [(x, "vdda") for x in [outer_left] + grid_x + [outer_right - MIRROR_W]]
     ring_left = outer_left - RING_GAP
     ring_right = outer_right + RING_GAP
     ring_span = (ring_left, ring_right)
 
-    # rows below the array, from the bottom up
-    x0 = outer_left
-    y = 0.0
-    res_top, res_right = resistor(x0, y + 0.6)
-    y = res_top + ROW_SPACE
-
+    # resistor at the left, nfet rows beside it
+    res_top, res_right, y = resistor(ring_left - 0.29, 0.0, RESISTOR_CHAINS)
+    rows_x = res_right + 1.8
     rows_n = [
         [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4 + [fet(4, 4, "vbn", "vbn", "vss")]
-        + [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4,
-        [fet(4, 1, "cascode", "vbp", "ratio_drain")] * 4 + [fet(4, 1, "cascode", "cascode", "vbn")]
-        + [fet(4, 1, "cascode", "vbp", "ratio_drain")] * 4
-        + [fet(2, 0.5, "en", "degen_bottom", "vss"), (2, [(4, "sense")], ["vss", "vss"])],
+        + [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4
+        + [fingers(4, 1, "cascode", "vbp", "ratio_drain", 4), fet(4, 1, "cascode", "cascode", "vbn"),
+           fingers(4, 1, "cascode", "vbp", "ratio_drain", 4)],
         [(0.42, [(15, "vbn")] * 3, ["sense", None, None, "sense_down3"]),
          fet(0.42, 0.5, "en", "r_en_b", "vss"), fet(0.42, 0.5, "r_en_b", "vbn", "vss"),
-         fet(0.42, 0.5, "r_en_b", "sense", "vss")],
+         fet(0.42, 0.5, "r_en_b", "sense", "vss"),
+         fet(2, 0.5, "en", "degen_bottom", "vss"), (2, [(4, "sense")], ["vss", "vss"])],
         [(0.42, [(15, "vbn")] * 3, ["sense_down3", None, None, "vss"]),
          fet(0.42, 0.5, "sense", "arm", "vss"), fet(0.42, 0.5, "arm", "arm_b", "vss"),
          fet(0.42, 0.5, "en", "t_en_b", "vss")],
         [(0.42, [(10, "arm"), (10, "en"), (10, "en"), (10, "en")], ["vbp", None, None, None, "vss"])]
         + [fet(0.42, 0.5, f"code{k}", f"code{k}_b", "vss") for k in range(6)],
     ]
-    row_right = [res_right]
     for index, devices in enumerate(rows_n):
-        y, right = device_row(f"n{index}", y, "n", devices, x0)
-        row_right.append(right)
+        y, _ = device_row(f"n{index}", y, "n", devices, rows_x)
         y += ROW_SPACE
+    y = max(y, res_top + ROW_SPACE)
 
+    # pfet rows and switches in the n-well of the array
+    x0 = outer_left
     well_bottom = y - 0.5
+    well_right = ring_right
     y += 0.4
     rows_p = [
         [(0.42, [(10, "arm_b"), (10, "r_en_b"), (10, "r_en_b")], ["vdda", None, None, "vbn"])]
         + [fet(0.42, 2.5, "vbp", "sense", "vdda")] * 3
         + [fet(0.84, 0.5, "en", "r_en_b", "vdda"), fet(0.42, 0.5, "en", "vbp", "vdda"),
            fet(0.42, 0.5, "sense", "arm", "vdda"), fet(0.42, 0.5, "arm", "arm_b", "vdda")],
-        [fet(0.84, 0.5, "en", "t_en_b", "vdda")]
-        + [fet(0.84, 0.5, f"code{k}", f"code{k}_b", "vdda") for k in range(6)],
     ]
     for index, devices in enumerate(rows_p):
         y, right = device_row(f"p{index}", y, "p", devices, x0)
-        row_right.append(right)
+        well_right = max(well_right, right)
         y += ROW_SPACE
 
-    switch_groups = [
-        [("base", BASE_UNITS, "t_en_b", "vdda"), ("bit0", 1, "code0_b", "code0"),
-         ("bit1", 2, "code1_b", "code1"), ("bit2", 4, "code2_b", "code2")],
-        [("bit3", 8, "code3_b", "code3"), ("bit4", 16, "code4_b", "code4"),
-         ("bit5", 32, "code5_b", "code5")],
+    # the trim's complements follow the first switch groups, which share their nets
+    switch_rows = [
+        ([("base", BASE_UNITS, "t_en_b", "vdda"), ("bit0", 1, "code0_b", "code0"),
+          ("bit1", 2, "code1_b", "code1"), ("bit2", 4, "code2_b", "code2")],
+         [fet(0.84, 0.5, "en", "t_en_b", "vdda")]
+         + [fet(0.84, 0.5, f"code{k}", f"code{k}_b", "vdda") for k in range(6)]),
+        ([("bit3", 8, "code3_b", "code3"), ("bit4", 16, "code4_b", "code4"),
+          ("bit5", 32, "code5_b", "code5")], []),
     ]
     middles = {}
-    for index, groups in enumerate(switch_groups):
-        y, right, found = switch_row(f"switch{index}", y, trim_x[1], groups)
+    for index, (groups, devices) in enumerate(switch_rows):
+        y, right, found = switch_row(f"switch{index}", y, trim_x[1], groups, devices)
         middles.update(found)
-        row_right.append(right)
+        well_right = max(well_right, right)
         y += ROW_SPACE
 
     # array rows
     array_y = y + 0.6
     y = array_y + 1.2
-    layout = ([("dummy", MIRROR_L), ("mirror", MIRROR_L)] + [("trim", TRIM_L)] * TRIM_ROWS
-              + [("mirror", MIRROR_L), ("dummy", MIRROR_L)])
-    trim_index = 0
+    layout = ([("dummy", MIRROR_L, None)] + [("mirror", MIRROR_L, row) for row in lower_mirrors]
+              + [("trim", TRIM_L, row) for row in trim_strips]
+              + [("mirror", MIRROR_L, row) for row in upper_mirrors] + [("dummy", MIRROR_L, None)])
     taps_between = []
+    plates = []
     bit_buses = {net: [] for net in BITS}
-    for kind, length in layout:
+    for kind, length, row in layout:
         y_gate = y + CONTACT
         if kind == "dummy":
-            array_row(y_gate, length, MIRROR_W, dummy_strips, [], ring_span, dummy=True)
+            array_row(y_gate, length, MIRROR_W, dummy_strips, [], ring_span)
         elif kind == "mirror":
-            plate, _ = array_row(y_gate, length, MIRROR_W, mirror_rows.pop(0), ["vbp", "cascode", "vdda"], ring_span)
+            gate, buses, strips = row
+            array_row(y_gate, length, MIRROR_W, strips, buses, ring_span, gate)
         else:
-            plate, bus_y = array_row(y_gate, length, TRIM_W, trim_strips[trim_index], ["vbp"] + BITS, ring_span)
-            trim_index += 1
+            plate, bus_y = array_row(y_gate, length, TRIM_W, row, ["vbp"] + BITS, ring_span, "vbp")
+            plates.append(plate)
             for net in BITS:
                 bit_buses[net].append(bus_y[net])
         y += length + 2 * CONTACT + ROW_GAP
@@ -514,12 +597,17 @@ def build():
 
     # collectors from the switch groups up over the array
     used = []
+    low = max(plate[0] for plate in plates) + 0.8
+    high = min(plate[1] for plate in plates) - 0.8
     for net in sorted(BITS, key=lambda n: middles[n][1] - middles[n][0]):
         start, end, mid_y = middles[net]
         centre = (start + end) / 2
         options = [snap(centre + k * 0.5) for k in range(-40, 41)]
-        cx = min((x for x in options if start + 0.1 < x < end - 0.1 and all(abs(x - u) > 1.0 for u in used)),
-                 key=lambda x: abs(x - centre))
+        options = [x for x in options if max(start + 0.1, low) < x < min(end - 0.1, high)
+                   and all(abs(x - u) > 1.0 for u in used)]
+        if not options:
+            sys.exit(f"the {net} switches lie outside the trim array: split the switch rows again")
+        cx = min(options, key=lambda x: abs(x - centre))
         used.append(cx)
         mcon(cx, mid_y)
         via1(cx, mid_y)
@@ -550,14 +638,15 @@ def build():
             for cy in cuts(ya + 0.4, yb - 0.4, 0.17, 0.2):
                 square(MCON, (xa + xb) / 2, cy, 0.17)
         box(NSDM, xa - 0.125, ya - 0.125, xb + 0.125, yb + 0.125)
-    box(NWELL, ring_left - 0.9, well_bottom, ring_right + 0.9, array_top + 0.6)
+    box(NWELL, ring_left - 0.9, well_bottom, well_right + 0.9, array_top + 0.6)
 
-    # spines: one met3 line for every net that leaves its own region
+    # spines: one met3 line for every net that leaves its own region; rows
+    # may run on under them, since a row carries no met3 there
     regions = {}
     for region, net, *_ in tracks:
         regions.setdefault(net, set()).add(region)
     shared = [net for net in regions if len(regions[net]) > 1 or net in PORTS]
-    spine_x0 = max(row_right + [ring_right + 0.29]) + 2.0
+    spine_x0 = ring_right + 0.29 + 2.0
     spine_x = {net: spine_x0 + i * SPINE_PITCH for i, net in enumerate(shared)}
     reach = {}
     for region, net, xa, xb, ty in tracks:
