@@ -1,4 +1,4 @@
-suntrim reference and trim array states, figures from the schematic reference and trim netlists
+suntrim reference and trim array states, figures from the schematic reference and trim netlists, injector on the loop diode
 .include $ROOT/analog/suntrim_bmref.spice
 .include $ROOT/analog/suntrim_trim.spice
 
@@ -27,50 +27,49 @@ xload itrim itrim 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd
 
 .control
 * device probes of the schematic reference, kept here alone
-set inject_probe = "@m.xreference.xloop.xinject3.msky130_fd_pr__pfet_01v8[id]"
-set pull_probe = "@m.xreference.xloop.xpull4.msky130_fd_pr__nfet_01v8[id]"
+set inject_probe = "@m.xreference.xloop.xinject4.msky130_fd_pr__nfet_01v8[id]"
+set ptat_probe = "@m.xreference.xloop.xcopy.msky130_fd_pr__nfet_01v8[id]"
+set ctat_probe = "@m.xreference.xloop.xctat_follower.msky130_fd_pr__nfet_01v8[id]"
 
-* EN low until 20 us. The pull-down chain sits near 0 V once started, and a step above
+* EN low until 20 us. The injector chain sits near 0 V once started, and a step above
 * 10 ns leaves tens of uV on it and a false tail of nA through its bottom device.
-save i(vdump) $inject_probe $pull_probe
+save i(vdump) $inject_probe $ptat_probe $ctat_probe
 tran 10n 200u
 let inject = abs($inject_probe)
-let pull = abs($pull_probe)
 meas tran sleep_inject avg inject from=10u to=20u
-meas tran sleep_pull avg pull from=10u to=20u
 meas tran start_inject avg inject from=150u to=200u
-meas tran start_pull avg pull from=150u to=200u
 meas tran dump avg i(vdump) from=150u to=200u
+
+* the two parts of the master current, which do not depend on the code
+meas tran ptat avg $ptat_probe from=150u to=200u
+meas tran ctat avg $ctat_probe from=150u to=200u
+let ptat_na = ptat * 1e9
+let ctat_na = ctat * 1e9
+let ctat_ratio = ctat / ptat
+echo "ptat_na = $&ptat_na"
+echo "ctat_na = $&ctat_na"
+echo "ctat_ratio = $&ctat_ratio"
 set sleep_inject_code0 = "$&sleep_inject"
-set sleep_pull_code0 = "$&sleep_pull"
 set start_inject_code0 = "$&start_inject"
-set start_pull_code0 = "$&start_pull"
 set dump_code0 = "$&dump"
 
 alterparam code=63
 reset
-save i(vdump) $inject_probe $pull_probe
+save i(vdump) $inject_probe
 tran 10n 200u
 let inject = abs($inject_probe)
-let pull = abs($pull_probe)
 meas tran sleep_inject avg inject from=10u to=20u
-meas tran sleep_pull avg pull from=10u to=20u
 meas tran start_inject avg inject from=150u to=200u
-meas tran start_pull avg pull from=150u to=200u
 meas tran dump avg i(vdump) from=150u to=200u
 
 * worst of the two codes
 let sleep_inject_na = 1e9 * ($sleep_inject_code0 + sleep_inject + abs($sleep_inject_code0 - sleep_inject)) / 2
-let sleep_pull_na = 1e9 * ($sleep_pull_code0 + sleep_pull + abs($sleep_pull_code0 - sleep_pull)) / 2
 let start_inject_na = 1e9 * ($start_inject_code0 + start_inject + abs($start_inject_code0 - start_inject)) / 2
-let start_pull_na = 1e9 * ($start_pull_code0 + start_pull + abs($start_pull_code0 - start_pull)) / 2
 let dump_na_code0 = 1e9 * $dump_code0
 let dump_na_code63 = 1e9 * dump
 let dump_na = (dump_na_code0 + dump_na_code63 + abs(dump_na_code0 - dump_na_code63)) / 2
 echo "sleep_inject_na = $&sleep_inject_na"
-echo "sleep_pull_na = $&sleep_pull_na"
 echo "start_inject_na = $&start_inject_na"
-echo "start_pull_na = $&start_pull_na"
 echo "dump_na = $&dump_na"
 echo "dump_na_code0 = $&dump_na_code0"
 echo "dump_na_code63 = $&dump_na_code63"
