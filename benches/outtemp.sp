@@ -1,4 +1,4 @@
-suntrim output current at code 100000 with EN high and the ring off, at 0 C and 70 C
+suntrim output current at code 100000 with EN high and the ring off, from 0 C to 70 C
 .include $ROOT/benches/include/dut.inc
 
 vdda vdda 0 {vdd}
@@ -16,23 +16,25 @@ vc5 code5_src 0 {vdd}
 
 .control
 * each option temp follows its reset, which would bring back the corner's .temp line
-option temp=0
-save i(vm0)
-tran 20n 100u
-meas tran iout_cold avg i(vm0) from=80u to=100u
-let i0_na = iout_cold * 1e9
+foreach celsius 0 10 20 30 40 50 60 70
+  reset
+  option temp=$celsius
+  save i(vm0)
+  tran 20n 50u
+  meas tran iout avg i(vm0) from=40u to=50u
+  let current_na = iout * 1e9
+  echo "i_t{$celsius}_na = $&current_na"
+  set last = "$&current_na"
+  if $celsius = 0
+    set first = "$&current_na"
+  end
+end
+
+let i0_na = $first
+let i70_na = $last
+let drift_pct = 100 * (i70_na / i0_na - 1)
 echo "i0_na = $&i0_na"
-set i0 = "$&i0_na"
-
-reset
-option temp=70
-save i(vm0)
-tran 20n 100u
-meas tran iout_hot avg i(vm0) from=80u to=100u
-let i70_na = iout_hot * 1e9
 echo "i70_na = $&i70_na"
-
-let drift_pct = 100 * (i70_na / $i0 - 1)
 echo "drift_pct = $&drift_pct"
 .endc
 .end
