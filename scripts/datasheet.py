@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -44,6 +45,9 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed logic, stock OpenROAD flow, slow and fast Liberty",
     "suntrim_core": "extracted layout",
+    "ctatloop": "schematic reference",
+    "ringtemp": "schematic distribution and ring from an ideal 250 nA",
+    "outtemp": "transistors: extracted core, schematic distribution",
 }
 for bench in ("wake", "supply", "quiescent", "sleep", "startup", "ringcharge", "ringsupply"):
     SOURCES[bench] = TRANSISTORS
@@ -206,17 +210,28 @@ def supply_curve(path):
     return np.array([level for level, _ in steps]), np.array([np.mean(means) for _, means in steps])
 
 
-def ring_supply(log):
-    """Ring frequency at each supply, from the ringsupply bench's log."""
+def log_sweep(log, prefix, suffix="", scale=1.0):
+    """Points of a swept figure printed as PREFIX<N>SUFFIX = value, with N times `scale` as abscissa."""
+    pattern = re.compile(rf"^{re.escape(prefix)}(\d+){re.escape(suffix)}\s*=\s*(\S+)$")
     points = {}
     for line in Path(log).read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0].startswith("f_mhz_") and fields[1] == "=":
-            points[int(fields[0][6:]) / 100] = float(fields[2])
+        match = pattern.match(line.strip())
+        if match:
+            points[int(match.group(1)) * scale] = float(match.group(2))
     if len(points) < 2:
-        raise ValueError(f"{log}: fewer than two supply points")
-    levels = np.array(sorted(points))
-    return levels, np.array([points[level] for level in levels])
+        raise ValueError(f"{log}: fewer than two points of {prefix}N{suffix}")
+    abscissa = np.array(sorted(points))
+    return abscissa, np.array([points[x] for x in abscissa])
+
+
+def ring_supply(log):
+    """Ring frequency at each supply, from the ringsupply bench's log."""
+    return log_sweep(log, "f_mhz_", scale=0.01)
+
+
+def output_temperature(log):
+    """Output current in nA at each temperature, from the outtemp bench's log."""
+    return log_sweep(log, "i_t", "_na")
 
 
 def plot_supply(run, path):
@@ -234,6 +249,19 @@ def plot_supply(run, path):
     right.legend(fontsize=7)
     for axes in (left, right):
         axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def plot_temperature(run, path):
+    figure, axes = plt.subplots(figsize=(5.5, 3.2))
+    for corner in CORNERS:
+        celsius, current = output_temperature(run / "spec" / "outtemp" / corner / "run.log")
+        axes.plot(celsius, current, "o-", ms=3, lw=0.8, color=COLOURS[corner], label=corner)
+    axes.set(xlabel="temperature (°C)", ylabel="IOUT0 at code 100000 (nA)", xlim=(0, 70))
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)
@@ -262,6 +290,7 @@ def main(argv=None):
     plot_search(search_trace(args.run / "spec" / "system" / "tt" / "system.dat"), args.out / "search_trace.png")
     plot_wake(args.run / "spec" / "wake" / "ss_cold", args.out / "wake_ss_cold.png")
     plot_supply(args.run, args.out / "supply_curve.png")
+    plot_temperature(args.run, args.out / "temperature_curve.png")
     for name in missing:
         print(f"datasheet: row {name} has no figure in this run", file=sys.stderr)
     return 1 if missing else 0

@@ -76,6 +76,19 @@ def test_ring_supply_from_a_log(tmp_path):
         datasheet.ring_supply(log)
 
 
+def test_output_temperature_from_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("i_t0_na = 266.3\ni_t70_na = 273.0\ni_t10_na = 267.8\ni0_na = 266.3\ndrift_pct = 2.5\n")
+    celsius, current = datasheet.output_temperature(log)
+    assert celsius == pytest.approx([0, 10, 70])
+    assert current == pytest.approx([266.3, 267.8, 273.0])
+    log.write_text("i_t0_na = 266.3\ni_t70_na = hot\n")
+    with pytest.raises(ValueError):
+        datasheet.output_temperature(log)
+    with pytest.raises(FileNotFoundError):
+        datasheet.output_temperature(tmp_path / "none.log")
+
+
 def test_search_trace_known_record(tmp_path):
     # clock at 1 MHz, release at 3.2 us, code 100000 then 010000 from 50 us, DONE at 90 us
     time = np.arange(0, 100e-6, 10e-9)
