@@ -36,9 +36,11 @@ TAP_TO_DIFF = 0.6
 ROW_SPACE = 0.8
 
 # trim and mirror array
+BASE_UNITS = 38
 UNIT_SPACE = 0.54
-TRIM_COLUMNS = 35
 TRIM_ROWS = 3
+# the fewest columns that hold the base and the 63 bit units, made odd for a centre unit
+TRIM_COLUMNS = -(-(BASE_UNITS + 63) // TRIM_ROWS) | 1
 TRIM_W = 1.0
 TRIM_L = 12.0
 MIRROR_W = 1.0
@@ -46,6 +48,7 @@ MIRROR_L = 6.0
 ROW_GAP = 1.2
 SIDE_GAP = 0.62
 END_GAP = 0.34
+PLATE_GAP = 0.4
 RING_GAP = 1.2
 
 # steering switches
@@ -60,18 +63,24 @@ RES_L = 35.0
 RES_PITCH = 0.83
 RES_HEAD = 2.0
 RISER_PITCH = 0.6
+BANK_GAP = 1.2
 
 SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.3
 
-BASE_UNITS = 38
+CTAT_SEGMENTS = 72
 
-# each pair of mirror rows shares one gate; the upper row holds half of every
-# group and the lower row is the upper one turned about the array's centre
-MIRROR_PAIRS = [("vbp", {"vbp": 30, "cascode": 30})]
+# each pair of mirror rows: a centre segment on its own gate strip, and a flank
+# segment split to both sides of it on another. The upper row holds half of
+# every group and the lower row is the upper one turned about the array's centre.
+MIRROR_PAIRS = [
+    (("vbp_loop", {"vbp_loop": 15, "cascode": 15, "ctat_drive": 2}), ("vbp", {"vbp": 30})),
+]
 
-# resistor chains side by side: first net, last net, segments
-RESISTOR_CHAINS = [("degen", "degen_bottom", 8)]
+# resistor chains: first net, last net, segments; folded over banks of equal
+# size, stacked at the left
+RESISTOR_CHAINS = [("degen", "degen_bottom", 18), ("ctat", "vss", CTAT_SEGMENTS)]
+RESISTOR_BANKS = 3
 
 BITS = ["base", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5"]
 PORTS = ["vdda", "vss", "en", "code0", "code1", "code2", "code3", "code4", "code5", "itrim"]
@@ -136,20 +145,19 @@ def track(region, net, x0, x1, y, spine=True):
 
 def route(region, points, first_track, spine=True):
     """one met2 track per net above a row, a met1 stub from every terminal;
-    without spine the tracks stay local"""
-    order = []
+    without spine the tracks stay local. A point without a terminal only
+    stretches its track. Returns the next free track and the track of every net."""
+    ys = {}
     for net, _, _ in points:
-        if net not in order:
-            order.append(net)
-    for index, net in enumerate(order):
-        y = first_track + index * TRACK_PITCH
+        ys.setdefault(net, first_track + len(ys) * TRACK_PITCH)
+    for net, y in ys.items():
         xs = [px for pnet, px, _ in points if pnet == net]
         for pnet, px, py in points:
-            if pnet == net:
+            if pnet == net and py is not None:
                 stub(px, py, y)
                 via1(px, y)
         track(region, net, min(xs), max(xs), y, spine)
-    return first_track + len(order) * TRACK_PITCH
+    return first_track + len(ys) * TRACK_PITCH, ys
 
 
 def transistor(x, y, w, gates, terminals):
@@ -215,7 +223,7 @@ def device_row(region, y0, kind, devices, x0):
     box(diff_implant, x0 - 0.125, diff_y - 0.125, x1 + 0.125, diff_y + widest + 0.125)
 
     first = diff_y + widest + GATE_CONTACT + 0.17 + 0.9
-    return route(region, points, first), x1
+    return route(region, points, first)[0], x1
 
 
 def fet(w, l, gate, drain, source):
@@ -290,22 +298,22 @@ def switch_row(region, y0, x0, groups, devices=()):
     points.append(("vdda", x0 - 0.45, tap_y + TAP_HEIGHT / 2))
     track(region, "vss", x0, groups_end, vss_y)
     track(region, "itrim", x0, groups_end, itrim_y)
-    return route(region, points, pad_y + 0.7), x1, middles
+    return route(region, points, pad_y + 0.7)[0], x1, middles
 
 
-def array_row(y_gate, length, width, strips, buses, ring, gate=None):
-    """strips: (left edge, drain net); the first and last are the end dummies,
-    whose gates are tied to vdda. A row without a gate net is all dummies."""
-    dummy = gate is None
+def array_row(y_gate, length, width, strips, buses, ring):
+    """strips: (left edge, drain net, gate net); the first and last are the end
+    dummies, whose gates are tied to vdda. Neighbouring strips on one gate net
+    share a plate, contacted at both ends. A row without gate nets is all dummies."""
+    dummy = all(gate is None for _, _, gate in strips)
     s_y = y_gate - 0.255
     d_y = y_gate + length + 0.255
     left = strips[0][0]
     right = strips[-1][0] + width
-    plate = (strips[0][0] + width + END_GAP, strips[-1][0] - END_GAP)
     bus_y = {net: y_gate + length - 0.7 - i * TRACK_PITCH for i, net in enumerate(buses)}
     gate_ys = cuts(y_gate + 0.4, y_gate + length - 0.4, 0.17, 0.17)
 
-    for index, (sx, net) in enumerate(strips):
+    for index, (sx, net, _) in enumerate(strips):
         box(DIFF, sx, y_gate - CONTACT, sx + width, y_gate + length + CONTACT)
         for cx in cuts(sx + 0.14, sx + width - 0.14, 0.17, 0.17):
             square(LICON, cx, s_y, 0.17)
@@ -335,18 +343,26 @@ def array_row(y_gate, length, width, strips, buses, ring, gate=None):
         box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
         box(LI, cx - 0.085 - (0.365 if cx < left else 0), s_y - 0.085,
             cx + 0.085 + (0.365 if cx > right else 0), d_y + 0.085)
+    plate = (left + width + END_GAP, strips[-1][0] - END_GAP)
     if dummy:
         return plate, bus_y
 
-    box(POLY, plate[0], y_gate, plate[1], y_gate + length)
-    for cx in (plate[0] + 0.165, plate[1] - 0.165):
-        for cy in gate_ys:
-            square(LICON, cx, cy, 0.17)
-        box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
-        box(LI, cx - 0.165, gate_ys[0] - 0.085, cx + 0.165, gate_ys[-1] + 0.085)
-        for cy in gate_ys[::2]:
-            mcon(cx, cy)
-        box(MET1, cx - 0.115, gate_ys[0] - 0.145, cx + 0.115, gate_ys[::2][-1] + 0.145)
+    plates = []
+    for sx, _, gate in strips[1:-1]:
+        if plates and plates[-1][2] == gate:
+            plates[-1][1] = sx + width + SIDE_GAP
+        else:
+            plates.append([sx - SIDE_GAP, sx + width + SIDE_GAP, gate])
+    for x0, x1, _ in plates:
+        box(POLY, x0, y_gate, x1, y_gate + length)
+        for cx in (x0 + 0.165, x1 - 0.165):
+            for cy in gate_ys:
+                square(LICON, cx, cy, 0.17)
+            box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
+            box(LI, cx - 0.165, gate_ys[0] - 0.085, cx + 0.165, gate_ys[-1] + 0.085)
+            for cy in gate_ys[::2]:
+                mcon(cx, cy)
+            box(MET1, cx - 0.115, gate_ys[0] - 0.145, cx + 0.115, gate_ys[::2][-1] + 0.145)
 
     for net, y in bus_y.items():
         if net in BITS:
@@ -355,9 +371,10 @@ def array_row(y_gate, length, width, strips, buses, ring, gate=None):
         end = ring[1] + 1.0
         box(MET2, plate[0] - 0.2, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
         tracks.append(("array", net, end, end, y))
-        if net == gate:
-            via1(plate[0] + 0.165, y)
-            via1(plate[1] - 0.165, y)
+        for x0, x1, gate in plates:
+            if net == gate:
+                via1(x0 + 0.165, y)
+                via1(x1 - 0.165, y)
         if net == "vdda":
             via1(ring[1] + 0.145, y)
     return plate, bus_y
@@ -402,34 +419,74 @@ def trim_assignment():
 
 
 def mirror_sequence(groups):
-    """upper row of a mirror pair, the groups dealt forwards and backwards in turn"""
-    assert all(count % 2 == 0 for count in groups.values()), "a mirror group splits over two rows"
-    left = {net: count // 2 for net, count in groups.items()}
-    order = list(groups)
-    sequence = []
+    """upper row of a mirror pair and the exchange that the lower row makes.
+    Even groups are dealt forwards and backwards in turn. Two odd groups of one
+    size are a matched pair: they alternate from both ends with one more of the
+    first, the even groups sit at the middle, and the lower row exchanges the
+    two, so that each keeps its full count."""
+    odd = [net for net, count in groups.items() if count % 2]
+    assert not odd or len(odd) == 2 and groups[odd[0]] == groups[odd[1]], \
+        "odd mirror groups must come as one matched pair"
+    left = {net: count // 2 for net, count in groups.items() if net not in odd}
+    order = list(left)
+    middle = []
     while any(left.values()):
         for net in order:
             if left[net]:
-                sequence.append(net)
+                middle.append(net)
                 left[net] -= 1
         order.reverse()
-    return sequence
+    if not odd:
+        return middle, {}
+    first, second = odd
+    pair = [first if i % 2 == 0 else second for i in range(groups[first])]
+    half = len(pair) // 2 + 1
+    return pair[:half] + middle + pair[half:], {first: second, second: first}
 
 
-def resistor(x0, y0, chains):
+def bank_chains(chains, banks):
+    """the chains cut into banks of equal size, in order; a chain that runs
+    on into the next bank does so through a fold net"""
+    size = -(-sum(count for _, _, count in chains) // banks)
+    pieces = [[] for _ in range(banks)]
+    bank, room = 0, size
+    for first, last, count in chains:
+        start, folds = first, 0
+        while count:
+            if not room:
+                bank, room = bank + 1, size
+            take = min(count, room)
+            count -= take
+            room -= take
+            end = last if not count else f"{first}_fold{folds}"
+            folds += 1
+            pieces[bank].append((start, end, take))
+            start = end
+    return pieces
+
+
+def bank_width(chains):
+    risers = sum(count % 2 for _, _, count in chains)
+    segments = 2 + sum(count for _, _, count in chains)
+    return risers * RISER_PITCH + 0.92 + (segments - 1) * RES_PITCH + RES_W
+
+
+def resistor(x0, y0, chains, region, spine, lines):
     """chains: (first net, last net, segments) side by side between one dummy
     at each end; x0 is the left edge and y0 the lowest track. Segments run
     along y, each chain snakes through its own with li joints and every end
     leaves on a track under the resistor. The last end of an odd chain is at
-    the top and comes down a met1 riser at the left."""
+    the top and comes down a met1 riser at the left. A net in lines stretches
+    its track to a met3 line at that x."""
     risers = [last for _, last, count in chains if count % 2]
     riser_x = {net: x0 + 0.115 + i * RISER_PITCH for i, net in enumerate(risers)}
     left = x0 + len(risers) * RISER_PITCH + 0.46
     segments = 2 + sum(count for _, _, count in chains)
     xs = [left + i * RES_PITCH for i in range(segments)]
 
+    nets = {"vss"} | {net for first, last, _ in chains for net in (first, last)}
     length = RES_L + 2 * (RES_HEAD + 0.08)
-    bottom = y0 + 2 * len(chains) * TRACK_PITCH + 1.2
+    bottom = y0 + len(nets) * TRACK_PITCH + 0.6
     top = bottom + length
     heads = {"bottom": bottom + 0.08, "top": top - 0.08 - RES_HEAD}
     pads = {"bottom": bottom + 0.4, "top": top - 0.4}
@@ -467,14 +524,46 @@ def resistor(x0, y0, chains):
                 points.append((net, cx, pads["bottom"]))
             else:
                 top_points += [(net, cx, pads["top"]), (net, riser_x[net], pads["top"])]
-                points.append((net, riser_x[net], top + 1.0))
         start += count
 
     edge = top + 0.2
     if top_points:
-        edge = route("resistor_top", top_points, top + 1.0, spine=False) - TRACK_PITCH + 0.13
-    floor = route("resistor", points, y0)
-    return edge, xs[-1] + RES_W + 0.46, floor
+        above, risen = route(region + "_top", top_points, top + 1.0, spine=False)
+        edge = above - TRACK_PITCH + 0.13
+        points += [(net, riser_x[net], y) for net, y in risen.items()]
+    points += [(net, lx, None) for net, lx in lines.items() if net in nets]
+    floor, ys = route(region, points, y0, spine)
+    for net, lx in lines.items():
+        if net in ys:
+            via2(lx, ys[net])
+    return edge, xs[-1] + RES_W + 0.46, floor, ys
+
+
+def resistor_banks(right, y0):
+    """the banks stacked upwards from y0 with their right edges at most at
+    right. Only the lowest bank's tracks reach the spines; a net that two banks
+    share runs on a met3 line at the left of the column. Returns the lowest
+    bank's right edge, the column's top and the first free track above the
+    lowest bank's tracks."""
+    banks = bank_chains(RESISTOR_CHAINS, RESISTOR_BANKS)
+    x0 = right - max(bank_width(chains) for chains in banks)
+    nets = [{"vss"} | {net for first, last, _ in chains for net in (first, last)} for chains in banks]
+    shared = [net for net in dict.fromkeys(n for found in nets for n in sorted(found))
+              if sum(net in found for found in nets) > 1]
+    lines = {net: x0 - 0.5 - index * SPINE_PITCH for index, net in enumerate(shared)}
+    reach = {net: [] for net in shared}
+    y = y0
+    for index, chains in enumerate(banks):
+        top, bank_right, floor, ys = resistor(x0, y, chains, f"resistor{index}", index == 0, lines)
+        if index == 0:
+            lowest = (bank_right, floor)
+        for net in shared:
+            if net in ys:
+                reach[net].append(ys[net])
+        y = top + BANK_GAP
+    for net, lx in lines.items():
+        box(MET3, lx - SPINE_WIDTH / 2, min(reach[net]) - 0.165, lx + SPINE_WIDTH / 2, max(reach[net]) + 0.165)
+    return lowest[0], y - BANK_GAP, lowest[1]
 
 
 def build():
@@ -485,56 +574,75 @@ def build():
     trim_x = [c * pitch for c in range(TRIM_COLUMNS)]
     centre_x = (trim_x[-1] + TRIM_W) / 2
 
-    def with_ends(xs, width, row_nets):
-        left = xs[0] - SIDE_GAP - END_GAP - width
-        right = xs[-1] + width + SIDE_GAP + END_GAP
-        return [(left, "vdda")] + list(zip(xs, row_nets)) + [(right, "vdda")]
+    def with_ends(units, width):
+        left = units[0][0] - SIDE_GAP - END_GAP - width
+        right = units[-1][0] + width + SIDE_GAP + END_GAP
+        return [(left, "vdda", None)] + units + [(right, "vdda", None)]
 
     trim_strips = []
     for r in range(TRIM_ROWS):
-        units = [(x, net) for x, net in zip(trim_x, grid[r]) if net]
-        trim_strips.append(with_ends([x for x, _ in units], TRIM_W, [net for _, net in units]))
-    # the lower row of each pair is the upper one turned about the centre
+        units = [(x, net, "vbp") for x, net in zip(trim_x, grid[r]) if net]
+        trim_strips.append(with_ends(units, TRIM_W))
+
+    # the centre segment sits on the array's centre and the flank takes one
+    # more unit at the left; the lower row of each pair is the upper one turned
+    # about the centre
+    jump = MIRROR_W + 2 * SIDE_GAP + PLATE_GAP
     lower_mirrors, upper_mirrors = [], []
-    for gate, groups in MIRROR_PAIRS:
-        nets = mirror_sequence(groups)
+    for (gate, groups), flank in MIRROR_PAIRS:
+        nets, exchange = mirror_sequence(groups)
         span = (len(nets) - 1) * mirror_pitch + MIRROR_W
-        xs = [snap(centre_x - span / 2 + u * mirror_pitch) for u in range(len(nets))]
-        buses = [gate] + [net for net in groups if net != gate] + ["vdda"]
-        lower_mirrors.insert(0, (gate, buses, with_ends(xs, MIRROR_W, nets[::-1])))
-        upper_mirrors.append((gate, buses, with_ends(xs, MIRROR_W, nets)))
+        units = [(snap(centre_x - span / 2 + u * mirror_pitch), net, gate) for u, net in enumerate(nets)]
+        buses = [gate] + [net for net in groups if net != gate]
+        if flank:
+            flank_gate, flank_groups = flank
+            flank_nets, flank_exchange = mirror_sequence(flank_groups)
+            assert not flank_exchange, "a flank segment takes no matched pair"
+            split = (len(flank_nets) + 1) // 2
+            start = units[0][0] - jump - (split - 1) * mirror_pitch
+            after = units[-1][0] + jump
+            units = ([(snap(start + u * mirror_pitch), net, flank_gate) for u, net in enumerate(flank_nets[:split])]
+                     + units
+                     + [(snap(after + u * mirror_pitch), net, flank_gate) for u, net in enumerate(flank_nets[split:])])
+            buses += [flank_gate] + [net for net in flank_groups if net not in buses + [flank_gate]]
+        buses.append("vdda")
+        turned = [(snap(2 * centre_x - x - MIRROR_W), exchange.get(net, net), net_gate)
+                  for x, net, net_gate in reversed(units)]
+        lower_mirrors.insert(0, (buses, with_ends(turned, MIRROR_W)))
+        upper_mirrors.append((buses, with_ends(units, MIRROR_W)))
     unit_rows = [(strips, TRIM_W) for strips in trim_strips]
-    unit_rows += [(strips, MIRROR_W) for _, _, strips in lower_mirrors]
+    unit_rows += [(strips, MIRROR_W) for _, strips in lower_mirrors + upper_mirrors]
     outer_left = min(strips[0][0] for strips, _ in unit_rows)
     outer_right = max(strips[-1][0] + width for strips, width in unit_rows)
     grid_x = [x + (TRIM_W - MIRROR_W) / 2 for x in trim_x]
-    dummy_strips = [(x, "vdda") for x in [outer_left] + grid_x + [outer_right - MIRROR_W]]
+    dummy_strips = [(x, "vdda", None) for x in [outer_left] + grid_x + [outer_right - MIRROR_W]]
     ring_left = outer_left - RING_GAP
     ring_right = outer_right + RING_GAP
     ring_span = (ring_left, ring_right)
 
-    # resistor at the left, nfet rows beside it
-    res_top, res_right, y = resistor(ring_left - 0.29, 0.0, RESISTOR_CHAINS)
+    # resistor banks at the left, nfet rows beside the lowest
+    res_right, _, y = resistor_banks(ring_left - 2.0, 0.0)
     rows_x = res_right + 1.8
     rows_n = [
-        [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4 + [fet(4, 4, "vbn", "vbn", "vss")]
+        [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4
+        + [fet(4, 4, "vbn", "vbn", "vss"), fet(4, 4, "vbn", "copy_drain", "vss")]
         + [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4
-        + [fingers(4, 1, "cascode", "vbp", "ratio_drain", 4), fet(4, 1, "cascode", "cascode", "vbn"),
-           fingers(4, 1, "cascode", "vbp", "ratio_drain", 4)],
+        + [fingers(4, 1, "cascode", "vbp_loop", "ratio_drain", 4), fet(4, 1, "cascode", "cascode", "vbn"),
+           fet(4, 1, "cascode", "vbp", "copy_drain"), fingers(4, 1, "cascode", "vbp_loop", "ratio_drain", 4)],
         [(0.42, [(15, "vbn")] * 3, ["sense", None, None, "sense_down3"]),
          fet(0.42, 0.5, "en", "r_en_b", "vss"), fet(0.42, 0.5, "r_en_b", "vbn", "vss"),
          fet(0.42, 0.5, "r_en_b", "sense", "vss"),
          fet(2, 0.5, "en", "degen_bottom", "vss"), (2, [(4, "sense")], ["vss", "vss"])],
         [(0.42, [(15, "vbn")] * 3, ["sense_down3", None, None, "vss"]),
-         fet(0.42, 0.5, "sense", "arm", "vss"), fet(0.42, 0.5, "arm", "arm_b", "vss"),
-         fet(0.42, 0.5, "en", "t_en_b", "vss")],
-        [(0.42, [(10, "arm"), (10, "en"), (10, "en"), (10, "en")], ["vbp", None, None, None, "vss"])]
+         fet(0.42, 0.5, "sense", "arm", "vss"), fet(0.42, 0.5, "en", "t_en_b", "vss"),
+         fingers(4, 1, "ctat", "ctat_drive", "vss", 4), fet(2, 1, "ctat_drive", "vbp", "ctat"),
+         (2, [(4, "ctat_drive")], ["vss", "vss"]), fet(0.42, 0.5, "r_en_b", "ctat_drive", "vss")],
+        [(0.42, [(10, "arm"), (10, "en"), (10, "en"), (10, "en")], ["vbp_loop", None, None, None, "vss"])]
         + [fet(0.42, 0.5, f"code{k}", f"code{k}_b", "vss") for k in range(6)],
     ]
     for index, devices in enumerate(rows_n):
         y, _ = device_row(f"n{index}", y, "n", devices, rows_x)
         y += ROW_SPACE
-    y = max(y, res_top + ROW_SPACE)
 
     # pfet rows and switches in the n-well of the array
     x0 = outer_left
@@ -542,10 +650,9 @@ def build():
     well_right = ring_right
     y += 0.4
     rows_p = [
-        [(0.42, [(10, "arm_b"), (10, "r_en_b"), (10, "r_en_b")], ["vdda", None, None, "vbn"])]
-        + [fet(0.42, 2.5, "vbp", "sense", "vdda")] * 3
+        [fet(0.42, 2.5, "vbp", "sense", "vdda")] * 3
         + [fet(0.84, 0.5, "en", "r_en_b", "vdda"), fet(0.42, 0.5, "en", "vbp", "vdda"),
-           fet(0.42, 0.5, "sense", "arm", "vdda"), fet(0.42, 0.5, "arm", "arm_b", "vdda")],
+           fet(0.42, 0.5, "en", "vbp_loop", "vdda"), fet(0.42, 0.5, "sense", "arm", "vdda")],
     ]
     for index, devices in enumerate(rows_p):
         y, right = device_row(f"p{index}", y, "p", devices, x0)
@@ -582,10 +689,10 @@ def build():
         if kind == "dummy":
             array_row(y_gate, length, MIRROR_W, dummy_strips, [], ring_span)
         elif kind == "mirror":
-            gate, buses, strips = row
-            array_row(y_gate, length, MIRROR_W, strips, buses, ring_span, gate)
+            buses, strips = row
+            array_row(y_gate, length, MIRROR_W, strips, buses, ring_span)
         else:
-            plate, bus_y = array_row(y_gate, length, TRIM_W, row, ["vbp"] + BITS, ring_span, "vbp")
+            plate, bus_y = array_row(y_gate, length, TRIM_W, row, ["vbp"] + BITS, ring_span)
             plates.append(plate)
             for net in BITS:
                 bit_buses[net].append(bus_y[net])
