@@ -57,6 +57,9 @@ xcopy_cascode vbp cascode copy_drain vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16
 * 7% for +2.5% at the outputs: (20 - 25 r) / (1 + r) = -7 gives r = I_C / I_P = 1.5 at 0 C,
 * 1.3 at 27 C. The number of ctat segments sets the coefficient: 59, 72 and 89 give about
 * 0%, +2.5% and +5% at tt, and the master current moves inversely with it.
+* The units' gain is a narrow-width effect of w = 1 um. With the units and the master's
+* fingers widened together it falls to 4% at w = 1.5 um and 2% at w = 2 um, which moves the
+* outputs by -6% and -8%.
 xctat_bias ctat_drive vbp_loop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2 $ 2/15 of the loop current, about 14 nA
 xctat_sense ctat_drive ctat_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult=4 m=4 $ deep weak inversion at 14 nA, 0.35 V at 27 C
 xctat_follower vbp ctat_drive ctat_out vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ weak inversion at 136 nA, small gate on ctat_drive

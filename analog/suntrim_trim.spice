@@ -17,7 +17,7 @@ xcode5_p code5_b code5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 
 xcode5_n code5_b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ logic only
 
 * base, 38 units
-xbase_1 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 12 um2 for 2.6% sigma at about 3.7 nA, the code 31 to 32 step then at 0.21 lsb sigma
+xbase_1 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 12 um2, about 3.7% sigma at 3.85 nA and a code 31 to 32 step near 0.3 lsb sigma. Larger units slow the wake past 15 us at ss_cold
 xbase_2 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbase_3 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbase_4 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58
