@@ -12,6 +12,8 @@ COLUMNS = [
     ("ring_mhz", "calibration", "ring_mhz"),
     ("code", "calibration", "code"),
     ("agree_pct", "calibration", "agree_pct"),
+    ("drift_pct", "calibration", "drift_pct"),
+    ("untrimmed_mhz", "trim", "untrimmed_mhz"),
     ("down_pct", "trim", "down_pct"),
     ("up_pct", "trim", "up_pct"),
     ("reversals", "trim", "reversals"),
