@@ -134,6 +134,37 @@ Major step against the wake
    moves with the draw and stays close to its limit. A faster wake needs more reference
    current or a pull-down held until the reference is near its final current.
 
+Injector left on the loop's nfet diode
+   With the master diode moved outside the loop, the injector that pushed current into
+   loop_out no longer started the reference at tt (itrim 4.6 nA). The wake pull-down acted on
+   the master and never reached the loop, the injection could not lift the cascode gate, and
+   the sense tripped on the pull-down's own current. Fix: the four-nfet chain that was the
+   wake pull-down now pulls the loop's pfet diode (vbp_loop), armed by the sense node as
+   before. The PTAT copy carries the injected current too, so it drags the master down with it.
+
+Injection into the cascode node
+   The reference started, but the wake at ss_cold took 23.0 us (vbp 17.5 us). vbp_loop slewed
+   on about 100 nA, the sense released before the loop was up, and the CTAT follower's gate
+   charged on 15 nA. Fix: the pull on vbp_loop above.
+
+CTAT sense device at a higher current density
+   A sense nfet of w = 4 um, l = 1 um on two bias fingers fell by only 1.03 mV/K. It gave
+   +8.5% at 94 segments and +5.3% at 70, and would have needed I_C / I_P near 2. Fix: four such
+   devices on one 14 nA bias, deeper in weak inversion, at -1.21 mV/K.
+
+CTAT loop with no compensation
+   The sense nfet and the follower form a loop with about 40 dB of gain. With no added
+   capacitance its phase margin was 22 degrees at a 3.9 MHz crossover. Fix: a 70 fF nfet
+   moscap on the follower's gate, which gives 78 to 80 degrees at 0.55 to 0.66 MHz (ctatloop).
+
+Trim units for a 0.21 LSB step
+   Units of 24 um2 (w = 2 um) and 18 um2 (w = 1.5 um), with the master's fingers widened alike,
+   gave a code 31 to 32 step sigma of 0.210 and 0.172 LSB on the schematic (30 samples at tt,
+   against 0.297 for 12 um2), but a wake of 15.9 and 15.8 us at ss_cold against the 15 us
+   target, and a stronger pull-down did not help (16.1 us). The wider units also lose most of
+   their temperature gain on the master (9.9% at w = 1 um, 3.9% at 1.5 um, 1.6% at 2 um from
+   0 C to 70 C), which moved the output drift by -6 and -8 points. The 12 um2 unit is kept.
+
 Ring oscillator
 ---------------
 
@@ -184,6 +215,27 @@ Calibration windows too long for the crossings
    allowance at four crossings on a loaded machine. Fix: the two drift windows at 0 C and 70 C
    count 16 cycles instead of 64, because they need a frequency and not a count, and the
    bench's allowance is 40 minutes.
+
+Temperature drift
+-----------------
+
+Each attempt at temperature_drift (the ring frequency over 0 C to 70 C with the code held, at
+the code that the model's search finds) is recorded here with the drift at each corner, the
+output current's change at code 100000 (outtemp) and the ring's own change at a fixed 250 nA
+(ringtemp), all from 0 C to 70 C at the corner's own process and supply.
+
+Second cut, no attempt
+   The beta multiplier's current rose +30.6%, +32.4% and +29.2% at tt, ss_cold and ff_hot,
+   and the ring's own frequency moved -6.5%, +2.5% and -7.6%. Drift 21.7%, 34.2% and 18.0%.
+
+Attempt 1: compensated current, second-cut ring
+   A CTAT current (a weak-inversion gate-source voltage across 72 res_high_po segments) summed
+   with the PTAT one on a master diode outside the loop. Output current +2.49%, +3.61% and
+   +1.60%, ring as above. Drift 4.28%, 5.30% and 6.15% (calibration bench on the schematics,
+   run outside CI). The ring's own coefficients spread over 10 points, and the compensated
+   current keeps a spread of its own in the wrong direction for the ring (about 1.1 points
+   higher at ss_cold and 0.9 lower at ff_hot than at tt, at any CTAT ratio), so no one ratio
+   brings all three corners within 5%: the best would leave about 6% at two of them.
 
 Drawn core
 ----------
