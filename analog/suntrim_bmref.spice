@@ -12,7 +12,7 @@ xmirror_diode vbp_loop vbp_loop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.2
 xmirror_out cascode vbp_loop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=15 m=15 $ same as the diode
 
 * nfet pair
-xdiode loop_out loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gm/id near 24 /V at 107 nA, l of 4 against clm
+xdiode loop_out loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gm/id near 24 /V at 129 nA, l of 4 against clm
 xratio ratio_drain loop_in degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult=8 m=8 $ k of 8 diode units in parallel, return ratio near -9 dB
 
 * cascodes
@@ -22,7 +22,7 @@ xcascode_diode cascode cascode loop_out vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1
 xcascode vbp_loop cascode ratio_drain vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult=8 m=8 $ 8 units in parallel, same density as xcascode_diode so the ratioed drain sits at vbn
 
 * degeneration resistor
-xres1 degen degen1 vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 18 equal segments, about 640 kohm for 107 nA
+xres1 degen degen1 vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 15 equal segments, about 530 kohm for 129 nA
 xres2 degen1 degen2 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xres3 degen2 degen3 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xres4 degen3 degen4 vss sky130_fd_pr__res_high_po w=0.35 l=35
@@ -36,15 +36,12 @@ xres11 degen10 degen11 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xres12 degen11 degen12 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xres13 degen12 degen13 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xres14 degen13 degen14 vss sky130_fd_pr__res_high_po w=0.35 l=35
-xres15 degen14 degen15 vss sky130_fd_pr__res_high_po w=0.35 l=35
-xres16 degen15 degen16 vss sky130_fd_pr__res_high_po w=0.35 l=35
-xres17 degen16 degen17 vss sky130_fd_pr__res_high_po w=0.35 l=35
-xres18 degen17 degen_bottom vss sky130_fd_pr__res_high_po w=0.35 l=35
+xres15 degen14 degen_bottom vss sky130_fd_pr__res_high_po w=0.35 l=35
 xres_switch degen_bottom en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 1 kohm, 0.2% of the resistor
 
 * master diode
 * The trim units mirror this diode. It sums the ptat copy and the ctat current.
-xmaster vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=30 m=30 $ 30 fingers at the trim unit width, each about 2.1 trim units, so a trim unit carries 1/64 of the master at a sixth of the gate area
+xmaster vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=18 m=18 $ 18 fingers, each about 2 trim units, set with the base of 26 from the untrimmed frequency at the corners and crossings
 
 * ptat copy
 xcopy copy_drain loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same as xdiode, a 1:1 copy of the loop current
@@ -53,19 +50,17 @@ xcopy_cascode vbp cascode copy_drain vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16
 * ctat branch
 * The follower holds ctat_out at the sense gate-source voltage, about 0.35 V at -1.2 mV/K in
 * deep weak inversion, so its current V_GS / R falls 25% from 0 C to 70 C while the ptat copy
-* rises 20%. The trim units gain 10% on the master over that range, so the master must fall
-* 7% for +2.5% at the outputs: (20 - 25 r) / (1 + r) = -7 gives r = I_C / I_P = 1.5 at 0 C,
-* 1.3 at 27 C. The number of ctat segments sets the coefficient: 59, 72 and 89 give about
-* 0%, +2.5% and +5% at tt, and the master current moves inversely with it.
-* The units' gain is a narrow-width effect of w = 1 um. With the units and the master's
-* fingers widened together it falls to 4% at w = 1.5 um and 2% at w = 2 um, which moves the
-* outputs by -6% and -8%.
-xctat_bias ctat_drive vbp_loop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2 $ 2/15 of the loop current, about 14 nA
-xctat_sense ctat_drive ctat_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult=4 m=4 $ deep weak inversion at 14 nA, 0.35 V at 27 C
-xctat_follower vbp ctat_drive ctat_out vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ weak inversion at 136 nA, small gate on ctat_drive
+* rises 20%. Over that range the trim units gain about 5% on the master and the ring alone
+* loses about 5%, so the outputs are set to rise near 4% and the master to fall about 1.2%:
+* (20 - 25 r) / (1 + r) = -1.2 gives r = I_C / I_P = 0.9 at 27 C (129 and 116 nA at tt).
+* Each ctat segment moves the outputs about 0.17%, and the master current moves inversely
+* with the count, so the loop resistor is shortened with it to hold the master current.
+xctat_bias ctat_drive vbp_loop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2 $ 2/15 of the loop current, about 17 nA
+xctat_sense ctat_drive ctat_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult=4 m=4 $ deep weak inversion at 17 nA, 0.35 V at 27 C
+xctat_follower vbp ctat_drive ctat_out vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ weak inversion at 116 nA, small gate on ctat_drive
 xctat_cap vss ctat_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 70 fF, crossover near 0.6 MHz with 78 degrees of phase margin
 xctat_clamp ctat_drive en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, turns the follower off in sleep
-xctat_res1 ctat_out ctat1 vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 72 segments like the loop's, about 2.6 Mohm
+xctat_res1 ctat_out ctat1 vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 86 segments like the loop's, about 3 Mohm
 xctat_res2 ctat1 ctat2 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xctat_res3 ctat2 ctat3 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xctat_res4 ctat3 ctat4 vss sky130_fd_pr__res_high_po w=0.35 l=35
@@ -136,7 +131,21 @@ xctat_res68 ctat67 ctat68 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xctat_res69 ctat68 ctat69 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xctat_res70 ctat69 ctat70 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xctat_res71 ctat70 ctat71 vss sky130_fd_pr__res_high_po w=0.35 l=35
-xctat_res72 ctat71 vss vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res72 ctat71 ctat72 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res73 ctat72 ctat73 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res74 ctat73 ctat74 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res75 ctat74 ctat75 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res76 ctat75 ctat76 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res77 ctat76 ctat77 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res78 ctat77 ctat78 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res79 ctat78 ctat79 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res80 ctat79 ctat80 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res81 ctat80 ctat81 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res82 ctat81 ctat82 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res83 ctat82 ctat83 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res84 ctat83 ctat84 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res85 ctat84 ctat85 vss sky130_fd_pr__res_high_po w=0.35 l=35
+xctat_res86 ctat85 vss vss sky130_fd_pr__res_high_po w=0.35 l=35
 
 * sleep clamps
 xclamp_p vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ returns 5 pF to vdda well within 1 us
@@ -148,7 +157,7 @@ xclamp_n loop_out en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad
 * It rises once the master copy beats the loop diode copy. The ptat copy carries the injected
 * current too, so it pulls vbp down until the master carries 1.3 to 3 times its final current.
 * The master diode then returns vbp from below, which is fast because vbp is outside the loop.
-xsense_up sense vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=3 m=3 $ about 1/11 of the master current
+xsense_up sense vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=2 m=2 $ about 1/10 of the master current
 xsense_down1 sense loop_out sense_down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ six in series, about 1/160 of the diode current
 xsense_down2 sense_down1 loop_out sense_down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsense_down3 sense_down2 loop_out sense_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

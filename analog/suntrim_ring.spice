@@ -15,65 +15,53 @@ cwbn vbn vss 2f $ est. wire
 
 * stage 1
 xmpc1 up1 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmpo1 hold_up n3 up1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
-xmps1 n1 n7 hold_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
-xmns1 n1 n7 hold_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
-xmno1 hold_down n3 down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmpo1 hold_up n3 up1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmps1 n1 n7 hold_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmns1 n1 n7 hold_down vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
+xmno1 hold_down n3 down1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc1 down1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 * stages 2 to 7
 xmpc2 up2 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps2 n2 n1 up2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
-xmns2 n2 n1 down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmps2 n2 n1 up2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmns2 n2 n1 down2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc2 down2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc3 up3 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps3 n3 n2 up3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
-xmns3 n3 n2 down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmps3 n3 n2 up3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmns3 n3 n2 down3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc3 down3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc4 up4 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps4 n4 n3 up4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
-xmns4 n4 n3 down4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmps4 n4 n3 up4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmns4 n4 n3 down4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc4 down4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc5 up5 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps5 n5 n4 up5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
-xmns5 n5 n4 down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmps5 n5 n4 up5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmns5 n5 n4 down5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc5 down5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc6 up6 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps6 n6 n5 up6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
-xmns6 n6 n5 down6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmps6 n6 n5 up6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmns6 n6 n5 down6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc6 down6 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc7 up7 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps7 n7 n6 up7 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width, l=0.5 avoids the leaky l=0.15 pfet
-xmns7 n7 n6 down7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum switch
+xmps7 n7 n6 up7 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmns7 n7 n6 down7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc7 down7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 * node loads
-* the nfet and pfet gates in parallel keep the node capacitance roughly flat over the swing
-xmcn1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
-xmcp1 vdda n1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
+* The switch gates are the only load. Long pfet switches and low-vt nfet switches, in place of
+* minimum switches with added gate loads, narrow the ring's own change over 0 C to 70 C at
+* 250 nA from -6.5%, +2.5% and -7.6% to -5.2%, -1.5% and -5.3% at tt, ss_cold and ff_hot.
 cw1 n1 vss 1.5f $ est. wire
-xmcn2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
-xmcp2 vdda n2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
 cw2 n2 vss 1.5f $ est. wire
-xmcn3 vss n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
-xmcp3 vdda n3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
 cw3 n3 vss 1.5f $ est. wire
-xmcn4 vss n4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
-xmcp4 vdda n4 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
 cw4 n4 vss 1.5f $ est. wire
-xmcn5 vss n5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
-xmcp5 vdda n5 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
 cw5 n5 vss 1.5f $ est. wire
-xmcn6 vss n6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
-xmcp6 vdda n6 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
 cw6 n6 vss 1.5f $ est. wire
-xmcn7 vss n7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
-xmcp7 vdda n7 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.525 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ load, sets 2.0 MHz at 250 nA at tt
 cw7 n7 vss 1.5f $ est. wire
 
 * preset

@@ -36,13 +36,13 @@ TAP_TO_DIFF = 0.6
 ROW_SPACE = 0.8
 
 # trim and mirror array
-BASE_UNITS = 38
+BASE_UNITS = 26
 UNIT_SPACE = 0.54
 TRIM_ROWS = 3
 # the fewest columns that hold the base and the 63 bit units, made odd for a centre unit
 TRIM_COLUMNS = -(-(BASE_UNITS + 63) // TRIM_ROWS) | 1
-TRIM_W = 1.0
-TRIM_L = 12.0
+TRIM_W = 1.15
+TRIM_L = 13.8
 MIRROR_W = 1.0
 MIRROR_L = 6.0
 ROW_GAP = 1.2
@@ -68,18 +68,18 @@ BANK_GAP = 1.2
 SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.3
 
-CTAT_SEGMENTS = 72
+CTAT_SEGMENTS = 86
 
 # each pair of mirror rows: a centre segment on its own gate strip, and a flank
 # segment split to both sides of it on another. The upper row holds half of
 # every group and the lower row is the upper one turned about the array's centre.
 MIRROR_PAIRS = [
-    (("vbp_loop", {"vbp_loop": 15, "cascode": 15, "ctat_drive": 2}), ("vbp", {"vbp": 30})),
+    (("vbp_loop", {"vbp_loop": 15, "cascode": 15, "ctat_drive": 2}), ("vbp", {"vbp": 18})),
 ]
 
 # resistor chains: first net, last net, segments; folded over banks of equal
 # size, stacked at the left
-RESISTOR_CHAINS = [("degen", "degen_bottom", 18), ("ctat", "vss", CTAT_SEGMENTS)]
+RESISTOR_CHAINS = [("degen", "degen_bottom", 15), ("ctat", "vss", CTAT_SEGMENTS)]
 RESISTOR_BANKS = 3
 
 BITS = ["base", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5"]
@@ -650,7 +650,7 @@ def build():
     well_right = ring_right
     y += 0.4
     rows_p = [
-        [fet(0.42, 2.5, "vbp", "sense", "vdda")] * 3
+        [fet(0.42, 2.5, "vbp", "sense", "vdda")] * 2
         + [fet(0.84, 0.5, "en", "r_en_b", "vdda"), fet(0.42, 0.5, "en", "vbp", "vdda"),
            fet(0.42, 0.5, "en", "vbp_loop", "vdda"), fet(0.42, 0.5, "sense", "arm", "vdda")],
     ]
