@@ -1,7 +1,7 @@
 Suntrim datasheet
 =================
 
-Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capacitor converter of a wearable patch. A beta-multiplier reference on res_high_po sets a master current, a six-bit binary-weighted pfet mirror trims it, and a cascoded nfet mirror delivers four copies of the trimmed current at IOUT0 to IOUT3. A current-controlled ring oscillator, a replica of the converter's pulse generator, runs from a fifth copy. After reset the control logic counts the ring against a 1 MHz clock and searches for the code at which the ring runs at 2 MHz. The code is then held in an always-on register while the analog core sleeps, so the converter's bias follows the process corner of its own pulse generator.
+Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capacitor converter of a wearable patch. A beta-multiplier reference on res_high_po and a CTAT current, a gate-source voltage across res_high_po, sum into a master current that the outputs follow nearly flat over temperature. A six-bit binary-weighted pfet mirror trims it, and a cascoded nfet mirror delivers four copies of the trimmed current at IOUT0 to IOUT3. A current-controlled ring oscillator, a replica of the converter's pulse generator, runs from a fifth copy. After reset the control logic counts the ring against a 1 MHz clock and searches for the code at which the ring runs at 2 MHz. The code is then held in an always-on register while the analog core sleeps, so the converter's bias follows the process corner of its own pulse generator.
 
 Every figure in this datasheet comes from the sign-off run of 2026-12-22 (``signoff run signoff/suntrim.toml`` on the committed sources, the run that ``make check`` and CI make), unless the text names another run. The tables and the first four plots are made from that run's output by ``make datasheet`` (scripts/datasheet.py), and CI makes them again into ``build/datasheet``. "Extracted core" means Magic's extraction of the drawn suntrim_core with each group's parallel units merged (``make extract``). The distribution mirror, the ring and the logic are simulated from their schematics, and the reference's loop and start-up devices are probed on the schematic reference.
 
@@ -86,13 +86,45 @@ Each row is a row of the specification or of the project's own configuration, wi
 Reported figures
 ----------------
 
-These rows set no limit, except temperature_drift, a stretch row of the specification that is missed (see below).
+These rows set no limit, except temperature_drift, a stretch row of the specification (see Temperature).
 
 .. include:: reported.inc
 
-The drift over 0 to 70 C with the code held is 18% to 34%. The weak-inversion beta multiplier gives a current near n UT ln K / R, which rises with temperature, while the ring's charge barely moves. A search run again after a change of temperature tracks it.
+The on-chip search found codes 22, 20 and 25 at tt, ss_cold and ff_hot, with the ring at 2.002, 1.996 and 2.007 MHz. The model's search on the block benches found the same codes.
 
-The on-chip search found codes 25, 31 and 23 at tt, ss_cold and ff_hot, with the ring at 1.986, 2.008 and 1.997 MHz. At tt the model's search ends one code higher, at 26, whose counted window reads exactly 130 edges on transistors, so the on-chip search cleared that bit. Both results lie inside the limits.
+Temperature
+-----------
+
+The weak-inversion beta multiplier gives a PTAT current near n UT ln K / R, which rises about 20% from 0 C to 70 C. A CTAT current, the gate-source voltage of a weak-inversion nfet across 86 res_high_po segments, falls about 25% over the same range, and both sum on the master diode that the trim array mirrors, with I_C / I_P = 0.90 at tt (116 and 129 nA). The CTAT branch is biased from the reference's loop diode, so it has no zero state of its own, and its follower loop has a phase margin of 75.7 degrees at worst (ctatloop bench). The trim units gain about 5% on the master over the range and the ring alone loses about 5%, so the outputs are set to rise about 4%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - From 0 C to 70 C, code held
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Output current at code 100000 (outtemp)
+     - +3.79%
+     - +4.12%
+     - +3.54%
+   * - Ring alone at 250 nA (ringtemp, schematic distribution and ring)
+     - -5.25%
+     - -1.53%
+     - -5.33%
+   * - Ring at the code found (calibration, temperature_drift)
+     - 1.81%
+     - 1.67%
+     - 1.99%
+
+The drift row holds within 5% at every corner, and at 1.22% to 2.06% over the six crossings (``make crossings``). Each corner keeps its own supply and passives over the sweep. The drift over the supply range is much larger (see Supply), so the calibrated frequency holds only near the supply at which the search ran.
+
+.. figure:: temperature_curve.png
+
+   IOUT0 against temperature at code 100000 with EN high and the ring off, at the three corners (outtemp bench, extracted core, schematic distribution).
+
+The compensation costs 0.11 uA of quiescent current (1.01 uA at tt against 0.90 uA in the second cut's sign-off run, whose reference was uncompensated) and 4,480 um2 of drawn area (19,269 um2 against 14,790 um2), most of it in the 86 CTAT segments and in larger trim units.
 
 Timing of a search
 ------------------
@@ -121,34 +153,34 @@ The system bench measured 467.3 us from the RST_N release to DONE at every corne
 
 .. figure:: search_trace.png
 
-   Trial code against time from the RST_N release, whole circuit at tt (system bench, extracted core, schematic distribution and ring, logic in d_cosim). The search ends at code 25.
+   Trial code against time from the RST_N release, whole circuit at tt (system bench, extracted core, schematic distribution and ring, logic in d_cosim). The search ends at code 22.
 
 Trim
 ----
 
-The trim array is a base of 38 units and 2^k units for bit k, each unit a pfet_01v8 of W = 1 um, L = 12 um. The calibration bench fits the trim sweep of the extracted core to I(code) = Iu (B + code) with each group's error. It gives Iu = 3.96, 3.17 and 5.26 nA and B = 38.03 at tt, ss_cold and ff_hot, with every group within 0.013% of its weight and the fit within 0.001% of the swept currents. The ring's period fits T = Q / I + t0 within 0.79%. The trim range is 44.5% below and 41.2% above the untrimmed frequency at ss_cold, and more at the other corners.
+The trim array is a base of 26 units and 2^k units for bit k, each unit a pfet_01v8 of W = 1.15 um, L = 13.8 um, mirrored from a master diode of 18 fingers of W = 1 um, L = 6 um. The calibration bench fits the trim sweep of the extracted core to I(code) = Iu (B + code) with each group's error. It gives Iu = 5.49, 4.94 and 6.28 nA and B = 26.02 at tt, ss_cold and ff_hot, with every group within 0.007% of its weight and the fit within 0.001% of the swept currents. The ring's period fits T = Q / I + t0 within 0.49%. The trim range is 51.7% below and 43.6% above the untrimmed frequency at ss_cold, and more at the other corners. The base and the master's finger count were set so that code 63 reaches 2 MHz at the slowest crossing and code 0 at the fastest, with 3 sigma of the untrimmed frequency's mismatch (5.3% at tt, untrimmed bench) to spare at both ends.
 
 .. figure:: trim_curve.png
 
    Ring frequency against code at the three corners (trim bench: the model's ring fit on the extracted core's current at every code).
 
-The calibrated frequency is bounded by the model's step sweep (finding 1 of the design review). At each corner every code's frequency is moved across one whole trim step above the code found, in 48 points, and the search runs at 16 window phases shared by every step and 32 fixed-seed draws of one phase per step. The lowest and highest results are 1.979 and 2.031 MHz. The noise of a window acts on a decision as a change of phase does, so the sweep covers it too.
+The calibrated frequency is bounded by the model's step sweep (finding 1 of the design review). At each corner every code's frequency is moved across one whole trim step above the code found, in 48 points, and the search runs at 16 window phases shared by every step and 32 fixed-seed draws of one phase per step. The lowest and highest results are 1.974 and 2.031 MHz. The noise of a window acts on a decision as a change of phase does, so the sweep covers it too.
 
 Output current and wake
 -----------------------
 
-IOUT0 to IOUT3 each carry a 1:1 copy of the trimmed current. At the code found it is 254, 219 and 321 nA at tt, ss_cold and ff_hot (calibration bench, Iu (B + code)), because the search sets the current that brings the ring to 2 MHz. Codes 0 and 63 bound it: 151 and 401 nA at tt.
+IOUT0 to IOUT3 each carry a 1:1 copy of the trimmed current. At the code found it is 264, 227 and 320 nA at tt, ss_cold and ff_hot (calibration bench, Iu (B + code)), because the search sets the current that brings the ring to 2 MHz. Codes 0 and 63 bound it: 143 and 489 nA at tt.
 
 .. figure:: wake_ss_cold.png
 
-   The four outputs after EN rises at codes 0 and 63, ss_cold (wake bench, extracted core, schematic distribution). All are within 1% of final 13.0 us after EN.
+   The four outputs after EN rises at codes 0 and 63, ss_cold (wake bench, extracted core, schematic distribution). All are within 1% of final 15.0 us after EN.
 
-A fast supply ramp overshoots the outputs (finding R8 of the design review). From a 1 us ramp the highest output current is 1.79 uA at tt (6.4 times its final value), 1.58 uA at ss_cold (7.1 times) and 1.98 uA at ff_hot (5.3 times), and the outputs settle within 1% in 10.4 us at worst. From a 10 ms ramp they do not overshoot. A next stage that must not see this peak can be held off until DONE.
+A fast supply ramp overshoots the outputs (finding R8 of the design review). From a 1 us ramp the highest output current is 1.79 uA at tt (6.4 times its final value), 1.58 uA at ss_cold (7.1 times) and 1.98 uA at ff_hot (5.3 times), and the outputs settle within 1% in 13.0 us at worst. From a 10 ms ramp they do not overshoot. A next stage that must not see this peak can be held off until DONE.
 
 Supply
 ------
 
-The output current changes by 1.67% at worst over 1.62 to 1.98 V with the code held (supply bench, worse of codes 0 and 63). The ring itself is much more sensitive to the supply, because both switches of a stage conduct between the two starving points: with the code held at 100000 its frequency spans 23% to 36% of its 1.8 V value over the same range. The calibrated frequency therefore holds only at the supply at which the search ran.
+The output current changes by 1.72% at worst over 1.62 to 1.98 V with the code held (supply bench, worse of codes 0 and 63). The ring itself is much more sensitive to the supply, because both switches of a stage conduct between the two starving points: with the code held at 100000 its frequency spans 21% to 27% of its 1.8 V value over the same range. The calibrated frequency therefore holds only at the supply at which the search ran.
 
 .. figure:: supply_curve.png
 
@@ -157,19 +189,19 @@ The output current changes by 1.67% at worst over 1.62 to 1.98 V with the code h
 Ring charge per cycle
 ---------------------
 
-The ring's supply charge per cycle is printed by the ringcharge bench with the ring on its own supply. It is 0.468 and 0.440 pC at codes 0 and 63 at tt, 0.363 and 0.371 pC at ss_cold, and 0.636 and 0.574 pC at ff_hot, so the ring's consumption follows its frequency within 10% over the trim range. The charge falls slightly at high codes because the frequency goes as the current less an offset of 12 to 19 nA.
+The ring's supply charge per cycle is printed by the ringcharge bench with the ring on its own supply. It is 0.477 and 0.465 pC at codes 0 and 63 at tt, 0.374 and 0.404 pC at ss_cold, and 0.616 and 0.574 pC at ff_hot, so the ring's consumption follows its frequency within 8% over the trim range.
 
 Sleep and retention
 -------------------
 
-With EN low the analog core draws 1.07 nA at ff_hot (sleep bench), and the start-up injector carries 7e-8 nA (refstate bench, schematic reference). The seven sky130_fd_sc_hd__dfrtp_1 registers that hold CODE and DONE leak 0.94 nA at ff_hot (sleep bench, the kit's cell netlists). The quiescent current with EN high and the ring off is 0.90 uA at tt at both codes 0 and 63.
+With EN low the analog core draws 0.97 nA at ff_hot (sleep bench), and the start-up injector carries 6e-5 nA (refstate bench, schematic reference). The seven sky130_fd_sc_hd__dfrtp_1 registers that hold CODE and DONE leak 0.94 nA at ff_hot (sleep bench, the kit's cell netlists). The quiescent current with EN high and the ring off is 1.01 uA at tt at both codes 0 and 63.
 
 Reference noise (estimate from .noise)
 --------------------------------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a search is an estimate from .noise at a held code (refnoise bench, extracted core into the schematic distribution). The noise current of itrim, weighted by the sinc response of one 64 us window from 1/468 us upwards, is 0.018% to 0.021% rms of the current, a count sigma of 0.024 to 0.029 counts. A decision whose noiseless count lies within one count of the threshold flips with a chance of 0.97% to 1.16%, and 5.7% to 6.7% if all six decisions lie there. Noise below 1/468 us is 0.023% to 0.028% rms and acts as an offset of the whole search. The copy that feeds the ring (iring) carries 1.45 times the noise of itrim: 0.039 counts at tt.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a search is an estimate from .noise at a held code (refnoise bench, extracted core into the schematic distribution). The noise current of itrim, weighted by the sinc response of one 64 us window from 1/468 us upwards, is 0.030% to 0.032% rms of the current, a count sigma of 0.040 to 0.043 counts. A decision whose noiseless count lies within one count of the threshold flips with a chance of 1.61% to 1.71%, and 9.3% to 9.8% if all six decisions lie there. Noise below 1/468 us is 0.042% to 0.045% rms and acts as an offset of the whole search. The copy that feeds the ring (iring) carries 1.19 times the noise of itrim: 0.049 counts at tt.
 
-At 1 kHz the reference's nfet diode dominates through its flicker noise. At 100 kHz the pfet diode on vbp, the trim units and the res_high_po segments dominate. The resistor segments do contribute in the .noise run: 7% of the density at 1 kHz and 17% at 100 kHz, and their share agrees with 4kTR through the loop to within 1%. The estimate leaves out the ring's own jitter, the clock's jitter, mismatch and noise below 1 Hz.
+The reference's nfet diode and its 1:1 PTAT copy on the master dominate through their flicker noise: 59% and 24% of the density at 1 kHz, and 32% and 17% at 100 kHz (tt, code 26). The second cut's uncompensated reference, with no PTAT copy, gave 0.024 to 0.029 counts in its sign-off run. The 101 res_high_po segments of the loop and CTAT resistors contribute 1.8% of the density at 1 kHz and 7.4% at 100 kHz. The estimate leaves out the ring's own jitter, the clock's jitter, mismatch and noise below 1 Hz.
 
 Area
 ----
@@ -185,23 +217,23 @@ Area
      - Resistor area (um2)
      - Drawn area (um2)
    * - suntrim_bmref
-     - 105
-     - 621.5
-     - 8
-     - 98.0
+     - 99
+     - 593.8
+     - 101
+     - 1237.2
      -
    * - suntrim_trim
-     - 317
-     - 1258.8
+     - 281
+     - 1454.2
      - 0
      - 0
      -
    * - suntrim_core
-     - 422
-     - 1880.3
-     - 8
-     - 98.0
-     - 14790 (82.0 by 180.5 um)
+     - 380
+     - 2048.0
+     - 101
+     - 1237.2
+     - 19269 (116.2 by 165.9 um)
    * - suntrim_dist
      - 20
      - 217.6
@@ -209,8 +241,8 @@ Area
      - 0
      -
    * - suntrim_ring
-     - 66
-     - 82.0
+     - 52
+     - 82.6
      - 0
      - 0
      -
@@ -235,4 +267,4 @@ suntrim_ctrl is taken through the stock OpenROAD flow for sky130hd by ``flow/run
 What was not run
 ----------------
 
-The crossings of the supply, temperature and passives ranges are not run in CI. ``make crossings`` ran once on 2026-12-22 (its table is in doc/design_review.rst), and the calibration and trim benches ran again at the six crossings after the squarer gained its keeper: the search ended at 2.014 to 2.035 MHz and the trim range was at least 40.3% each way. The distribution mirror, the ring and the logic are not drawn, so their figures carry estimated wire loads only.
+The crossings of the supply, temperature and passives ranges are not run in CI. ``make crossings`` ran once on 2026-12-22 on the third cut (its table is in doc/design_review.rst): every row held, the search ended at 2.002 to 2.025 MHz at codes 8 to 43, and the trim range was at least 40.8% each way with no reversal. The distribution mirror, the ring and the logic are not drawn, so their figures carry estimated wire loads only. The track and load modes, which would refresh the held code after a change of temperature or supply, are not built yet.

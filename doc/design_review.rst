@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2, a reading of the first cut's netlists and waveforms added R1 to R9, and a review of the revised plan added C1 to C5. The status column gives the figures of the last ``signoff run signoff/suntrim.toml`` (or of the named make target) for the bench in the column before it. suntrim_core is drawn, so every bench that simulates it uses its extraction (Magic, capacitance only). The distribution mirror, the ring and the logic are schematics, and the loop and refstate benches include the schematic reference directly.
+The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2, a reading of the first cut's netlists and waveforms added R1 to R9, a review of the revised plan added C1 to C5, and a review of the second and third cuts added D1 to D6 and T1 to T5. The status column gives the figures of the last ``signoff run signoff/suntrim.toml`` (or of the named make target) for the bench in the column before it. suntrim_core is drawn, so every bench that simulates it uses its extraction (Magic, capacitance only). The distribution mirror, the ring and the logic are schematics, and the loop and refstate benches include the schematic reference directly.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - high
      - A count above the target clears the trial bit, and ring_mhz is taken from edge times, not from the count. The rule is now a count of 130 or more (C2).
      - calibration bench (ring_mhz, agree_pct, sweep_low_mhz, sweep_high_mhz) at all three corners; logic bench cases for counts of 129 and 130
-     - Met: 2.031 MHz worst, agreement 0.31% at most. The model's sweep across one trim step and the window phase gives 1.979 to 2.031 MHz over the three corners (rows calibration_sweep_low and calibration_sweep_high).
+     - Met: 2.025 MHz worst, agreement 0.18% at most. The model's sweep across one trim step and the window phase gives 1.974 to 2.031 MHz over the three corners (rows calibration_sweep_low and calibration_sweep_high).
    * - 2
      - The start-up device injected while vbn was low, and sleep clamps vbn low, so it drew 70 to 560 nA through sleep at ff_hot.
      - high
      - The injector and the wake pull-down pass through EN-gated devices and release once the mirror current passes about 1/12 of the diode current.
      - sleep deck at ff_hot (idd_na); refstate deck on the schematic reference (sleep_inject_na, start_inject_na); planted fault startup_armed_in_sleep
-     - Met: 1.07 nA in sleep at ff_hot, with the injector at 7e-8 nA in sleep and 0.006 nA at most after start. The planted fault draws 569 nA and fails sleep_current.
+     - Met: 0.97 nA in sleep at ff_hot, with the injector at 6e-5 nA in sleep and 0.007 nA at most after start. The planted fault draws 1792 nA and fails sleep_current.
    * - 3
      - vbp fell about 1.0 V at ss_cold on 200 nA, so with 3 pF on vbp the wake took 22 to 27 us.
      - high
      - vbp carries 1.2 pF with the wire estimate, and an EN-armed pull-down of 1.0 to 1.8 uA acts until the reference conducts.
      - wake deck (settle_us, vbp_swing_v, vbp_settle_us) and startup deck with the 1 us ramp, at each corner
-     - Met: wake 13.1 us at worst (codes 0 and 63), start-up from a 1 us ramp 10.4 us at worst. vbp now carries about 5 pF (C1).
+     - Met: wake 15.0 us at worst (ss_cold, code 0), start-up from a 1 us ramp 13.0 us at worst. vbp carries about 5 pF (C1).
    * - 4
      - The untrimmed frequency at the crossings asked 58 to 145 units against the 64 to 127 of the array.
      - high
      - Stage loads are thin-oxide gate capacitance, whose shift opposes the current's. B and the loads are set from the measured spread.
      - trim bench at the three corners; calibration bench at the crossings, outside CI
-     - Met at the corners and crossings (R1 and the crossings table below): the searches end between codes 6 and 49.
+     - Met at the corners and crossings (R1 and the crossings table below): the searches end between codes 8 and 43.
    * - 5
      - EN falling during a search, with CLK stopped right after, left the ring running with the window gate open, and DONE could rise over a code 11% to 20% off.
      - high
@@ -48,25 +48,25 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - medium
      - While ring_run is low every node is clamped to the alternating pattern, one stage having its input equal to its output. Stage 1 is a C-element that also blocks a second edge.
      - ringstart deck from a three-edge state with uic, at each corner (make ringstart)
-     - Met in make ringstart: the single-edge period is reached after 0.41 us (tt), 0.83 us (ss_cold) and 0.49 us (ff_hot), against 2 us. The three-edge state also died without the C-element. A system run with a second search after DONE has not been run.
+     - Met in make ringstart: the single-edge period is reached after 0.34 us (tt), 0.80 us (ss_cold) and 0.32 us (ff_hot), against 2 us. The three-edge state also died without the C-element. A system run with a second search after DONE has not been run.
    * - 7
      - The ring was sized from f = I/(N C VDD), which ignores the overlap of the two switches and the running current.
      - medium
      - Stage capacitance is set from a ring bench at each corner and the model fits T = Q/I + t0.
      - trim bench (frequency against current) and ringsweep bench at each corner
-     - The ring needs about 10.5 fF a stage for 2.0 MHz at 250 nA at tt and draws 0.88 uA running. The model fits the sweep within 0.8%.
+     - The ring runs at 1.95 MHz from 250 nA at tt and 0 C with the gates of its own switches as the node load (ringtemp). The model fits the sweep within 0.49%.
    * - 8
      - The outputs sit about 0.51 V above ground at ss_cold, which a distribution mirror at gm/ID of 10 /V with its cascode cannot follow.
      - medium
      - Mirror devices at gm/ID near 19 /V with 32 um2 of gate. The cascodes are nfet_01v8_lvt devices on the mirror gate, which put the mirror drains near 0.1 V with no bias branch.
      - supply deck at each corner (change_pct, iout_low_v, cascode_margin_v)
-     - Met: 1.67% at worst. At the crossings the outputs sit 0.48 V above ground with 0.39 V across the cascode at 1.62 V.
+     - Met: 1.72% at worst. At the crossings the outputs sit 0.48 V above ground with 0.39 V across the cascode at 1.62 V.
    * - 9
      - The quiescent table left out the trim units steered to the dump node.
      - low
      - Dump row added to the budget.
      - quiescent deck at tt at codes 0 and 63 (idd_ua); refstate deck (dump_na)
-     - Met: 0.90 uA at both codes. The dump carries 166 nA at code 0 and 0.3 nA at code 63 (tt).
+     - Met: 1.01 uA at both codes. The dump carries 346 nA at code 0 and 0.2 nA at code 63 (tt).
    * - S1
      - EN falling a few hundred picoseconds before the edge that raises DONE could reset the code to 100000, or partly, while DONE still rose, and sleep would keep that code.
      - high
@@ -100,13 +100,13 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
      - high
      - A base of 38 units and a unit of 3.7 nA at tt (the second cut), set from the untrimmed frequency at every corner and crossing with 3 sigma of its own mismatch in hand at both ends.
      - ``make crossings`` outside CI; trim bench at the corners; untrimmed bench (30 samples at tt)
-     - Met: the searches end between codes 6 and 49 at the crossings and at code 23 to 31 at the corners. The untrimmed sigma is 4.3% of the mean.
+     - Met: the searches end between codes 8 and 43 at the crossings and at codes 20 to 25 at the corners. The untrimmed sigma is 5.3% of the mean.
    * - R2
      - The code 31 to 32 step had a sigma of 0.77 LSB, and 5 of 30 samples reversed a major step.
      - high
      - Trim units of 12 um2 (pfet_01v8, w = 1 um, l = 12 um), with the larger units that a smaller sigma needs ruled out by the wake (doc/failures.rst).
      - trimstep rows over every step where a bit group changes, and the model search on each sample's 64 levels
-     - Met on the merged extraction: 0.207 LSB sigma, smallest step 0.60 LSB, worst calibrated error 1.76%. The same seeds draw otherwise on Magic's flat extraction, where the step sigma reads 0.269 LSB, so the figure lies close to its limit.
+     - Met on the merged extraction: 0.163 LSB sigma, smallest step 0.71 LSB, worst calibrated error 2.90%.
    * - R3
      - The rows taken after trim ran at code 100000 only, while the search ends anywhere in the array.
      - medium
@@ -118,19 +118,19 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
      - medium
      - Units of l = 12 um and reference fingers of l = 6 um. Target 2.5%.
      - supply deck at both codes
-     - Met: 1.67% at worst, 1.81% at worst over the crossings.
+     - Met: 1.72% at worst, 1.77% at worst over the crossings.
    * - R5
      - The squarer is a dynamic C-element whose output floats for two stage delays, and the ring's charge per cycle over the trim range is not shown.
      - medium
      - A keeper on the squarer output whose pull-up and pull-down are copies of iring, and a bench that prints the charge per cycle at codes 0 and 63.
      - ringcharge deck at each corner; ``make ringstart``; the calibration and trim benches at the crossings
-     - Done. The charge per cycle is 0.468 and 0.440 pC at codes 0 and 63 at tt (0.458 and 0.428 pC before the keeper), 0.363 and 0.371 pC at ss_cold and 0.636 and 0.574 pC at ff_hot, so the consumption follows the frequency within 10% over the trim range. ``make ringstart`` reaches the single-edge period in 0.42, 0.49 and 0.48 us at tt, ss_cold and ff_hot. At the six crossings the calibration ends at 2.014 to 2.035 MHz and the trim range is 40.3% or more each way with no reversal.
+     - Done. The charge per cycle is 0.477 and 0.465 pC at codes 0 and 63 at tt, 0.374 and 0.404 pC at ss_cold and 0.616 and 0.574 pC at ff_hot, so the consumption follows the frequency within 10% over the trim range. ``make ringstart`` reaches the single-edge period in 0.34, 0.80 and 0.32 us at tt, ss_cold and ff_hot.
    * - R6
      - The loop bench instantiates the schematic reference, so its figure stays the schematic's once the core is drawn.
      - low
      - The title line of the loop deck and the README say that its loop is the schematic's.
      - loop deck
-     - Done: -9.09 dB at worst, schematic reference.
+     - Done: -9.25 dB at worst, schematic reference.
    * - R7
      - The counted windows ran with a 5 ns maximum step, which reads the ring up to 0.6% low.
      - low
@@ -168,13 +168,13 @@ Review of the revised plan
      - high
      - The pull-down is to stay armed until about 70% of the final current. The second cut keeps vbp near 5 pF with 12 um2 units and a reference pair of 30 fingers at l = 6 um (a sixth of the gate area of 64 units), and its sense releases the pull-down near the final current at ss_cold, so the release point was not moved. Units of 18 and 24 um2 missed the wake (doc/failures.rst).
      - wake deck at codes 0 and 63 and startup deck with the 1 us ramp, at each corner and crossing
-     - Met: wake 13.1 us at worst, 14.8 us over the crossings; start-up 10.4 us, 13.2 us over the crossings.
+     - Met: wake 15.0 us at worst, 15.5 us over the crossings; start-up 13.0 us, 13.4 us over the crossings.
    * - C2
      - With the lowest codes stepping near 2.6%, a count above 128 clearing the bit lets the result fall to 1.9397 MHz.
      - high
      - A count of 130 or more clears the trial bit, in the RTL, the model's search and the logic bench together.
      - logic bench cases for counts of 129 and 130; a test that runs the RTL search and the model's search on the same tables; trimstep's worst calibrated error
-     - Met: logic bench failures = 0; the model and the RTL agree on every table; worst calibrated error 1.76%; the model's sweep over one step and the window phase stays within 1.979 to 2.031 MHz at the three corners.
+     - Met: logic bench failures = 0; the model and the RTL agree on every table; worst calibrated error 2.90%; the model's sweep over one step and the window phase stays within 1.974 to 2.031 MHz at the three corners.
    * - C3
      - A segmented array exchanges as many units at its 7 to 8 step as the binary array and carries twice the sigma there.
      - high
@@ -186,18 +186,76 @@ Review of the revised plan
      - medium
      - End margins from a fixed-seed run of the untrimmed frequency. Larger ring bias devices at the same W/L made the spread worse (doc/failures.rst), so the range covers it instead.
      - untrimmed bench (30 samples at tt); ``make crossings``
-     - Met: sigma 4.3%. The margins are 16% at code 0 at ff, 1.62 V, 70 C, low passives and 17% at code 63 at ss, 1.98 V, 0 C, high passives, against 13% at 3 sigma.
+     - Met: sigma 5.3%. The margins are 20.6% at code 0 at ss, 1.62 V, 0 C, low passives and 30.9% at code 63 at ff, 1.98 V, 70 C, high passives, against 15.9% at 3 sigma (T5).
    * - C5
      - Magic's flat extraction holds every drawn unit and dummy (516 devices), and the system bench's time follows the device count.
      - medium
      - Every bench simulates Magic's extraction with each group's parallel units merged into one kit device with ``mult`` and ``m`` and the tied-off dummies dropped, its wiring capacitance kept (``make extract``, scripts/merge_extracted.py, signoff's ``extracted`` key). The kit divides each mismatch draw by the root of ``mult``, so a merged group keeps the statistics of its summed current.
      - the whole CI run
-     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one.
+     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one. With the third cut's reference ``make check`` takes 14 minutes on 8 cores (80 CPU minutes).
+
+Review of the third cut
+-----------------------
+
+The second and third cuts of the reference were read again together with their sign-off runs (D1 to D6), and the plan of the third cut was checked by arithmetic (T1 to T5). D3 and T1 to T3 concern the track and load modes and are not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - D1
+     - On a fresh clone ``make calibrate``, the main command, stopped at once: the drawn core's merged extraction did not exist, because the target built only the virtual environment and the RTL. CI ran ``make check``, which extracts first, so it never met this.
+     - high
+     - ``make calibrate`` depends on ``extract``. ``.ci/run`` clones the repository into a temporary folder and runs ``make calibrate`` there beside ``make check``, and fails if it fails.
+     - ``.ci/run``
+     - Done: on a fresh clone ``make calibrate`` builds the extraction and ends at code 22 with 2.002 MHz at tt.
+   * - D2
+     - temperature_drift was 18% to 34% with no attempt recorded. The master current rose about 30% from 0 C to 70 C, and the ring's own change spread from -7.6% to +2.5% over the corners.
+     - high
+     - Third cut of the reference: a CTAT current summed with the PTAT one on a master diode outside the loop, and the ring's own spread narrowed (doc/failures.rst, attempts 1 and 2).
+     - calibration bench (drift_pct), ringtemp and outtemp at each corner; ``make crossings``
+     - Met: 1.81%, 1.67% and 1.99% at tt, ss_cold and ff_hot, and 1.22% to 2.06% over the crossings.
+   * - D4
+     - The outputs rose about 30% from 0 C to 70 C at a held code, and no figure of the datasheet said so.
+     - low
+     - outtemp bench and a curve of output current against temperature in the datasheet.
+     - outtemp bench (stretch row output_temp_drift)
+     - Done: +3.79%, +4.12% and +3.54% at tt, ss_cold and ff_hot, plotted in the datasheet.
+   * - D5
+     - trim_major_step_mismatch had little margin (0.207 to 0.269 LSB on different draws against 0.25), and with the third cut's reference the CI's draw read 0.257 LSB.
+     - low
+     - Units of w = 1.15 um, l = 13.8 um (15.9 um2) at the W/L of the old ones. 18 and 24 um2 units missed the wake (doc/failures.rst).
+     - trimstep (30 samples at tt); wake deck at ss_cold
+     - Met: 0.163 LSB, with a wake of 15.0 us at ss_cold, at the 15 us budget.
+   * - D6
+     - The drawn core was 82.0 by 180.5 um with the lower 40% of its box mostly empty.
+     - low
+     - The resistor banks sit beside the nfet rows, folded over three banks of matched segments with dummy ends.
+     - core_area; DRC, LVS and extraction in signoff/suntrim_core.toml
+     - Done: 116.2 by 165.9 um (19,269 um2, aspect 1.43) with the CTAT resistor and the larger units, under the 22,000 um2 budget. DRC, LVS and extraction pass.
+   * - T4
+     - One CTAT current cannot bring every corner within 5% while the ring's own change spreads over 10 points, because the compensated current keeps a spread of its own.
+     - medium
+     - I_C / I_P of 0.90 at tt, and the ring's own spread narrowed by its switches. Quiescent and area budgets of 1.4 uA and 22,000 um2.
+     - ringtemp, outtemp and calibration at each corner; quiescent; core_area
+     - Met: the ring's own change is -5.25%, -1.53% and -5.33%, the outputs move +3.79%, +4.12% and +3.54%, the drift is 1.67% to 1.99%. Quiescent 1.01 uA at tt, sleep 0.97 nA at ff_hot, ctat loop phase margin 75.7 degrees at worst.
+   * - T5
+     - Compensation takes the top end of the trim range: the ff, 1.98 V, 70 C, high-passives crossing needed code 57 to 63.
+     - high
+     - A base of 26 units and a master of 18 fingers (a unit of 5.49 nA at tt), set from the trim bench's untrimmed frequency at the three corners and six crossings with 3 sigma of the untrimmed bench at both ends.
+     - ``make crossings``; trim bench; untrimmed bench (30 samples at tt)
+     - Met: untrimmed 1.675 to 3.213 MHz over the corners and crossings. Code 63 reaches 30.9% above 2 MHz at the slowest crossing and code 0 20.6% below it at the fastest, against 15.9% at 3 sigma. The searches end at codes 8 to 43.
 
 Crossings
 ---------
 
-``make crossings`` ran once on 2026-12-22, outside CI, on the drawn core (Magic's flat extraction) with the distribution mirror and ring as schematics. The four calibration runs that ran past signoff's 20-minute allowance on a loaded machine were run again with fewer beside them, after the drift windows were cut to 16 cycles. Every row holds at every crossing except temperature_drift, which is a stretch row.
+``make crossings`` ran once on 2026-12-22, outside CI, on the third cut: the merged extraction of the drawn core with the distribution mirror and ring as schematics. Every row holds at every crossing, and temperature_drift, a stretch row, is within 5% at each of them. The untrimmed frequency is the trim bench's, at code 100000.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +264,8 @@ Crossings
      - Calibrated MHz
      - Code
      - Model against transistors, %
+     - Drift 0 to 70 C, %
+     - Untrimmed MHz
      - Trim down, %
      - Trim up, %
      - Wake, us
@@ -214,80 +274,92 @@ Crossings
      - Loop, dB
      - Sleep, nA
    * - ss, 1.98 V, 0 C, high passives
-     - 2.018
-     - 49
-     - 0.15
-     - 46.9
-     - 47.6
-     - 14.5
-     - 1.67
-     - 12.2
-     - -9.11
-     - 1.03
+     - 2.017
+     - 33
+     - 0.00
+     - 1.22
+     - 1.982
+     - 55.5
+     - 54.5
+     - 12.6
+     - 1.72
+     - 10.3
+     - -9.28
+     - 0.92
    * - ss, 1.98 V, 0 C, low passives
-     - 2.024
-     - 26
-     - 0.13
-     - 47.4
-     - 48.9
-     - 11.1
-     - 1.81
-     - 9.2
-     - -8.97
-     - 1.03
+     - 2.013
+     - 17
+     - 0.01
+     - 1.26
+     - 2.727
+     - 55.6
+     - 54.9
+     - 10.2
+     - 1.77
+     - 8.2
+     - -9.22
+     - 0.92
    * - ff, 1.62 V, 70 C, low passives
-     - 2.032
-     - 6
-     - 0.43
-     - 48.3
-     - 51.6
-     - 11.0
-     - 1.31
-     - 7.5
-     - -9.12
-     - 0.77
-   * - ff, 1.62 V, 70 C, high passives
-     - 2.012
-     - 21
-     - 0.43
-     - 47.6
-     - 49.4
-     - 14.6
-     - 1.27
+     - 2.018
+     - 12
+     - 0.28
+     - 1.53
+     - 3.049
+     - 54.6
+     - 51.7
+     - 12.7
+     - 1.49
      - 10.6
-     - -9.25
-     - 0.77
+     - -9.35
+     - 0.71
+   * - ff, 1.62 V, 70 C, high passives
+     - 2.017
+     - 26
+     - 0.28
+     - 1.59
+     - 2.240
+     - 54.8
+     - 52.2
+     - 15.5
+     - 1.49
+     - 13.4
+     - -9.41
+     - 0.71
    * - ss, 1.62 V, 0 C, low passives
      - 2.025
-     - 13
-     - 0.10
-     - 44.1
-     - 40.3
-     - 12.3
-     - 1.81
-     - 13.2
-     - -8.96
-     - 0.65
+     - 8
+     - 0.02
+     - 1.72
+     - 3.212
+     - 50.6
+     - 40.8
+     - 12.7
+     - 1.77
+     - 10.8
+     - -9.20
+     - 0.59
    * - ff, 1.98 V, 70 C, high passives
-     - 2.018
-     - 45
-     - 0.23
-     - 48.3
-     - 51.7
-     - 14.8
-     - 1.27
-     - 12.5
-     - -9.29
-     - 1.07
+     - 2.002
+     - 43
+     - 0.15
+     - 2.06
+     - 1.675
+     - 56.0
+     - 56.3
+     - 14.4
+     - 1.49
+     - 12.4
+     - -9.44
+     - 0.97
 
-The drift over 0 to 70 C with the code held reads 18% to 33% at the crossings.
+The searches end between codes 8 and 43. The calibrated frequency is 2.002 to 2.025 MHz, the model's sweep over one step and the window phase stays within 1.961 to 2.031 MHz, and the drift over 0 to 70 C with the code held is 1.22% to 2.06%.
 
 Model, noise and logic flow
 ---------------------------
 
-scripts/model.py holds the equations that the calibration bench fits at each corner: the trim array I(code) = Iu (B + code) with each group's error, the ring period T = Q / I + t0, the count of the 64-cycle window with its phase, and the search with a count of 130 or more clearing the bit. The bench takes its parameters from the trim sweep and the ring sweep of the same corner (decks under benches/model, filled in with the corner's header and the extracted core). The model's search agrees with one counted window on transistors within 0.31%. The step sweep of finding 1 moves every code's frequency across one whole step above the code found, at 16 shared window phases and 32 fixed-seed draws of one phase per step, and ends between 1.979 and 2.031 MHz at the three corners.
+scripts/model.py holds the equations that the calibration bench fits at each corner: the trim array I(code) = Iu (B + code) with each group's error, the ring period T = Q / I + t0, the count of the 64-cycle window with its phase, and the search with a count of 130 or more clearing the bit. The bench takes its parameters from the trim sweep and the ring sweep of the same corner (decks under benches/model, filled in with the corner's header and the extracted core). The model's search agrees with one counted window on transistors within 0.18%. The step sweep of finding 1 moves every code's frequency across one whole step above the code found, at 16 shared window phases and 32 fixed-seed draws of one phase per step, and ends between 1.974 and 2.031 MHz at the three corners.
 
-The reference-noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The refnoise deck runs .noise on itrim and on iring at codes 32 and 26, and its post script weights the density by the sinc response of one 64 us window above 1/468 us. The count sigma is 0.024 to 0.029 counts, and a decision within one count of the threshold flips with a chance of 1% to 1.2%. The res_high_po segments' thermal noise is modelled: it is 7% of the density at 1 kHz and 17% at 100 kHz, and matches 4kTR through the loop within 1% by hand. The estimate leaves out the ring's own jitter, clock jitter, mismatch and noise below 1 Hz.
+The reference-noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The refnoise deck runs .noise on itrim and on iring at codes 32 and 26, and its post script weights the density by the sinc response of one 64 us window above 1/468 us. With the third cut's reference the count sigma is 0.040 to 0.043 counts, and a decision within one count of the threshold flips with a chance of 1.6% to 1.7%. The nfet diode and its PTAT copy carry 83% of the density at 1 kHz. The 101 res_high_po segments do make noise in the run: 1.8% of the density at 1 kHz and 7.4% at 100 kHz. The second cut's check of their share against 4kTR through the loop was not repeated. The estimate leaves out the ring's own jitter, clock jitter, mismatch and noise below 1 Hz.
 
 The control logic goes through the stock OpenROAD flow for sky130hd (``make flow``, the flow bench) with the slow and fast Liberty corners and a 5% derate: setup slack 14.6 ns, hold slack 0.125 ns, no violation. The second circuit fault, trim_bit5_two_units_short, puts two bit 5 units on the base drain in the schematic and the layout script alike, so the 31 to 32 step falls by one unit, and trim_monotonic catches it at every corner.
 
@@ -303,6 +375,8 @@ suntrim_trim has a vss port after vdda, which the plan's port list lacked. The b
 EN low no longer sets the code to 100000, as case S1 requires. The code is loaded with 100000 when a search starts and by RST_N, so an abandoned search still restarts from 100000.
 
 The second cut draws the reference pair as 30 fingers of w = 1 um, l = 6 um on each side instead of units of the trim array. A finger carries 2.12 trim units at tt (2.02 to 2.19 over the corners), so a trim unit carries about 1/64 of the reference current, and the pair puts a sixth of the gate area of 64 units on vbp. The base is 38 units, below the 42 to 48 of the plan, because the measured untrimmed spread (4.4% sigma at tt) and the crossings asked for a range of about 2.7 to 1.
+
+The third cut sums a CTAT current with the PTAT copy on a master diode of 18 fingers outside the loop. The CTAT current is a weak-inversion gate-source voltage across 86 res_high_po segments, held by a follower, and it is biased from the loop diode so that it has no zero state of its own. The loop resistor is 15 segments. The trim array has a base of 26 units of 15.9 um2, and the base and the master's finger count were set from the untrimmed frequency at the corners and crossings (T5). The ring's node load is now the gate of its own switches.
 
 suntrim_core lost its estimated wire capacitors once drawn, and every bench simulates its merged extraction. Device currents inside the core cannot be probed there, so the injector, pull-down and dump currents come from the refstate deck, which includes the schematic reference and trim array directly.
 

@@ -165,6 +165,19 @@ Trim units for a 0.21 LSB step
    their temperature gain on the master (9.9% at w = 1 um, 3.9% at 1.5 um, 1.6% at 2 um from
    0 C to 70 C), which moved the output drift by -6 and -8 points. The 12 um2 unit is kept.
 
+Code 31 to 32 step missed on the extracted core
+   With 12 um2 units the CI run of the third cut read a step sigma of 0.257 LSB on the merged
+   extraction against 0.25 (0.210 on a schematic draw of the same seeds). Fix: units of
+   w = 1.15 um, l = 13.8 um (15.9 um2), at the same W/L, which read 0.163 LSB on the extraction
+   with a wake of 15.0 us at ss_cold.
+
+Longer trim units at the same W/L
+   The 15.9 um2 units carry 16% less current than the 12 um2 ones at the same W/L, which took
+   the untrimmed frequency at tt from 2.06 to 1.74 MHz and the ff, 1.98 V, 70 C, high-passives
+   crossing to 1.15 MHz, out of reach at code 63. Fix: the master diode has 18 fingers instead
+   of 30 and the base 26 units instead of 38, set from the trim bench at the corners and the
+   six crossings (T5 of the design review).
+
 Ring oscillator
 ---------------
 
@@ -236,6 +249,16 @@ Attempt 1: compensated current, second-cut ring
    current keeps a spread of its own in the wrong direction for the ring (about 1.1 points
    higher at ss_cold and 0.9 lower at ff_hot than at tt, at any CTAT ratio), so no one ratio
    brings all three corners within 5%: the best would leave about 6% at two of them.
+
+Attempt 2: ring narrowed, compensation retuned
+   The ring's node load is now the gates of its own switches: pfet switches of l = 2.5 um and
+   nfet_01v8_lvt switches of l = 0.5 um, with the gate loads removed. Its own change at
+   250 nA became -5.25%, -1.53% and -5.33% (ringtemp). The loop resistor was shortened to 15
+   segments and the CTAT resistor lengthened to 86, for I_C / I_P = 0.90 at tt (129 and 116 nA),
+   which keeps the master current within 1% and moves the outputs to +3.79%, +4.12% and +3.54%
+   (outtemp). With the trim array set again (15.9 um2 units, a base of 26, a master of 18
+   fingers), the drift is 1.81%, 1.67% and 1.99% at tt, ss_cold and ff_hot (calibration bench,
+   extracted core with schematic distribution and ring, signoff run of 2026-12-22). Met.
 
 Drawn core
 ----------

@@ -1,6 +1,6 @@
 # Suntrim
 
-Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capacitor converter of a wearable patch. A self-biased beta-multiplier reference on res_high_po sets a master current, a six-bit binary-weighted pfet mirror trims it, and a cascoded nfet mirror delivers four 250 nA outputs. A current-controlled ring oscillator, a replica of the converter's pulse generator, runs from a fifth copy of the trimmed current. After reset a successive-approximation search in the control logic counts the ring against a 1 MHz clock and trims the master current until the ring runs at 2 MHz. The code is then held in an always-on register while the analog core sleeps.
+Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capacitor converter of a wearable patch. A self-biased beta-multiplier reference on res_high_po and a CTAT current from a gate-source voltage sum into a master current that is nearly flat over temperature, a six-bit binary-weighted pfet mirror trims it, and a cascoded nfet mirror delivers four 250 nA outputs. A current-controlled ring oscillator, a replica of the converter's pulse generator, runs from a fifth copy of the trimmed current. After reset a successive-approximation search in the control logic counts the ring against a 1 MHz clock and trims the master current until the ring runs at 2 MHz. The code is then held in an always-on register while the analog core sleeps.
 
 ```
           VDDA                                                     VDD (always on)
@@ -27,43 +27,48 @@ Every figure below comes from one `signoff run signoff/suntrim.toml` and one `si
 
 | Figure | Limit | Worst | Corner | From | Bench |
 |---|---|---|---|---|---|
-| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 1.986 MHz, code 25 | tt | extracted core, schematic distribution and ring, RTL in d_cosim | system |
-| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 1.986 MHz | tt (codes 25, 31 and 23 at tt, ss_cold and ff_hot) | extracted core, schematic distribution and ring, RTL in d_cosim | system |
-| Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.031 MHz | tt | extracted core | calibration |
-| Model against transistors | at most 2% | 0.31% | tt | model and extracted core | calibration |
-| Model's search over one trim step and the window phase (project rows) | 1.94 to 2.06 MHz | 1.979 to 2.031 MHz | ff_hot, ss_cold | model from extracted-core block benches | calibration |
+| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 2.002 MHz, code 22 | tt | extracted core, schematic distribution and ring, RTL in d_cosim | system |
+| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 2.007 MHz | ff_hot (codes 22, 20 and 25 at tt, ss_cold and ff_hot) | extracted core, schematic distribution and ring, RTL in d_cosim | system |
+| Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.025 MHz | ff_hot | extracted core | calibration |
+| Model against transistors | at most 2% | 0.18% | ff_hot | model and extracted core | calibration |
+| Model's search over one trim step and the window phase (project rows) | 1.94 to 2.06 MHz | 1.974 to 2.031 MHz | tt, ss_cold | model from extracted-core block benches | calibration |
 | Reset to done | at most 500 us | 468 us | every corner | model with the logic bench | calibration |
-| Trim range below untrimmed | at least 25% | 44.5% | ss_cold | model from extracted-core block benches | trim |
-| Trim range above untrimmed | at least 25% | 41.2% | ss_cold | model from extracted-core block benches | trim |
+| Drift over 0 to 70 C, code held (stretch) | within 5% | 1.99% | ff_hot (1.81% and 1.67% at tt and ss_cold) | extracted core, schematic distribution and ring | calibration |
+| Output current change over 0 to 70 C at code 100000 (reported) | none | +3.54% to +4.12% | every corner | extracted core, schematic distribution | outtemp |
+| Ring frequency change over 0 to 70 C at an ideal 250 nA (reported) | none | -5.33% to -1.53% | every corner | schematic distribution and ring | ringtemp |
+| Phase margin of the CTAT branch's loop (project row) | at least 45 degrees | 75.7 degrees | ff_hot | schematic reference | ctatloop |
+| Trim range below untrimmed | at least 25% | 51.7% | ss_cold | model from extracted-core block benches | trim |
+| Trim range above untrimmed | at least 25% | 43.6% | ss_cold | model from extracted-core block benches | trim |
 | Code steps that lower the frequency | 0 | 0 | every corner | model from extracted-core block benches | trim |
-| Enable to all outputs within 1%, codes 0 and 63 | at most 20 us | 13.1 us | tt, code 0 | extracted core | wake |
-| Output-to-output mismatch, sigma | at most 3% | 1.61% | tt, 30 samples | extracted core, schematic distribution | mismatch |
-| Output change over 1.62 to 1.98 V, codes 0 and 63 | at most 4% | 1.67% | ss_cold | extracted core | supply |
-| Quiescent current, ring off, codes 0 and 63 | at most 2 uA | 0.90 uA | tt | extracted core | quiescent |
-| Powered-down analog current | at most 50 nA | 1.07 nA | ff_hot | extracted core | sleep |
+| Enable to all outputs within 1%, codes 0 and 63 | at most 20 us | 15.0 us | ss_cold, code 0 | extracted core | wake |
+| Output-to-output mismatch, sigma | at most 3% | 1.60% | tt, 30 samples | extracted core, schematic distribution | mismatch |
+| Output change over 1.62 to 1.98 V, codes 0 and 63 | at most 4% | 1.72% | ss_cold | extracted core | supply |
+| Quiescent current, ring off, codes 0 and 63 | at most 2 uA | 1.01 uA | tt | extracted core | quiescent |
+| Powered-down analog current | at most 50 nA | 0.97 nA | ff_hot | extracted core | sleep |
 | Retention register leakage (reported) | none | 0.94 nA | ff_hot | kit cells | sleep |
-| Reference loop return ratio | at most -3 dB | -9.09 dB | ss_cold | schematic reference | loop |
-| Start-up from 1 us and 10 ms ramps | at most 20 us | 10.4 us (1 us ramp) | tt | extracted core | startup |
+| Reference loop return ratio | at most -3 dB | -9.25 dB | ss_cold | schematic reference | loop |
+| Start-up from 1 us and 10 ms ramps | at most 20 us | 13.0 us (1 us ramp) | ss_cold | extracted core | startup |
 | Logic bench failures | 0 | 0 | RTL | RTL in Icarus | logic |
-| Drift over 0 to 70 C, code held (stretch) | within 5% | 34% (unmet, stretch) | ss_cold | extracted core | calibration |
-| Code 31 to 32 step sigma under mismatch (project row) | at most 0.25 LSB | 0.207 LSB | tt, 30 samples | extracted core | trimstep |
-| Smallest bit-group step under mismatch (project row) | at least 0 LSB | 0.60 LSB | tt, 30 samples | extracted core | trimstep |
-| Worst calibrated error on each sample's levels (project row) | at most 3% | 1.76% | tt, 30 samples | model on extracted-core levels | trimstep |
-| Untrimmed frequency spread, sigma over mean (reported) | none | 4.3% | tt, 30 samples | extracted core | untrimmed |
-| Start-up injector after start and in sleep (reported) | none | 0.006 nA and 7e-8 nA | every corner, ff_hot | schematic reference | refstate |
+| Code 31 to 32 step sigma under mismatch (project row) | at most 0.25 LSB | 0.163 LSB | tt, 30 samples | extracted core | trimstep |
+| Smallest bit-group step under mismatch (project row) | at least 0 LSB | 0.71 LSB | tt, 30 samples | extracted core | trimstep |
+| Worst calibrated error on each sample's levels (project row) | at most 3% | 2.90% | tt, 30 samples | model on extracted-core levels | trimstep |
+| Untrimmed frequency spread, sigma over mean (reported) | none | 5.3% | tt, 30 samples | extracted core | untrimmed |
+| Start-up injector after start and in sleep (reported) | none | 0.007 nA and 6e-5 nA | ff_hot | schematic reference | refstate |
 | Core code steps that lower itrim (core_trim_monotonic) | 0 | 0 | every corner | extracted core | core (suntrim_core.toml) |
-| Core area (reported) | none | 14790 um2 (82.0 by 180.5 um) | layout | drawn core | suntrim_core.toml |
+| Core area (reported) | none | 19,269 um2 (116.2 by 165.9 um) | layout | drawn core | suntrim_core.toml |
 | Logic setup and hold slack, routing violations | at least 0 ns, 0 | 14.6 ns setup, 0.125 ns hold, 0 violations | slow and fast Liberty, 5% derate | routed logic, stock OpenROAD flow | flow |
-| Count sigma of one window from reference noise (reported) | none | 0.029 counts, flip chance 1.16% at the threshold | ss_cold | estimate from .noise, extracted core | refnoise |
-| Ring charge per cycle at codes 0 and 63 (reported) | none | 0.468 and 0.440 pC at tt; 0.636 and 0.574 pC at ff_hot | every corner | extracted core, schematic distribution and ring | ringcharge |
-| Ring frequency over 1.62 to 1.98 V, code held (reported) | none | 23% to 36% of its 1.8 V value | every corner | extracted core, schematic distribution and ring | ringsupply |
+| Count sigma of one window from reference noise (reported) | none | 0.043 counts, flip chance 1.71% at the threshold | ff_hot | estimate from .noise, extracted core | refnoise |
+| Ring charge per cycle at codes 0 and 63 (reported) | none | 0.477 and 0.465 pC at tt; 0.616 and 0.574 pC at ff_hot | every corner | extracted core, schematic distribution and ring | ringcharge |
+| Ring frequency over 1.62 to 1.98 V, code held (reported) | none | 21% to 27% of its 1.8 V value | every corner | extracted core, schematic distribution and ring | ringsupply |
 | Highest output current from a 1 us ramp (reported) | none | 1.98 uA (5.3 times final) | ff_hot | extracted core | startup |
 
-The code 31 to 32 step sigma lies close to its limit and depends on the draw. The same 30 seeds give 0.207 LSB on the merged extraction, where each bit group takes one draw for its summed current, 0.269 LSB on Magic's flat extraction, where each unit takes its own, and 0.297 LSB on the schematic. Larger units that would leave a margin miss the wake (`doc/failures.rst`).
+The worst calibrated error on each sample's levels, 2.90%, lies close to its 3% limit. It rose from 1.76% with a base of 38 units, as the largest step, at the lowest codes, rose from 2.6% to 3.7% of the frequency with the base of 26.
 
 The layout of the drawn core is shown in `doc/suntrim_core.png`. Its DRC (KLayout and Magic), LVS and extraction pass in `signoff/suntrim_core.toml`.
 
-`make crossings` ran once outside CI at the six crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, each with both passives, and the two corners with their passives swapped). It ran on Magic's flat extraction of the core, which gave the same calibration, wake and start-up figures as the merged one to four digits at the three corners. Every row held there. The worst figures over the crossings were a calibrated frequency of 2.032 MHz (code 6), a wake of 14.8 us, a supply change of 1.81%, a start-up of 13.2 us, a loop return ratio of -8.96 dB and a powered-down current of 1.07 nA. The table is in `doc/design_review.rst`.
+`make crossings` ran once outside CI at the six crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, each with both passives, and the two corners with their passives swapped), on the third cut's merged extraction. Every row held there. The worst figures over the crossings were a calibrated frequency of 2.025 MHz (code 8), a drift of 2.06% over 0 to 70 C, a wake of 15.5 us, a supply change of 1.77%, a start-up of 13.4 us, a loop return ratio of -9.20 dB and a powered-down current of 0.97 nA. The table is in `doc/design_review.rst`.
+
+The track and load modes, which would refresh the held code after a change of temperature or supply, are not built yet and stand in `signoff/pending`.
 
 ## Using it
 
