@@ -58,7 +58,7 @@ xcopy_cascode vbp cascode copy_drain vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16
 xctat_bias ctat_drive vbp_loop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2 $ 2/15 of the loop current, about 17 nA
 xctat_sense ctat_drive ctat_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult=4 m=4 $ deep weak inversion at 17 nA, 0.35 V at 27 C
 xctat_follower vbp ctat_drive ctat_out vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ weak inversion at 116 nA, small gate on ctat_drive
-xctat_cap vss ctat_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 70 fF, crossover near 0.6 MHz with 78 degrees of phase margin
+xctat_cap vss ctat_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 70 fF, crossover near 0.7 MHz with 77 degrees of phase margin at tt
 xctat_clamp ctat_drive en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, turns the follower off in sleep
 xctat_res1 ctat_out ctat1 vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 86 segments like the loop's, about 3 Mohm
 xctat_res2 ctat1 ctat2 vss sky130_fd_pr__res_high_po w=0.35 l=35

@@ -40,8 +40,6 @@ end
 let f0_mhz = $first
 let f70_mhz = $last
 let drift_pct = 100 * (f70_mhz / f0_mhz - 1)
-echo "f0_mhz = $&f0_mhz"
-echo "f70_mhz = $&f70_mhz"
 echo "drift_pct = $&drift_pct"
 .endc
 .end

@@ -44,11 +44,11 @@ def ringtemp(tmp_path, hz):
     return run_deck(tmp_path, "ringtemp", f"{title}\n{HEADER}{RING_STANDIN.format(hz=hz)}{body}")
 
 
-def outtemp(tmp_path, amps):
+def outtemp(tmp_path, standin):
     title, _, body = (ROOT / "benches" / "outtemp.sp").read_text().partition("\n")
     include = ".include $ROOT/benches/include/dut.inc\n"
     assert include in body
-    return run_deck(tmp_path, "outtemp", f"{title}\n{HEADER}{body.replace(include, OUTPUT_STANDIN.format(amps=amps))}")
+    return run_deck(tmp_path, "outtemp", f"{title}\n{HEADER}{body.replace(include, standin)}")
 
 
 @pytest.mark.parametrize("slope, expected", [(-0.001, -7.0), (0.0005, 3.5)])
@@ -65,14 +65,12 @@ def test_ringtemp_stopped_ring_gives_no_figure(tmp_path):
 
 @pytest.mark.parametrize("slope, expected", [(0.001, 7.0), (-0.0005, -3.5)])
 def test_outtemp_known_slope(tmp_path, slope, expected):
-    output = outtemp(tmp_path, f"250n * (1 + {slope} * temper)")
+    output = outtemp(tmp_path, OUTPUT_STANDIN.format(amps=f"250n * (1 + {slope} * temper)"))
     assert figure(output, "i0_na") == pytest.approx(250.0, rel=1e-3)
     assert figure(output, "i_t30_na") == pytest.approx(250.0 * (1 + slope * 30), rel=1e-3)
     assert figure(output, "drift_pct") == pytest.approx(expected, abs=0.05)
 
 
 def test_outtemp_without_its_ammeter_fails(tmp_path):
-    title, _, body = (ROOT / "benches" / "outtemp.sp").read_text().partition("\n")
-    body = body.replace(".include $ROOT/benches/include/dut.inc\n", "")
-    output = run_deck(tmp_path, "outtemp", f"{title}\n{HEADER}{body}")
+    output = outtemp(tmp_path, "")
     assert figure(output, "drift_pct") is None
