@@ -18,7 +18,8 @@ xbrst_pin rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xben_pin en_logic_in 0 0 vdd vdd en_logic sky130_fd_sc_hd__buf_2
 
 * control logic, its outputs into the analog top's input buffers
-xctrl clk rst_n en_logic ring_clk_buf code0_src code1_src code2_src code3_src code4_src code5_src done ring_en_src ring_run_src vdd 0 suntrim_ctrl_cosim vdd={vdd}
+* TRACK, LOAD and CODE_IN low: a plain search from reset
+xctrl clk rst_n en_logic 0 0 0 0 0 0 0 0 ring_clk_buf code0_src code1_src code2_src code3_src code4_src code5_src done ring_en_src ring_run_src vdd 0 suntrim_ctrl_cosim vdd={vdd}
 
 .control
 save clk rst_n ring_clk done code0 code1 code2 code3 code4 code5

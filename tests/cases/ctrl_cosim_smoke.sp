@@ -7,7 +7,7 @@ vrst rst_n 0 pwl(0 0 3u 0 3.002u {vdd})
 ven en 0 {vdd}
 vring ring_clk 0 pulse(0 {vdd} 0.1u 2n 2n 236.1n 476.2n)
 
-xctrl clk rst_n en ring_clk code0 code1 code2 code3 code4 code5 done ring_en ring_run vdd 0
+xctrl clk rst_n en 0 0 0 0 0 0 0 0 ring_clk code0 code1 code2 code3 code4 code5 done ring_en ring_run vdd 0
 + suntrim_ctrl_cosim vdd={vdd}
 
 .control

@@ -12,7 +12,7 @@ module tb_model_search;
   integer cycles = 0;
 
   suntrim_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .ring_clk(ring_clk),
+    .clk(clk), .rst_n(rst_n), .en(en), .track(1'b0), .load(1'b0), .code_in(6'd0), .ring_clk(ring_clk),
     .code(code), .done(done), .ring_en(ring_en), .ring_run(ring_run)
   );
 
