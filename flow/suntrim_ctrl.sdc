@@ -36,6 +36,13 @@ set inputs [get_ports {rst_n en}]
 set_input_delay {*}$outside -max 200 $inputs
 set_input_delay {*}$outside -min 0 $inputs
 
+# track, load and code_in go straight to clk flops and are timed as the
+# resets are. load and code_in count only on the first edge after the release
+# of rst_n, and track only on the first edge after the release of en.
+set inputs [get_ports {track load code_in[*]}]
+set_input_delay {*}$outside -max 200 $inputs
+set_input_delay {*}$outside -min 0 $inputs
+
 set outputs [all_outputs]
 set_output_delay {*}$outside -max 200 $outputs
 set_output_delay {*}$outside -min 0 $outputs
