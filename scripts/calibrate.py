@@ -20,6 +20,8 @@ DECKS = ROOT / "benches" / "model"
 RING_CURRENTS_NA = [150, 180, 210, 240, 270, 300, 330, 360]
 DRIFT_TEMPS = (0, 70)
 DRIFT_CYCLES = 16
+SUPPLY_RANGE = (1.62, 1.98)
+TEMP_RANGE = (0, 70)
 # largest transient step of the ring sweep and the counted windows. At tt 1 ns reads within
 # 0.01% of 0.5 ns and 0.25 ns run with reltol = 1e-5, while 5 ns reads the ring 0.6% low.
 RING_STEP = "1n"
@@ -37,14 +39,19 @@ class Corner:
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
 
-    def deck(self, name, values, temp=None):
+    def deck(self, name, values, temp=None, vdd=None):
         """A deck of benches/model/ with the corner's header, the netlists and the analog top after its title."""
         header = self.header
         if temp is not None:
             header, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
             if count != 1:
                 raise RuntimeError("the corner header has no single .temp line")
-        title, _, body = fill(DECKS / f"{name}.sp", {"vdd": self.vdd, **values}).partition("\n")
+        if vdd is not None:
+            header, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", header)
+            if count != 1:
+                raise RuntimeError("the corner header has no single .param vdd line")
+        supply = self.vdd if vdd is None else vdd
+        title, _, body = fill(DECKS / f"{name}.sp", {"vdd": supply, **values}).partition("\n")
         top = (ROOT / "analog" / "suntrim_analog.spice").read_text()
         return f"{title}\n{header}\n{self.netlist}\n{top}\n{body}"
 
@@ -75,17 +82,18 @@ def levels(code, vdd):
     return [vdd if (code >> k) & 1 else 0.0 for k in range(model.BITS)]
 
 
-def trim_sweep(corner):
+def trim_sweep(corner, vdd=None, temp=None, suffix=""):
     """itrim of the core into the distribution mirror, at every code."""
-    output = ngspice(corner, "trim", corner.deck("trim", {}))
+    output = ngspice(corner, f"trim{suffix}", corner.deck("trim", {}, temp, vdd))
     return parse_points(output, model.CODES)
 
 
-def ring_sweep(corner):
+def ring_sweep(corner, vdd=None, temp=None, suffix=""):
     """Ring frequency against the current into the distribution mirror."""
+    supply = corner.vdd if vdd is None else vdd
     values = {"currents": " ".join(f"{current}n" for current in RING_CURRENTS_NA),
-              "step": RING_STEP, "threshold": corner.vdd / 2}
-    output = ngspice(corner, "ring", corner.deck("ring", values))
+              "step": RING_STEP, "threshold": supply / 2}
+    output = ngspice(corner, f"ring{suffix}", corner.deck("ring", values, temp, vdd))
     return parse_points(output, len(RING_CURRENTS_NA))
 
 
@@ -135,10 +143,10 @@ def reset_to_done(corner, frequencies):
     return int(found["done_cycles"]), int(found["code"])
 
 
-def block_model(corner):
+def block_model(corner, vdd=None, temp=None, suffix=""):
     """The trim array and the ring, each fitted to its block bench at this corner."""
-    itrim = trim_sweep(corner)
-    ring_f = ring_sweep(corner)
+    itrim = trim_sweep(corner, vdd, temp, suffix)
+    ring_f = ring_sweep(corner, vdd, temp, suffix)
     currents = np.array(RING_CURRENTS_NA) * 1e-9
     return itrim, model.TrimArray.fit(itrim), ring_f, model.Ring.fit(currents, ring_f)
 
@@ -190,12 +198,89 @@ def trim_range(corner):
     return figures
 
 
+def conditions(corner):
+    """Supply and temperature of the corner, then the ends of the ranges, each once."""
+    found = [(corner.vdd, corner.temp), (SUPPLY_RANGE[0], TEMP_RANGE[0]), (SUPPLY_RANGE[1], TEMP_RANGE[1]),
+             (corner.vdd, TEMP_RANGE[0]), (corner.vdd, TEMP_RANGE[1])]
+    return list(dict.fromkeys(found))
+
+
+def condition_name(vdd, temp):
+    return f"{vdd:.2f}".replace(".", "v") + f"_{temp:g}c"
+
+
+def condition_tables(corner):
+    """Model frequency of every code at each condition, from its own trim and ring sweeps."""
+    tables = {}
+    for vdd, temp in conditions(corner):
+        _, trim, _, ring = block_model(corner, vdd, temp, f"_{condition_name(vdd, temp)}")
+        tables[vdd, temp] = model.frequency_table(ring.frequency(trim.currents()))
+    return tables
+
+
+def track_figures(tables, own):
+    """Tracks from every code at the corner's own condition and after each move across the ranges."""
+    phases = model.phase_set(windows=model.TRACK_WINDOWS + model.BITS)
+    table = tables[own]
+    low, high = (SUPPLY_RANGE[0], TEMP_RANGE[0]), (SUPPLY_RANGE[1], TEMP_RANGE[1])
+    cold, hot = (own[0], TEMP_RANGE[0]), (own[0], TEMP_RANGE[1])
+
+    rows = [(start, model.track_sweep(table, [start], phases)) for start in range(model.CODES)]
+    found = model.search(lambda c: table[c])
+    reach = model.track_reach()
+    near = [c for c in range(found - reach, found + reach + 1) if 0 <= c < model.CODES]
+    nearby = model.track_sweep(table, near, phases)
+
+    supply_moves = [model.track_after_move(tables[a], tables[b], phases) for a, b in ((low, high), (high, low))]
+    temp_moves = [model.track_after_move(tables[a], tables[b], phases) for a, b in ((cold, hot), (hot, cold))]
+    every = [sweep for _, sweep in rows] + supply_moves + temp_moves
+
+    figures = {
+        "end_low_mhz": min(s["low_hz"] for s in every) * 1e-6,
+        "end_high_mhz": max(s["high_hz"] for s in every) * 1e-6,
+        "windows": nearby["windows"],
+        "temp_windows": max(s["windows"] for s in temp_moves),
+        "supply_windows": max(s["windows"] for s in supply_moves),
+        "fallbacks": nearby["fallbacks"] + sum(s["fallbacks"] for s in supply_moves + temp_moves),
+        "track_windows": model.TRACK_WINDOWS,
+        "code": found,
+    }
+    for vdd_end, temp_end in dict.fromkeys([low, high, cold, hot]):
+        end = tables[vdd_end, temp_end]
+        figures[f"code_{condition_name(vdd_end, temp_end)}"] = model.search(lambda c: end[c])
+    return figures, rows
+
+
+def write_track_table(path, rows):
+    lines = ["start windows end_code_low end_code_high end_mhz_low end_mhz_high fell_back"]
+    for start, sweep in rows:
+        lines.append(f"{start} {sweep['windows']} {sweep['low_code']} {sweep['high_code']} "
+                     f"{sweep['low_hz'] * 1e-6:.4f} {sweep['high_hz'] * 1e-6:.4f} "
+                     f"{sweep['fallbacks']}/{sweep['tracks']}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def track(corner):
+    tables = condition_tables(corner)
+    figures, rows = track_figures(tables, (corner.vdd, corner.temp))
+    write_track_table(corner.folder / "track_table.txt", rows)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--trim", action="store_true", help="print the trim range figures only")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--trim", action="store_true", help="print the trim range figures only")
+    modes.add_argument("--track", action="store_true",
+                       help="print the model's track figures over the supply and temperature ranges")
     args = parser.parse_args(argv)
     corner = Corner(os.environ)
-    figures = trim_range(corner) if args.trim else calibrate(corner)
+    if args.trim:
+        figures = trim_range(corner)
+    elif args.track:
+        figures = track(corner)
+    else:
+        figures = calibrate(corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -4,10 +4,13 @@
     ring           T(I) = Q / I + t0
     window         count = floor(64 us / T + phase)
     search         from the top bit, a count of 130 or more clears the trial bit
+    track          130 or more lowers the held code by one and 125 or less raises it, 126 to
+                   129 ends, and the N-th window out of the band hands over to a search
 """
 
 import math
 from dataclasses import dataclass
+from typing import NamedTuple
 
 import numpy as np
 
@@ -18,6 +21,8 @@ CLOCK_HZ = 1e6
 WINDOW_CYCLES = 64
 TARGET_COUNT = 128
 CLEAR_COUNT = 130
+RAISE_COUNT = 125
+TRACK_WINDOWS = 4
 TARGET_HZ = TARGET_COUNT * CLOCK_HZ / WINDOW_CYCLES
 SYNC_CYCLES = 2
 STARTUP_CYCLES = 20
@@ -118,11 +123,123 @@ def search(frequency_of_code, phase=0.0):
     return code
 
 
-def phase_set(phases=16, draws=32, seed=7):
-    """Window phases for a sweep: one phase shared by every step, then independent draws for each step."""
-    shared = [np.full(BITS, p) for p in np.arange(phases) / phases]
-    drawn = list(np.random.default_rng(seed).random((draws, BITS)))
+def search_trials(code):
+    """Trial codes of the six steps of a search that ends at code."""
+    return [(code >> (bit + 1) << (bit + 1)) | (1 << bit) for bit in reversed(range(BITS))]
+
+
+def phase_set(phases=16, draws=32, seed=7, windows=BITS):
+    """Window phases for a sweep: one phase shared by every window, then independent draws for each window."""
+    shared = [np.full(windows, p) for p in np.arange(phases) / phases]
+    drawn = list(np.random.default_rng(seed).random((draws, windows)))
     return shared + drawn
+
+
+class Track(NamedTuple):
+    code: int
+    windows: int
+    fell_back: bool
+    codes: list
+
+
+def track(frequency_of_code, start, phase=0.0):
+    """A track from a held code: the end code, the windows counted, whether it fell back, and the
+    code of each window.
+
+    phase is the window phase of every window, or a sequence of TRACK_WINDOWS + BITS phases, one
+    for each window of the track and of the search that a fall-back runs.
+    """
+    if not 0 <= start < CODES:
+        raise ValueError(f"start code {start} is outside 0 to {CODES - 1}")
+    phases = np.broadcast_to(np.asarray(phase, dtype=float), (TRACK_WINDOWS + BITS,))
+    code = int(start)
+    codes = []
+    for window in range(TRACK_WINDOWS):
+        codes.append(code)
+        count = window_count(frequency_of_code(code), phases[window])
+        if RAISE_COUNT < count < CLEAR_COUNT:
+            return Track(code, window + 1, False, codes)
+        if count >= CLEAR_COUNT:
+            code = max(code - 1, 0)
+        else:
+            code = min(code + 1, CODES - 1)
+
+    # the last window out of the band writes 100000 in place of a step
+    code = search(frequency_of_code, phases[TRACK_WINDOWS:])
+    return Track(code, TRACK_WINDOWS + BITS, True, codes + search_trials(code))
+
+
+def track_cycles(windows):
+    """EN rising to DONE of a track that counts `windows` windows, in CLK cycles."""
+    return SYNC_CYCLES + STARTUP_CYCLES + PRESET_CYCLES + windows * (SETTLE_CYCLES + WINDOW_CYCLES + READ_CYCLES)
+
+
+# Worst drift at a held code over 0 to 70 C (2.06% at a crossing), and the smallest trim step
+# at a code that a search finds (about 1.06 / (26 + 43) at code 43, the highest over the crossings).
+TEMPERATURE_DRIFT_PCT = 2.06
+FOUND_STEP_PCT = 1.5
+
+
+def track_windows_rule(drift_pct=TEMPERATURE_DRIFT_PCT, step_pct=FOUND_STEP_PCT):
+    """Windows that a track may count before it falls back to a search.
+
+    A move over the whole temperature range takes one window for each step and one more that
+    reads in the band. One more window is kept because the search's code can read up to 129.99
+    edges, where a track's window with a phase of its own reads 130 and steps once more. A track
+    that uses them all must still end before a search would, or a search serves better.
+    """
+    if drift_pct <= 0 or step_pct <= 0:
+        raise ValueError("drift and step must be positive")
+    windows = math.ceil(drift_pct / step_pct) + 2
+    if track_cycles(windows) >= reset_to_done_cycles():
+        raise ValueError(f"{windows} windows take as long as a search")
+    return windows
+
+
+def track_reach(windows=TRACK_WINDOWS):
+    """Steps from the search's code within which a track ends without a fall-back: one window
+    reads in the band and one covers the step past a search code at the top of the band."""
+    return windows - 2
+
+
+def frequency_table(frequencies):
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (CODES,) or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError(f"expected {CODES} positive frequencies")
+    return frequencies
+
+
+def track_sweep(frequencies, starts, phases):
+    """Tracks from every start code at every phase sequence: the lowest and highest end frequency
+    with their start and end codes, the most windows and the number of fall-backs."""
+    frequencies = frequency_table(frequencies)
+    if len(starts) == 0 or len(phases) == 0:
+        raise ValueError("a track sweep needs one or more starts and phases")
+    ends = []
+    most = 0
+    fallbacks = 0
+    for start in starts:
+        for phase in phases:
+            result = track(lambda c: frequencies[c], start, phase)
+            ends.append((frequencies[result.code], result.code, start))
+            most = max(most, result.windows)
+            fallbacks += result.fell_back
+    low = min(ends)
+    high = max(ends)
+    return {"low_hz": low[0], "low_code": low[1], "low_start": low[2],
+            "high_hz": high[0], "high_code": high[1], "high_start": high[2],
+            "windows": most, "fallbacks": fallbacks, "tracks": len(ends)}
+
+
+def track_after_move(before, after, phases):
+    """Searches on the `before` table, then tracks on the `after` table from every code found.
+
+    Each phase sequence gives its first six phases to the search, and the whole sequence to every
+    track.
+    """
+    before = frequency_table(before)
+    found = sorted({search(lambda c: before[c], phase[:BITS]) for phase in phases})
+    return {**track_sweep(after, found, phases), "found": found}
 
 
 def step_sweep(frequencies, points=48, phases=None):
