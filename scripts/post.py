@@ -119,6 +119,62 @@ def system(folder):
     }
 
 
+def first_after(edges, instant, what):
+    later = edges[edges > instant]
+    if later.size == 0:
+        raise ValueError(what)
+    return later[0]
+
+
+def track(folder):
+    path = folder / "track.dat"
+    time, signals = waves.read_wrdata(path, 17)
+    clk, rst_n, en, ring_clk, done = signals[:5]
+    code_bits, asked_bits = signals[5:11], signals[11:17]
+    threshold = clk.max() / 2
+    edges = waves.crossings(time, clk, threshold)
+    done_rises = waves.crossings(time, done, threshold)
+    done_falls = waves.crossings(time, done, threshold, rising=False)
+
+    # load
+    releases = waves.crossings(time, rst_n, threshold)
+    if releases.size == 0:
+        raise ValueError(f"{path}: RST_N is never released")
+    release = releases[0]
+    en_rise = first_after(waves.crossings(time, en, threshold), release,
+                          f"{path}: EN never rises after the release")
+    loaded = first_after(done_rises, release, f"{path}: DONE never rises from the load")
+    if loaded > en_rise:
+        raise ValueError(f"{path}: DONE never rises from the load before EN rises")
+    asked = int(waves.word_at(edges[waves.edge_before(edges, loaded)], time, asked_bits, threshold)[0])
+    start_code = int(waves.word_at(en_rise, time, code_bits, threshold)[0])
+    if start_code != asked:
+        raise ValueError(f"{path}: the load gave code {start_code}, but CODE_IN asked for {asked}")
+
+    # track
+    fall = first_after(done_falls, en_rise, f"{path}: DONE never falls after EN rises")
+    rise = first_after(done_rises, fall, f"{path}: DONE never rises again after the track, "
+                       f"within the {1e6 * time[-1]:.1f} us of the record")
+    windows = waves.track_windows(edges, waves.edge_before(edges, fall),
+                                  waves.edge_before(edges, rise))
+    middles = [(start + stop) / 2 for start, stop in windows]
+    window_codes = waves.word_at(middles, time, code_bits, threshold)
+    final = int(waves.word_at(rise, time, code_bits, threshold)[0])
+    at_final = [window for window, code in zip(windows, window_codes) if code == final]
+    if not at_final:
+        raise ValueError(f"{path}: no counted window at the final code {final}")
+    start, stop = at_final[-1]
+    ring_edges = waves.crossings(time, ring_clk, threshold)
+
+    return {
+        "ring_mhz": 1e-6 * waves.edge_frequency(ring_edges, start, stop),
+        "windows": len(windows),
+        "track_us": 1e6 * (rise - en_rise),
+        "code": final,
+        "start_code": start_code,
+    }
+
+
 def read_levels(path):
     """itrim at every code, as the trimstep deck writes it: a title line, then code and current."""
     lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
@@ -146,7 +202,8 @@ def trimstep(folder):
     }
 
 
-BENCHES = {"wake": wake, "startup": startup, "supply": supply, "system": system, "trimstep": trimstep}
+BENCHES = {"wake": wake, "startup": startup, "supply": supply, "system": system, "track": track,
+           "trimstep": trimstep}
 
 
 def main(argv=None):

@@ -130,3 +130,38 @@ def search_windows(cycle_times, word, window=64, read=2):
         if begin >= first:
             result.append((int(word[first]), cycle_times[begin], cycle_times[last]))
     return result
+
+
+def word_at(instants, time, bits, threshold):
+    """Code word at each instant, bit 0 first in `bits`."""
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    word = np.zeros(instants.size, dtype=int)
+    for k, bit in enumerate(bits):
+        word |= (np.interp(instants, time, bit) > threshold).astype(int) << k
+    return word
+
+
+def edge_before(clock_edges, instant):
+    """Index of the clock edge that launched a logic output seen at `instant`: the last edge
+    before it, which must lie within a quarter of a clock period."""
+    index = int(np.searchsorted(clock_edges, instant, side="right")) - 1
+    if index < 0:
+        raise ValueError(f"no clock edge before {instant}")
+    period = np.median(np.diff(clock_edges))
+    if instant - clock_edges[index] > period / 4:
+        raise ValueError(f"the edge at {instant} follows no clock edge")
+    return index
+
+
+def track_windows(clock_edges, fall, rise, wake=18, preset=2, settle=8, window=64, read=2):
+    """(start, stop) of every counted window of a track, from the indices of the clock edges
+    that lowered DONE and raised it again."""
+    # DONE falls on the first wake edge, and the gate rises on the last settling edge
+    lead = wake + preset + settle - 1
+    step = settle + window + read
+    span = rise - fall - (lead + window + read + 1)
+    if span < 0 or span % step:
+        raise ValueError(f"DONE rose {rise - fall} clock cycles after it fell, "
+                         "which is no whole number of windows")
+    first = fall + lead + np.arange(span // step + 1) * step
+    return [(clock_edges[k], clock_edges[k + window]) for k in first]
