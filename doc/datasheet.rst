@@ -12,6 +12,40 @@ With EN and RST_N high, the search starts at code 100000 and decides one bit per
 
 EN low turns every analog branch off and keeps CODE and DONE. EN high again brings the outputs back at the held code with no new search. EN low during a search abandons it at once, and EN high restarts it from code 100000. RST_N low clears DONE and loads code 100000.
 
+Modes
+-----
+
+With the code held, the ring follows temperature and supply. Two modes let the converter's controller refresh or restore the code without a whole search from reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 46 16
+
+   * - Mode
+     - Entered by
+     - What the logic does
+     - DONE
+   * - search
+     - RST_N released with LOAD low, EN high
+     - the successive-approximation search from code 100000
+     - low until the sixth step ends
+   * - load
+     - RST_N released with LOAD high
+     - CODE takes CODE_IN on the first CLK edge after the release has passed its synchroniser, and the ring does not run
+     - rises with the code
+   * - hold
+     - EN rises with DONE high and TRACK low
+     - the outputs return at the held code
+     - stays high
+   * - track
+     - EN rises with DONE high and TRACK high
+     - the held code is refreshed by counted windows, one step a window
+     - low until the track or its search ends
+
+A track wakes the core and starts the ring at the held code, as a search does. Each window settles for 8 CLK cycles and counts ring_clk edges for 64. A count of 130 or more lowers the code by one, 125 or less raises it by one, and a count of 126 to 129 (1.969 to 2.031 MHz) ends the track. The code stops at 0 and at 63. A track whose fourth window still lies outside the band goes on as a full search from code 100000 with the ring running, so a large move of temperature or supply costs four windows more than a search and never leaves DONE high on a code outside the band. DONE rises one CLK cycle after the last code write, and the ring stops with it.
+
+DONE falls on the fourth CLK edge after EN rises, so the controller reads DONE no earlier than 5 us after it raises EN with TRACK. TRACK must be stable from before EN rises until DONE has fallen. EN low during a track abandons it at once and leaves DONE low, so the next wake runs a search. LOAD and CODE_IN are read only on the first CLK edge after RST_N's release, so a change on CODE_IN never reaches a running search. With EN high during a load, the outputs follow the loaded code as soon as it is written.
+
 Pins
 ----
 
@@ -49,6 +83,15 @@ Pins
    * - CODE[5:0]
      - output
      - trim code from the always-on register
+   * - TRACK
+     - input
+     - high at an EN rise with DONE high: the held code is refreshed by counted windows (see Modes); low: the held code is kept
+   * - LOAD
+     - input
+     - high at the release of RST_N: CODE takes CODE_IN and DONE rises with no search
+   * - CODE_IN[5:0]
+     - input
+     - code to load, read on the first CLK edge after the release of RST_N only
 
 Operating conditions
 --------------------
@@ -247,11 +290,11 @@ Area
      - 0
      -
    * - suntrim_ctrl
-     - 198 cells and 77 taps
+     - 313 cells and 108 taps
      -
      -
      -
-     - 7157 (die of the stock flow)
+     - 9486 (die of the stock flow)
 
 The gate areas come from the schematics (``make area``), and the drawn area from the layout's bounding box. The logic's figures come from the stock OpenROAD flow (``make flow``).
 
@@ -262,7 +305,7 @@ The gate areas come from the schematics (``make area``), and the drawn area from
 Logic implementation
 --------------------
 
-suntrim_ctrl is taken through the stock OpenROAD flow for sky130hd by ``flow/run.sh``, with the ss_100C_1v60 and ff_n40C_1v95 Liberty corners in one session and a derate of 5%. CLK is constrained at 1 MHz and ring_clk at 50 MHz. The ring runs at about 5 MHz at code 63 at the fast corner and 1.62 V (the crossing runs) and at three times that while three edges travel before its preset clears them. The two clocks are asynchronous, because the window gate crosses through a two-stage synchroniser and the count is read two CLK cycles after the gate closes. RST_N and EN reach only the asynchronous resets of the reset synchronisers and are timed against CLK, so recovery and removal are checked at both stages. The worst setup slack is 14.6 ns (slow corner) and the worst hold slack 0.125 ns (fast corner), with no routing, antenna, DRC or electrical violation.
+suntrim_ctrl is taken through the stock OpenROAD flow for sky130hd by ``flow/run.sh``, with the ss_100C_1v60 and ff_n40C_1v95 Liberty corners in one session and a derate of 5%. CLK is constrained at 1 MHz and ring_clk at 50 MHz. The ring runs at about 5 MHz at code 63 at the fast corner and 1.62 V (the crossing runs) and at three times that while three edges travel before its preset clears them. The two clocks are asynchronous, because the window gate crosses through a two-stage synchroniser and the count is read two CLK cycles after the gate closes. RST_N and EN reach only the asynchronous resets of the reset synchronisers and are timed against CLK, so recovery and removal are checked at both stages. TRACK, LOAD and CODE_IN are read in the CLK domain and get the same input delays. The worst setup slack is 15.3 ns (slow corner) and the worst hold slack 0.085 ns (fast corner), with no routing, antenna, DRC or electrical violation (``make flow`` with the track and load modes).
 
 What was not run
 ----------------

@@ -197,7 +197,7 @@ Review of the revised plan
 Review of the third cut
 -----------------------
 
-The second and third cuts of the reference were read again together with their sign-off runs (D1 to D6), and the plan of the third cut was checked by arithmetic (T1 to T5). D3 and T1 to T3 concern the track and load modes and are not built yet (signoff/pending).
+The second and third cuts of the reference were read again together with their sign-off runs (D1 to D6), and the plan of the third cut was checked by arithmetic (T1 to T5). D3 and T1 to T3 are closed by the track and load modes of the control logic.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +221,12 @@ The second and third cuts of the reference were read again together with their s
      - Third cut of the reference: a CTAT current summed with the PTAT one on a master diode outside the loop, and the ring's own spread narrowed (doc/failures.rst, attempts 1 and 2).
      - calibration bench (drift_pct), ringtemp and outtemp at each corner; ``make crossings``
      - Met: 1.81%, 1.67% and 1.99% at tt, ss_cold and ff_hot, and 1.22% to 2.06% over the crossings.
+   * - D3
+     - The calibrated frequency holds only where the search ran. With the code held the ring moved 22% to 34% over 0 C to 70 C (second cut) and 21% to 27% over the supply range, and a wake after such a change had no way back but RST_N and a whole 468 us search.
+     - medium
+     - TRACK and LOAD inputs. EN rising with DONE and TRACK high refreshes the held code by counted windows, one step a window, and LOAD at the release of RST_N takes CODE_IN with no search.
+     - track bench at each corner, two steps on either side of the search's code; trackmodel bench; logic bench cases of both modes
+     - Met: the track bench ends at {TRACK_BENCH}. The model's tracks from every code end within {END_RANGE} MHz over the three corners.
    * - D4
      - The outputs rose about 30% from 0 C to 70 C at a held code, and no figure of the datasheet said so.
      - low
@@ -239,6 +245,24 @@ The second and third cuts of the reference were read again together with their s
      - The resistor banks sit beside the nfet rows, folded over three banks of matched segments with dummy ends.
      - core_area; DRC, LVS and extraction in signoff/suntrim_core.toml
      - Done: 116.2 by 165.9 um (19,269 um2, aspect 1.43) with the CTAT resistor and the larger units, under the 22,000 um2 budget. DRC, LVS and extraction pass.
+   * - T1
+     - A track of a fixed number of windows cannot follow a move of the supply: a search at 1.62 V followed by a wake at 1.98 V is 14 steps away at tt, and after 8 or 9 windows the ring would still be 7% slow with DONE high.
+     - high
+     - A track whose fourth window still reads outside 126 to 129 counts goes on as a full search from 100000. The model sets N = 4: a move over 0 C to 70 C at a held code (2.06% at worst) takes two steps of at least 1.5%, one window reads in the band, and one more covers a search code at the top of the band, where a track's window reads 130 and steps once more. Four windows (320 us) stay shorter than a search (468 us).
+     - trackmodel bench at each corner (a search at one end of the supply and temperature ranges and a track at the other, both ways); tests/test_track_rtl.py (the RTL against the model's track)
+     - Met: a move between 1.62 V, 0 C and 1.98 V, 70 C is 14 codes at tt and always falls back to a search, which ends within the search's own band. A move over 0 C to 70 C needs {TEMP_WINDOWS} windows. Every track, fall-backs included, ends at {END_RANGE} MHz.
+   * - T2
+     - The outputs move by a step at every track window. With DONE high during a track, an EN edge at 60 us of a three-step track would leave a code 5% off with DONE high, and later hold wakes would keep it.
+     - medium
+     - DONE falls on the fourth CLK edge after EN rises and stays low for the whole track. It rises one cycle after the last code write. EN low during a track abandons it at once and leaves DONE low, so the next wake searches. wake_time is taken on hold wakes.
+     - logic bench: EN falling in 38 phases of a track, CLK stopped one cycle later, both orders of EN and CLK coming back; planted fault logic_track_step_reversed
+     - Met: failures = 0. The planted fault gives 43 failures.
+   * - T3
+     - With DONE high during a track, EN falling about 1 ns before the CLK edge that writes a step across a carry (011111 to 100000) could leave any mixture of the six bits with DONE high.
+     - medium
+     - Covered by T2: DONE is low over every code write of a track, and only FINISH raises it.
+     - logic bench: EN falling 300 ps and 700 ns before a track's raise across the carry, with a continuous check that DONE is high only over a code that a finished track, search or load wrote
+     - Met: failures = 0.
    * - T4
      - One CTAT current cannot bring every corner within 5% while the ring's own change spreads over 10 points, because the compensated current keeps a spread of its own.
      - medium
@@ -361,7 +385,7 @@ scripts/model.py holds the equations that the calibration bench fits at each cor
 
 The reference-noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The refnoise deck runs .noise on itrim and on iring at codes 32 and 26, and its post script weights the density by the sinc response of one 64 us window above 1/468 us. With the third cut's reference the count sigma is 0.040 to 0.043 counts, and a decision within one count of the threshold flips with a chance of 1.6% to 1.7%. The nfet diode and its PTAT copy carry 83% of the density at 1 kHz. The 101 res_high_po segments do make noise in the run: 1.8% of the density at 1 kHz and 7.4% at 100 kHz. The second cut's check of their share against 4kTR through the loop was not repeated. The estimate leaves out the ring's own jitter, clock jitter, mismatch and noise below 1 Hz.
 
-The control logic goes through the stock OpenROAD flow for sky130hd (``make flow``, the flow bench) with the slow and fast Liberty corners and a 5% derate: setup slack 14.6 ns, hold slack 0.125 ns, no violation. The second circuit fault, trim_bit5_two_units_short, puts two bit 5 units on the base drain in the schematic and the layout script alike, so the 31 to 32 step falls by one unit, and trim_monotonic catches it at every corner.
+The control logic goes through the stock OpenROAD flow for sky130hd (``make flow``, the flow bench) with the slow and fast Liberty corners and a 5% derate. With the track and load modes it gives a setup slack of 15.3 ns, a hold slack of 0.085 ns and no violation. The second circuit fault, trim_bit5_two_units_short, puts two bit 5 units on the base drain in the schematic and the layout script alike, so the 31 to 32 step falls by one unit, and trim_monotonic catches it at every corner.
 
 Changes since the review
 ------------------------

@@ -52,6 +52,25 @@ Synthesis target read from the SDC
    in ps, so CLK's 1000 ns became a 1000 ps target. Fix: ABC_CLOCK_PERIOD_IN_PS is set in
    flow/config.mk to the ring_clk period, the shortest of the two clocks.
 
+Abandon cases landed one edge late
+   The logic bench waited for an edge number with ``@(posedge clk)`` and a test of its edge
+   counter, and could wake before the counter had moved, so every abandon ran one edge late.
+   The search cases named "last cycle before DONE" and "300 ps before the DONE edge" dropped
+   EN after DONE had risen and tested nothing of what they named. Fix: every such wait is
+   ``wait (edges >= n)``. Both cases now land before the DONE edge and still pass.
+
+Queue inside an automatic task crashed vvp
+   Icarus 13's vvp ended with a segmentation fault on a queue declared inside an automatic
+   task of the logic bench. Fix: the bench's queues are declared at module level.
+
+Track reach of three steps fell back at ff_hot
+   The first window row counted tracks from codes up to N - 1 = 3 steps from the search's code.
+   At ff_hot the search keeps code 25, which reads 129.86 edges, and a track's window with a
+   phase of its own mostly reads 130 there and steps on to 24. From code 28 that is four steps,
+   so 42 of the 48 phase sets fell back to a search and the row read 10 windows against 4.
+   Fix: the reach is N - 2 = 2 steps, because one window of the four is kept for the step past
+   a search code at the top of the band. The rule that sets N gives it the same reason.
+
 Reference and trim mirror
 -------------------------
 

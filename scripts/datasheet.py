@@ -48,6 +48,8 @@ SOURCES = {
     "ctatloop": "schematic reference",
     "ringtemp": "schematic distribution and ring from an ideal 250 nA",
     "outtemp": "transistors: extracted core, schematic distribution",
+    "track": "transistors: extracted core, schematic distribution and ring, logic in d_cosim",
+    "trackmodel": "model on block benches of the extracted core",
 }
 for bench in ("wake", "supply", "quiescent", "sleep", "startup", "ringcharge", "ringsupply"):
     SOURCES[bench] = TRANSISTORS
@@ -155,6 +157,36 @@ def search_trace(path):
     time, signals, release, done_at, edges = post.search_record(path)
     cycles, word = waves.code_trace(edges, time, signals[4:10], signals[0].max() / 2)
     return cycles - release, word, done_at - release
+
+
+def track_trace(path):
+    """Code against time from EN rising, and the time of DONE, from a track bench's record."""
+    time, signals = waves.read_wrdata(path, 17)
+    clk, _, en, _, done = signals[:5]
+    threshold = clk.max() / 2
+    en_rise = waves.crossings(time, en, threshold)
+    if en_rise.size != 1:
+        raise ValueError(f"{path}: expected one EN edge, found {en_rise.size}")
+    done_rise = waves.crossings(time, done, threshold)
+    done_rise = done_rise[done_rise > en_rise[0]]
+    if done_rise.size < 1:
+        raise ValueError(f"{path}: no DONE after EN rises")
+    edges = waves.crossings(time, clk, threshold)
+    cycles, word = waves.code_trace(edges[edges > en_rise[0]], time, signals[5:11], threshold)
+    return cycles - en_rise[0], word, done_rise[0] - en_rise[0]
+
+
+def plot_track(traces, path):
+    figure, axes = plt.subplots(figsize=(5.5, 3.0))
+    for (name, (time, word, done)), colour in zip(traces.items(), (COLOURS["tt"], COLOURS["ff_hot"])):
+        axes.step(time * 1e6, word, where="post", color=colour, label=name)
+        axes.axvline(done * 1e6, color=colour, ls="--", lw=0.8)
+    axes.set(xlabel="time from EN rising (µs)", ylabel="CODE", xlim=(0, None))
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
 
 
 def plot_trim(curves, path):
@@ -291,6 +323,10 @@ def main(argv=None):
     plot_wake(args.run / "spec" / "wake" / "ss_cold", args.out / "wake_ss_cold.png")
     plot_supply(args.run, args.out / "supply_curve.png")
     plot_temperature(args.run, args.out / "temperature_curve.png")
+    tracks = {f"loaded {label} the search's code": track_trace(args.run / "spec" / "track" / f"tt_offset_{offset}"
+                                                               / "track.dat")
+              for label, offset in (("two below", "-2.0"), ("two above", "2.0"))}
+    plot_track(tracks, args.out / "track_trace.png")
     for name in missing:
         print(f"datasheet: row {name} has no figure in this run", file=sys.stderr)
     return 1 if missing else 0

@@ -105,3 +105,37 @@ def test_search_trace_known_record(tmp_path):
     assert done_at == pytest.approx(86.8e-6, abs=20e-9)
     assert trace[0] == 32 and trace[-1] == 16
     assert cycles[np.argmax(trace == 16)] == pytest.approx(46.8e-6, abs=1e-6)
+
+
+def test_track_trace_known_record(tmp_path):
+    # EN rises at 10.2 us, code 24 from the load, 23 from 110 us, DONE low from 14 us, high at 190 us
+    time = np.arange(0, 200e-6, 10e-9)
+    clk = np.where((time % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    rst_n = np.where(time > 3.2e-6, 1.8, 0.0)
+    en = np.where(time > 10.2e-6, 1.8, 0.0)
+    done = np.where((time > 5.5e-6) & ((time < 14e-6) | (time > 190e-6)), 1.8, 0.0)
+    word = np.where(time < 110e-6, 24, 23)
+    bits = [np.where((word >> k) & 1, 1.8, 0.0) for k in range(6)]
+    columns = []
+    for signal in [clk, rst_n, en, clk, done] + bits + bits:
+        columns += [time, signal]
+    np.savetxt(tmp_path / "track.dat", np.column_stack(columns))
+    cycles, trace, done_at = datasheet.track_trace(tmp_path / "track.dat")
+    assert done_at == pytest.approx(179.8e-6, abs=20e-9)
+    assert trace[0] == 24 and trace[-1] == 23
+    assert cycles[np.argmax(trace == 23)] == pytest.approx(99.8e-6, abs=1e-6)
+
+
+def test_track_trace_needs_the_track_done(tmp_path):
+    time = np.arange(0, 50e-6, 10e-9)
+    clk = np.where((time % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    en = np.where(time > 10.2e-6, 1.8, 0.0)
+    done = np.where(time > 5.5e-6, 1.8, 0.0)
+    columns = []
+    for signal in [clk, clk, en, clk, done] + [clk] * 12:
+        columns += [time, signal]
+    np.savetxt(tmp_path / "track.dat", np.column_stack(columns))
+    with pytest.raises(ValueError):
+        datasheet.track_trace(tmp_path / "track.dat")
+    with pytest.raises(FileNotFoundError):
+        datasheet.track_trace(tmp_path / "none.dat")

@@ -17,7 +17,7 @@ Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capac
                                    │           │  ring_run ^       │  │
                                    │           │           │       v  v
   CLK, RST_N ───────────────> ┌────┴───────────┴───────────┴──────────────┐
-                              │ suntrim_ctrl: sync, SAR, counter, code    │──> DONE, CODE[5:0]
+  TRACK, LOAD, CODE_IN ─────> │ suntrim_ctrl: sync, SAR, track, counter   │──> DONE, CODE[5:0]
                               └───────────────────────────────────────────┘
 ```
 
