@@ -198,6 +198,41 @@ The system bench measured 467.3 us from the RST_N release to DONE at every corne
 
    Trial code against time from the RST_N release, whole circuit at tt (system bench, extracted core, schematic distribution and ring, logic in d_cosim). The search ends at code 22.
 
+Timing of a track and a load
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Phase
+     - CLK cycles
+     - Time at 1 MHz
+   * - EN rise through its synchroniser, DONE falls
+     - 4
+     - 4 us
+   * - reference and ring start, ring preset
+     - 20
+     - 20 us
+   * - each window: settle, count, read
+     - 8 + 64 + 2
+     - 74 us
+   * - EN rise to DONE, track of k windows
+     - 24 + 74 k
+     - 98, 172, 246 or 320 us
+   * - EN rise to DONE, four windows and the fall-back search
+     - 24 + 74 x 10
+     - 764 us
+   * - RST_N release to DONE, load
+     - 3
+     - 3 us
+
+The track bench loads a code two steps below and two steps above the one that the search finds at each corner, then wakes with TRACK. The tracks end in two or three windows, 171.3 or 245.3 us after EN rises, with the ring at 1.961 to 2.007 MHz. A track from below can end one code short of the search's code, because a count of 126 already lies in the band. The model's tracks from every code, after a move over 0 to 70 C and after a move between the two ends of the supply and temperature ranges, end within 1.963 to 2.031 MHz at the three corners (trackmodel bench). A move over 0 to 70 C takes two or three windows, and a move across the supply range always falls back to a search.
+
+.. figure:: track_trace.png
+
+   CODE against time from EN rising for tracks from codes 20 and 24 at tt (track bench, extracted core, schematic distribution and ring, logic in d_cosim). The dashed lines mark DONE.
+
 Trim
 ----
 
@@ -310,4 +345,4 @@ suntrim_ctrl is taken through the stock OpenROAD flow for sky130hd by ``flow/run
 What was not run
 ----------------
 
-The crossings of the supply, temperature and passives ranges are not run in CI. ``make crossings`` ran once on 2026-12-22 on the third cut (its table is in doc/design_review.rst): every row held, the search ended at 2.002 to 2.025 MHz at codes 8 to 43, and the trim range was at least 40.8% each way with no reversal. The distribution mirror, the ring and the logic are not drawn, so their figures carry estimated wire loads only. The track and load modes, which would refresh the held code after a change of temperature or supply, are not built yet.
+The crossings of the supply, temperature and passives ranges are not run in CI. ``make crossings`` ran once on 2026-12-22 on the third cut (its table is in doc/design_review.rst): every row held, the search ended at 2.002 to 2.025 MHz at codes 8 to 43, and the trim range was at least 40.8% each way with no reversal. The distribution mirror, the ring and the logic are not drawn, so their figures carry estimated wire loads only. A track that falls back to a search is run by the logic bench and the model only, because the whole-circuit track bench stops at four windows to stay short. LOAD is run on the whole circuit only as the start of the track bench.

@@ -226,7 +226,7 @@ The second and third cuts of the reference were read again together with their s
      - medium
      - TRACK and LOAD inputs. EN rising with DONE and TRACK high refreshes the held code by counted windows, one step a window, and LOAD at the release of RST_N takes CODE_IN with no search.
      - track bench at each corner, two steps on either side of the search's code; trackmodel bench; logic bench cases of both modes
-     - Met: the track bench ends at {TRACK_BENCH}. The model's tracks from every code end within {END_RANGE} MHz over the three corners.
+     - Met: the track bench ends at 1.961 to 2.007 MHz at every corner, in two or three windows (171 to 245 us from EN to DONE). The model's tracks from every code end within 1.963 to 2.031 MHz over the three corners.
    * - D4
      - The outputs rose about 30% from 0 C to 70 C at a held code, and no figure of the datasheet said so.
      - low
@@ -250,7 +250,7 @@ The second and third cuts of the reference were read again together with their s
      - high
      - A track whose fourth window still reads outside 126 to 129 counts goes on as a full search from 100000. The model sets N = 4: a move over 0 C to 70 C at a held code (2.06% at worst) takes two steps of at least 1.5%, one window reads in the band, and one more covers a search code at the top of the band, where a track's window reads 130 and steps once more. Four windows (320 us) stay shorter than a search (468 us).
      - trackmodel bench at each corner (a search at one end of the supply and temperature ranges and a track at the other, both ways); tests/test_track_rtl.py (the RTL against the model's track)
-     - Met: a move between 1.62 V, 0 C and 1.98 V, 70 C is 14 codes at tt and always falls back to a search, which ends within the search's own band. A move over 0 C to 70 C needs {TEMP_WINDOWS} windows. Every track, fall-backs included, ends at {END_RANGE} MHz.
+     - Met: a move between 1.62 V, 0 C and 1.98 V, 70 C is 14 codes at tt and always falls back to a search, which ends within the search's own band. A move over 0 C to 70 C needs two or three windows. Every track, fall-backs included, ends at 1.963 to 2.031 MHz.
    * - T2
      - The outputs move by a step at every track window. With DONE high during a track, an EN edge at 60 us of a three-step track would leave a code 5% off with DONE high, and later hold wakes would keep it.
      - medium

@@ -49,6 +49,10 @@ Every figure below comes from one `signoff run signoff/suntrim.toml` and one `si
 | Reference loop return ratio | at most -3 dB | -9.25 dB | ss_cold | schematic reference | loop |
 | Start-up from 1 us and 10 ms ramps | at most 20 us | 13.0 us (1 us ramp) | ss_cold | extracted core | startup |
 | Logic bench failures | 0 | 0 | RTL | RTL in Icarus | logic |
+| Ring frequency after a track from a code loaded two steps below or above the search's (project row track_frequency) | 1.94 to 2.06 MHz | 1.961 MHz (2.007 MHz highest), two or three windows, 171 to 245 us from EN to DONE | tt, from code 20 | extracted core, schematic distribution and ring, RTL in d_cosim | track |
+| Model's tracks from every code and after moves between the ends of the supply and temperature ranges, fall-back searches included (project rows track_end_low and track_end_high) | 1.94 to 2.06 MHz | 1.963 to 2.031 MHz | ss_cold | model from extracted-core block benches | trackmodel |
+| Most windows of a track from within two steps of the search's code (project row track_windows) | at most 4 | 4 | ff_hot | model from extracted-core block benches | trackmodel |
+| Windows after a move over 0 to 70 C (reported) | none | 3 | tt, ff_hot | model from extracted-core block benches | trackmodel |
 | Code 31 to 32 step sigma under mismatch (project row) | at most 0.25 LSB | 0.163 LSB | tt, 30 samples | extracted core | trimstep |
 | Smallest bit-group step under mismatch (project row) | at least 0 LSB | 0.71 LSB | tt, 30 samples | extracted core | trimstep |
 | Worst calibrated error on each sample's levels (project row) | at most 3% | 2.90% | tt, 30 samples | model on extracted-core levels | trimstep |
@@ -56,7 +60,7 @@ Every figure below comes from one `signoff run signoff/suntrim.toml` and one `si
 | Start-up injector after start and in sleep (reported) | none | 0.007 nA and 6e-5 nA | ff_hot | schematic reference | refstate |
 | Core code steps that lower itrim (core_trim_monotonic) | 0 | 0 | every corner | extracted core | core (suntrim_core.toml) |
 | Core area (reported) | none | 19,269 um2 (116.2 by 165.9 um) | layout | drawn core | suntrim_core.toml |
-| Logic setup and hold slack, routing violations | at least 0 ns, 0 | 14.6 ns setup, 0.125 ns hold, 0 violations | slow and fast Liberty, 5% derate | routed logic, stock OpenROAD flow | flow |
+| Logic setup and hold slack, routing violations | at least 0 ns, 0 | 15.3 ns setup, 0.085 ns hold, 0 violations | slow and fast Liberty, 5% derate | routed logic, stock OpenROAD flow | flow |
 | Count sigma of one window from reference noise (reported) | none | 0.043 counts, flip chance 1.71% at the threshold | ff_hot | estimate from .noise, extracted core | refnoise |
 | Ring charge per cycle at codes 0 and 63 (reported) | none | 0.477 and 0.465 pC at tt; 0.616 and 0.574 pC at ff_hot | every corner | extracted core, schematic distribution and ring | ringcharge |
 | Ring frequency over 1.62 to 1.98 V, code held (reported) | none | 21% to 27% of its 1.8 V value | every corner | extracted core, schematic distribution and ring | ringsupply |
@@ -68,7 +72,7 @@ The layout of the drawn core is shown in `doc/suntrim_core.png`. Its DRC (KLayou
 
 `make crossings` ran once outside CI at the six crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, each with both passives, and the two corners with their passives swapped), on the third cut's merged extraction. Every row held there. The worst figures over the crossings were a calibrated frequency of 2.025 MHz (code 8), a drift of 2.06% over 0 to 70 C, a wake of 15.5 us, a supply change of 1.77%, a start-up of 13.4 us, a loop return ratio of -9.20 dB and a powered-down current of 0.97 nA. The table is in `doc/design_review.rst`.
 
-The track and load modes, which would refresh the held code after a change of temperature or supply, are not built yet and stand in `signoff/pending`.
+The control logic has four modes: the search from reset, a load of CODE_IN at the release of RST_N (LOAD high), a hold wake that keeps the code (TRACK low), and a track (TRACK high at an EN rise with DONE high) that refreshes the held code by counted windows, one step a window, and goes on as a search after four windows outside the band. The datasheet gives their pins and timing. The distribution mirror and the ring are not drawn yet, and `signoff/pending` lists them.
 
 ## Using it
 
