@@ -487,11 +487,11 @@ module tb_suntrim_ctrl;
                            name, code, done, expected[5:0]));
     endtask
 
-    // DONE high over a loaded code, EN low
-    task automatic hold_code(input logic [5:0] value);
+    // RST_N pulse with LOAD high and CODE_IN at value
+    task automatic release_with_load(input logic [5:0] value, input logic en_level);
         final_known = 1'b0;
         next_armed = 1'b0;
-        en = 1'b0;
+        en = en_level;
         track = 1'b0;
         ring_free = 1'b0;
         clk_on = 1'b1;
@@ -504,6 +504,11 @@ module tb_suntrim_ctrl;
         final_known = 1'b1;
         rst_n = 1'b1;
         release_edge = edges;
+    endtask
+
+    // DONE high over a loaded code, EN low
+    task automatic hold_code(input logic [5:0] value);
+        release_with_load(value, 1'b0);
         repeat (LOAD_CYCLES + 1) @(negedge clk);
         load = 1'b0;
         if (done !== 1'b1 || code !== value)
@@ -540,22 +545,8 @@ module tb_suntrim_ctrl;
             name = $sformatf("LOAD %b with EN high", value);
         else
             name = $sformatf("LOAD %b with EN low", value);
-        final_known = 1'b0;
-        next_armed = 1'b0;
-        en = en_high;
-        track = 1'b0;
-        ring_free = 1'b0;
-        clk_on = 1'b1;
-        @(negedge clk);
-        rst_n = 1'b0;
-        load = 1'b1;
-        code_in = value;
-        repeat (3) @(negedge clk);
-        final_code = value;
-        final_known = 1'b1;
         rises = ring_en_rises;
-        rst_n = 1'b1;
-        release_edge = edges;
+        release_with_load(value, en_high);
 
         wait (edges >= release_edge + LOAD_CYCLES);
         #1;
