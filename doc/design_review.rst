@@ -192,7 +192,7 @@ Review of the revised plan
      - medium
      - Every bench simulates Magic's extraction with each group's parallel units merged into one kit device with ``mult`` and ``m`` and the tied-off dummies dropped, its wiring capacitance kept (``make extract``, scripts/merge_extracted.py, signoff's ``extracted`` key). The kit divides each mismatch draw by the root of ``mult``, so a merged group keeps the statistics of its summed current.
      - the whole CI run
-     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one. With the third cut's reference ``make check`` takes 14 minutes on 8 cores (80 CPU minutes), and ``.ci/run`` on a fresh clone, with ``make calibrate`` beside it, 16.2 minutes (96 CPU minutes).
+     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one. With the third cut's reference ``make check`` takes 14 minutes on 8 cores (80 CPU minutes), and ``.ci/run`` on a fresh clone, with ``make calibrate`` beside it, 16.2 minutes (96 CPU minutes). With the track and load modes ``.ci/run`` took 54.4 minutes (348 CPU minutes) on a machine whose system bench takes 17 minutes at tt when run alone and 28 to 31 minutes beside the other runs. The track and trackmodel benches take about 100 of those CPU minutes. This is over the 30 minute aim.
 
 Review of the third cut
 -----------------------

@@ -325,7 +325,7 @@ def main(argv=None):
     plot_temperature(args.run, args.out / "temperature_curve.png")
     tracks = {f"loaded {label} the search's code": track_trace(args.run / "spec" / "track" / f"tt_offset_{offset}"
                                                                / "track.dat")
-              for label, offset in (("two below", "-2.0"), ("two above", "2.0"))}
+              for label, offset in (("two below", "-2"), ("two above", "2"))}
     plot_track(tracks, args.out / "track_trace.png")
     for name in missing:
         print(f"datasheet: row {name} has no figure in this run", file=sys.stderr)
