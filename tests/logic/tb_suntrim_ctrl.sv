@@ -366,6 +366,26 @@ module tb_suntrim_ctrl;
         ring_fixed = 0.0;
     endtask
 
+    // EN and CLK come back after an abandon, in either order
+    task automatic resume(input string name, input bit en_first);
+        if (en_first) begin
+            en = 1'b1;
+            ring_free = 1'b0;
+            en_edge = edges;
+            #(HOLD_TIME / 4.0);
+            clk_on = 1'b1;
+        end else begin
+            clk_on = 1'b1;
+            repeat (10) @(posedge clk);
+            #1;
+            if (ring_en !== 1'b0 || ring_run !== 1'b0)
+                fail($sformatf("%s: ring_en %b ring_run %b with CLK back and EN low", name, ring_en, ring_run));
+            en = 1'b1;
+            ring_free = 1'b0;
+            en_edge = edges;
+        end
+    endtask
+
     // EN falls during a search, CLK stops one cycle later, then both come back
     task automatic abort_case(input string phase, input int edge_after, input real offset,
                               input bit en_first, input real f0);
@@ -404,20 +424,7 @@ module tb_suntrim_ctrl;
         if (ring_en !== 1'b0 || ring_run !== 1'b0)
             fail($sformatf("%s: ring_en %b ring_run %b with EN low", name, ring_en, ring_run));
 
-        if (en_first) begin
-            en = 1'b1;
-            ring_free = 1'b0;
-            #(HOLD_TIME / 4.0);
-            clk_on = 1'b1;
-        end else begin
-            clk_on = 1'b1;
-            repeat (10) @(posedge clk);
-            #1;
-            if (ring_en !== 1'b0 || ring_run !== 1'b0)
-                fail($sformatf("%s: ring_en %b ring_run %b with CLK back and EN low", name, ring_en, ring_run));
-            en = 1'b1;
-            ring_free = 1'b0;
-        end
+        resume(name, en_first);
 
         wait_done(DONE_LIMIT + 20);
         repeat (3) @(posedge clk);
@@ -771,22 +778,7 @@ module tb_suntrim_ctrl;
             return;
         end
 
-        if (en_first) begin
-            en = 1'b1;
-            ring_free = 1'b0;
-            en_edge = edges;
-            #(HOLD_TIME / 4.0);
-            clk_on = 1'b1;
-        end else begin
-            clk_on = 1'b1;
-            repeat (10) @(posedge clk);
-            #1;
-            if (ring_en !== 1'b0 || ring_run !== 1'b0)
-                fail($sformatf("%s: ring_en %b ring_run %b with CLK back and EN low", name, ring_en, ring_run));
-            en = 1'b1;
-            ring_free = 1'b0;
-            en_edge = edges;
-        end
+        resume(name, en_first);
 
         check_finish($sformatf("%s, EN fell %0.4f ns after edge %0d, then %s", name, offset, edge_after, next_run),
                      "EN", expected[5:0], cycles);
