@@ -111,10 +111,7 @@ def code_trace(clock_edges, time, bits, threshold):
     period = np.median(np.diff(clock_edges))
     samples = clock_edges + period / 2
     samples = samples[samples <= time[-1]]
-    word = np.zeros(samples.size, dtype=int)
-    for k, bit in enumerate(bits):
-        word |= (np.interp(samples, time, bit) > threshold).astype(int) << k
-    return samples, word
+    return samples, word_at(samples, time, bits, threshold)
 
 
 def search_windows(cycle_times, word, window=64, read=2):

@@ -37,12 +37,7 @@ def first_trial_table(edges):
     return periods_ps(frequency_32 / (BASE_UNITS + model.START_CODE))
 
 
-def trials_of(code):
-    """Trial codes of the six steps of a search that ends at code."""
-    trials = []
-    for bit in reversed(range(model.BITS)):
-        trials.append((code >> (bit + 1) << (bit + 1)) | (1 << bit))
-    return trials
+trials_of = model.search_trials
 
 
 def bench_windows(periods, trials):
