@@ -1,39 +1,8 @@
 import sys
-from pathlib import Path
 
-import gdstk
-
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLYRES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-MET3_LABEL = (70, 5)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-RPM = (86, 20)
-
-GRID = 0.005
-
-# transistor rows
-CONTACT = 0.46
-STACK_GAP = 0.3
-DEVICE_GAP = 0.6
-GATE_CONTACT = 0.235
-TRACK_PITCH = 0.6
-TRACK_WIDTH = 0.26
-TAP_HEIGHT = 0.29
-TAP_TO_DIFF = 0.6
-ROW_SPACE = 0.8
+from primitives import (CONTACT, DEVICE_GAP, DIFF, LI, LICON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY,
+                        POLYRES, PSDM, ROW_SPACE, RPM, SPINE_PITCH, SPINE_WIDTH, TAP, TAP_HEIGHT,
+                        TRACK_PITCH, TRACK_WIDTH, Drawing, cuts, fet, fingers, snap)
 
 # trim and mirror array
 BASE_UNITS = 26
@@ -65,9 +34,6 @@ RES_HEAD = 2.0
 RISER_PITCH = 0.6
 BANK_GAP = 1.2
 
-SPINE_PITCH = 0.7
-SPINE_WIDTH = 0.3
-
 CTAT_SEGMENTS = 86
 
 # each pair of mirror rows: a centre segment on its own gate strip, and a flank
@@ -85,154 +51,7 @@ RESISTOR_BANKS = 3
 BITS = ["base", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5"]
 PORTS = ["vdda", "vss", "en", "code0", "code1", "code2", "code3", "code4", "code5", "itrim"]
 
-cell = gdstk.Cell("suntrim_core")
-tracks = []
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def cuts(low, high, size, space):
-    count = max(1, int((high - low - size) / (size + space) + 1e-6) + 1)
-    span = count * size + (count - 1) * space
-    start = (low + high - span) / 2 + size / 2
-    return [start + i * (size + space) for i in range(count)]
-
-
-def mcon(x, y):
-    square(MCON, x, y, 0.17)
-    box(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-
-
-def via1(x, y):
-    square(VIA1, x, y, 0.15)
-    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-
-
-def via2(x, y):
-    square(VIA2, x, y, 0.2)
-    box(MET2, x - 0.185, y - 0.15, x + 0.185, y + 0.15)
-    square(MET3, x, y, 0.33)
-
-
-def poly_contact(x, y):
-    square(LICON, x, y, 0.17)
-    square(NPC, x, y, 0.37)
-    box(LI, x - 0.165, y - 0.095, x + 0.165, y + 0.095)
-
-
-def stub(x, y0, y1):
-    box(MET1, x - 0.115, y0, x + 0.115, y1)
-
-
-def track(region, net, x0, x1, y, spine=True):
-    box(MET2, x0 - 0.2, y - TRACK_WIDTH / 2, x1 + 0.2, y + TRACK_WIDTH / 2)
-    if spine:
-        tracks.append((region, net, x0, x1, y))
-
-
-def route(region, points, first_track, spine=True):
-    """one met2 track per net above a row, a met1 stub from every terminal;
-    without spine the tracks stay local. A point without a terminal only
-    stretches its track. Returns the next free track and the track of every net."""
-    ys = {}
-    for net, _, _ in points:
-        ys.setdefault(net, first_track + len(ys) * TRACK_PITCH)
-    for net, y in ys.items():
-        xs = [px for pnet, px, _ in points if pnet == net]
-        for pnet, px, py in points:
-            if pnet == net and py is not None:
-                stub(px, py, y)
-                via1(px, y)
-        track(region, net, min(xs), max(xs), y, spine)
-    return first_track + len(ys) * TRACK_PITCH, ys
-
-
-def transistor(x, y, w, gates, terminals):
-    """gates: (l, net) in order along the strip; terminals: the net of each
-    diffusion between them, None where stacked gates share an uncontacted node"""
-    points = []
-    position = x
-    licons = cuts(y + 0.06, y + w - 0.06, 0.17, 0.17)
-    for index, net in enumerate(terminals):
-        if net is None:
-            position += STACK_GAP
-        else:
-            outer = index in (0, len(terminals) - 1)
-            length = CONTACT if outer else 0.17 * 3
-            if index == 0:
-                cx = position + 0.205
-            elif outer:
-                cx = position + CONTACT - 0.205
-            else:
-                cx = position + length / 2
-            for cy in licons:
-                square(LICON, cx, cy, 0.17)
-            box(LI, cx - 0.085, min(licons) - 0.175, cx + 0.085, max(licons) + 0.175)
-            mcon(cx, max(licons))
-            points.append((net, cx, max(licons)))
-            position += length
-        if index < len(gates):
-            length, net = gates[index]
-            top = y + w + GATE_CONTACT + 0.17 + 0.08
-            box(POLY, position, y - 0.13, position + length, top)
-            gx = position + length / 2
-            gy = y + w + GATE_CONTACT + 0.085
-            poly_contact(gx, gy)
-            mcon(gx, gy)
-            points.append((net, gx, gy))
-            position += length
-    box(DIFF, x, y, position, y + w)
-    return position, points
-
-
-def device_row(region, y0, kind, devices, x0):
-    diff_y = y0 + TAP_HEIGHT + TAP_TO_DIFF
-    x = x0
-    points = []
-    widest = 0
-    for w, gates, terminals in devices:
-        x, found = transistor(x, diff_y, w, gates, terminals)
-        points += found
-        widest = max(widest, w)
-        x += DEVICE_GAP
-    x1 = x - DEVICE_GAP
-
-    # body tap under the row
-    body = "vss" if kind == "n" else "vdda"
-    box(TAP, x0 - 0.7, y0, x1, y0 + TAP_HEIGHT)
-    for tx in cuts(x0 - 0.7 + 0.13, x1 - 0.13, 0.17, 0.17):
-        square(LICON, tx, y0 + TAP_HEIGHT / 2, 0.17)
-    box(LI, x0 - 0.7, y0 + 0.02, x1, y0 + TAP_HEIGHT - 0.02)
-    mcon(x0 - 0.45, y0 + TAP_HEIGHT / 2)
-    points.append((body, x0 - 0.45, y0 + TAP_HEIGHT / 2))
-    tap_implant, diff_implant = (PSDM, NSDM) if kind == "n" else (NSDM, PSDM)
-    box(tap_implant, x0 - 0.825, y0 - 0.125, x1 + 0.125, y0 + TAP_HEIGHT + 0.125)
-    box(diff_implant, x0 - 0.125, diff_y - 0.125, x1 + 0.125, diff_y + widest + 0.125)
-
-    first = diff_y + widest + GATE_CONTACT + 0.17 + 0.9
-    return route(region, points, first)[0], x1
-
-
-def fet(w, l, gate, drain, source):
-    return (w, [(l, gate)], [source, drain])
-
-
-def fingers(w, l, gate, drain, source, count):
-    """parallel fingers on one strip, with a drain at each end"""
-    return (w, [(l, gate)] * count, [drain, source] * (count // 2) + [drain])
+drawing = Drawing("suntrim_core")
 
 
 def switch_row(region, y0, x0, groups, devices=()):
@@ -256,23 +75,23 @@ def switch_row(region, y0, x0, groups, devices=()):
         right = xs[-1] + SWITCH_W
         for sx in xs:
             cx = sx + SWITCH_W / 2
-            box(DIFF, sx, y0, sx + SWITCH_W, top)
+            drawing.box(DIFF, sx, y0, sx + SWITCH_W, top)
             for cy in (vss_y, mid_y, itrim_y):
-                square(LICON, cx, cy, 0.17)
+                drawing.square(LICON, cx, cy, 0.17)
             for cy in (vss_y, itrim_y):
-                box(LI, cx - 0.085, cy - 0.175, cx + 0.085, cy + 0.175)
-                mcon(cx, cy)
-                via1(cx, cy)
-        box(LI, x + 0.045, mid_y - 0.085, right - 0.045, mid_y + 0.085)
-        box(POLY, x - 0.765, steer[0], right + 0.13, steer[1])
-        box(POLY, x - 1.365, dump[0], right + 0.13, dump[1])
-        box(PSDM, x - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+                drawing.box(LI, cx - 0.085, cy - 0.175, cx + 0.085, cy + 0.175)
+                drawing.mcon(cx, cy)
+                drawing.via1(cx, cy)
+        drawing.box(LI, x + 0.045, mid_y - 0.085, right - 0.045, mid_y + 0.085)
+        drawing.box(POLY, x - 0.765, steer[0], right + 0.13, steer[1])
+        drawing.box(POLY, x - 1.365, dump[0], right + 0.13, dump[1])
+        drawing.box(PSDM, x - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
         for gx, (g0, g1), net in ((x - 0.6, steer, steer_gate), (x - 1.2, dump, dump_gate)):
             gy = (g0 + g1) / 2
-            square(LICON, gx, gy, 0.17)
-            square(NPC, gx, gy, 0.37)
-            box(LI, gx - 0.085, gy - 0.165, gx + 0.085, pad_y + 0.175)
-            mcon(gx, pad_y)
+            drawing.square(LICON, gx, gy, 0.17)
+            drawing.square(NPC, gx, gy, 0.37)
+            drawing.box(LI, gx - 0.085, gy - 0.165, gx + 0.085, pad_y + 0.175)
+            drawing.mcon(gx, pad_y)
             points.append((net, gx, pad_y))
         middles[drain] = (x, right, mid_y)
         x = right + GROUP_GAP
@@ -281,24 +100,24 @@ def switch_row(region, y0, x0, groups, devices=()):
 
     widest = 0
     for w, gates, terminals in devices:
-        x, found = transistor(x, y0, w, gates, terminals)
+        x, found = drawing.transistor(x, y0, w, gates, terminals)
         points += found
         widest = max(widest, w)
         x1 = x
         x += DEVICE_GAP
     if devices:
-        box(PSDM, groups_end + GROUP_GAP - 0.125, y0 - 0.125, x1 + 0.125, y0 + widest + 0.125)
+        drawing.box(PSDM, groups_end + GROUP_GAP - 0.125, y0 - 0.125, x1 + 0.125, y0 + widest + 0.125)
 
-    box(TAP, x0 - 0.7, tap_y, x1, tap_y + TAP_HEIGHT)
+    drawing.box(TAP, x0 - 0.7, tap_y, x1, tap_y + TAP_HEIGHT)
     for tx in cuts(x0 - 0.7 + 0.13, x1 - 0.13, 0.17, 0.17):
-        square(LICON, tx, tap_y + TAP_HEIGHT / 2, 0.17)
-    box(LI, x0 - 0.7, tap_y + 0.02, x1, tap_y + TAP_HEIGHT - 0.02)
-    box(NSDM, x0 - 0.825, tap_y - 0.125, x1 + 0.125, tap_y + TAP_HEIGHT + 0.125)
-    mcon(x0 - 0.45, tap_y + TAP_HEIGHT / 2)
+        drawing.square(LICON, tx, tap_y + TAP_HEIGHT / 2, 0.17)
+    drawing.box(LI, x0 - 0.7, tap_y + 0.02, x1, tap_y + TAP_HEIGHT - 0.02)
+    drawing.box(NSDM, x0 - 0.825, tap_y - 0.125, x1 + 0.125, tap_y + TAP_HEIGHT + 0.125)
+    drawing.mcon(x0 - 0.45, tap_y + TAP_HEIGHT / 2)
     points.append(("vdda", x0 - 0.45, tap_y + TAP_HEIGHT / 2))
-    track(region, "vss", x0, groups_end, vss_y)
-    track(region, "itrim", x0, groups_end, itrim_y)
-    return route(region, points, pad_y + 0.7)[0], x1, middles
+    drawing.track(region, "vss", x0, groups_end, vss_y)
+    drawing.track(region, "itrim", x0, groups_end, itrim_y)
+    return drawing.route(region, points, pad_y + 0.7)[0], x1, middles
 
 
 def array_row(y_gate, length, width, strips, buses, ring):
@@ -314,34 +133,34 @@ def array_row(y_gate, length, width, strips, buses, ring):
     gate_ys = cuts(y_gate + 0.4, y_gate + length - 0.4, 0.17, 0.17)
 
     for index, (sx, net, _) in enumerate(strips):
-        box(DIFF, sx, y_gate - CONTACT, sx + width, y_gate + length + CONTACT)
+        drawing.box(DIFF, sx, y_gate - CONTACT, sx + width, y_gate + length + CONTACT)
         for cx in cuts(sx + 0.14, sx + width - 0.14, 0.17, 0.17):
-            square(LICON, cx, s_y, 0.17)
-            square(LICON, cx, d_y, 0.17)
-        box(LI, sx + 0.04, d_y - 0.085, sx + width - 0.04, d_y + 0.085)
+            drawing.square(LICON, cx, s_y, 0.17)
+            drawing.square(LICON, cx, d_y, 0.17)
+        drawing.box(LI, sx + 0.04, d_y - 0.085, sx + width - 0.04, d_y + 0.085)
         if dummy or index in (0, len(strips) - 1):
             continue
         cx = sx + width / 2
-        mcon(cx, d_y)
-        stub(cx, bus_y[net], d_y)
-        via1(cx, bus_y[net])
-    box(LI, ring[0] - 0.1, s_y - 0.085, ring[1] + 0.1, s_y + 0.085)
-    box(PSDM, ring[0] + 0.3, y_gate - CONTACT - 0.125, ring[1] - 0.3, y_gate + length + CONTACT + 0.125)
+        drawing.mcon(cx, d_y)
+        drawing.stub(cx, bus_y[net], d_y)
+        drawing.via1(cx, bus_y[net])
+    drawing.box(LI, ring[0] - 0.1, s_y - 0.085, ring[1] + 0.1, s_y + 0.085)
+    drawing.box(PSDM, ring[0] + 0.3, y_gate - CONTACT - 0.125, ring[1] - 0.3, y_gate + length + CONTACT + 0.125)
 
     # end dummy gates and drains tied to vdda on li
     if dummy:
-        box(POLY, left - 0.7, y_gate, right + 0.7, y_gate + length)
-        box(LI, ring[0] - 0.1, d_y - 0.085, ring[1] + 0.1, d_y + 0.085)
+        drawing.box(POLY, left - 0.7, y_gate, right + 0.7, y_gate + length)
+        drawing.box(LI, ring[0] - 0.1, d_y - 0.085, ring[1] + 0.1, d_y + 0.085)
     else:
-        box(POLY, left - 0.7, y_gate, left + width + 0.13, y_gate + length)
-        box(POLY, right - width - 0.13, y_gate, right + 0.7, y_gate + length)
-        box(LI, left - 0.9, d_y - 0.085, left + width - 0.02, d_y + 0.085)
-        box(LI, right - width + 0.02, d_y - 0.085, right + 0.9, d_y + 0.085)
+        drawing.box(POLY, left - 0.7, y_gate, left + width + 0.13, y_gate + length)
+        drawing.box(POLY, right - width - 0.13, y_gate, right + 0.7, y_gate + length)
+        drawing.box(LI, left - 0.9, d_y - 0.085, left + width - 0.02, d_y + 0.085)
+        drawing.box(LI, right - width + 0.02, d_y - 0.085, right + 0.9, d_y + 0.085)
     for cx in (left - 0.45, right + 0.45):
         for cy in gate_ys:
-            square(LICON, cx, cy, 0.17)
-        box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
-        box(LI, cx - 0.085 - (0.365 if cx < left else 0), s_y - 0.085,
+            drawing.square(LICON, cx, cy, 0.17)
+        drawing.box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
+        drawing.box(LI, cx - 0.085 - (0.365 if cx < left else 0), s_y - 0.085,
             cx + 0.085 + (0.365 if cx > right else 0), d_y + 0.085)
     plate = (left + width + END_GAP, strips[-1][0] - END_GAP)
     if dummy:
@@ -354,29 +173,29 @@ def array_row(y_gate, length, width, strips, buses, ring):
         else:
             plates.append([sx - SIDE_GAP, sx + width + SIDE_GAP, gate])
     for x0, x1, _ in plates:
-        box(POLY, x0, y_gate, x1, y_gate + length)
+        drawing.box(POLY, x0, y_gate, x1, y_gate + length)
         for cx in (x0 + 0.165, x1 - 0.165):
             for cy in gate_ys:
-                square(LICON, cx, cy, 0.17)
-            box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
-            box(LI, cx - 0.165, gate_ys[0] - 0.085, cx + 0.165, gate_ys[-1] + 0.085)
+                drawing.square(LICON, cx, cy, 0.17)
+            drawing.box(NPC, cx - 0.185, gate_ys[0] - 0.185, cx + 0.185, gate_ys[-1] + 0.185)
+            drawing.box(LI, cx - 0.165, gate_ys[0] - 0.085, cx + 0.165, gate_ys[-1] + 0.085)
             for cy in gate_ys[::2]:
-                mcon(cx, cy)
-            box(MET1, cx - 0.115, gate_ys[0] - 0.145, cx + 0.115, gate_ys[::2][-1] + 0.145)
+                drawing.mcon(cx, cy)
+            drawing.box(MET1, cx - 0.115, gate_ys[0] - 0.145, cx + 0.115, gate_ys[::2][-1] + 0.145)
 
     for net, y in bus_y.items():
         if net in BITS:
-            box(MET2, plate[0] + 0.3, y - TRACK_WIDTH / 2, plate[1] - 0.3, y + TRACK_WIDTH / 2)
+            drawing.box(MET2, plate[0] + 0.3, y - TRACK_WIDTH / 2, plate[1] - 0.3, y + TRACK_WIDTH / 2)
             continue
         end = ring[1] + 1.0
-        box(MET2, plate[0] - 0.2, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
-        tracks.append(("array", net, end, end, y))
+        drawing.box(MET2, plate[0] - 0.2, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
+        drawing.tracks.append(("array", net, end, end, y))
         for x0, x1, gate in plates:
             if net == gate:
-                via1(x0 + 0.165, y)
-                via1(x1 - 0.165, y)
+                drawing.via1(x0 + 0.165, y)
+                drawing.via1(x1 - 0.165, y)
         if net == "vdda":
-            via1(ring[1] + 0.145, y)
+            drawing.via1(ring[1] + 0.145, y)
     return plate, bus_y
 
 
@@ -491,22 +310,22 @@ def resistor(x0, y0, chains, region, spine, lines):
     heads = {"bottom": bottom + 0.08, "top": top - 0.08 - RES_HEAD}
     pads = {"bottom": bottom + 0.4, "top": top - 0.4}
     for sx in xs:
-        box(POLY, sx, bottom, sx + RES_W, top)
-        box(POLYRES, sx, bottom + RES_HEAD + 0.08, sx + RES_W, top - RES_HEAD - 0.08)
+        drawing.box(POLY, sx, bottom, sx + RES_W, top)
+        drawing.box(POLYRES, sx, bottom + RES_HEAD + 0.08, sx + RES_W, top - RES_HEAD - 0.08)
         for hy in heads.values():
-            box(LICON, sx + 0.08, hy, sx + 0.27, hy + RES_HEAD)
-            box(LI, sx, hy - 0.08, sx + RES_W, hy + RES_HEAD + 0.08)
-        box(NPC, sx - 0.095, bottom - 0.095, sx + RES_W + 0.095, top + 0.095)
-    box(RPM, xs[0] - 0.46, bottom - 0.2, xs[-1] + RES_W + 0.46, top + 0.2)
-    box(PSDM, xs[0] - 0.11, bottom - 0.11, xs[-1] + RES_W + 0.11, top + 0.11)
+            drawing.box(LICON, sx + 0.08, hy, sx + 0.27, hy + RES_HEAD)
+            drawing.box(LI, sx, hy - 0.08, sx + RES_W, hy + RES_HEAD + 0.08)
+        drawing.box(NPC, sx - 0.095, bottom - 0.095, sx + RES_W + 0.095, top + 0.095)
+    drawing.box(RPM, xs[0] - 0.46, bottom - 0.2, xs[-1] + RES_W + 0.46, top + 0.2)
+    drawing.box(PSDM, xs[0] - 0.11, bottom - 0.11, xs[-1] + RES_W + 0.11, top + 0.11)
 
     # dummies tied to vss at both heads through a met1 strap
     points = []
     for sx in (xs[0], xs[-1]):
         cx = sx + RES_W / 2
-        mcon(cx, pads["bottom"])
-        mcon(cx, pads["top"])
-        stub(cx, pads["bottom"], pads["top"])
+        drawing.mcon(cx, pads["bottom"])
+        drawing.mcon(cx, pads["top"])
+        drawing.stub(cx, pads["bottom"], pads["top"])
         points.append(("vss", cx, pads["bottom"]))
 
     # snakes: a chain's first joint is at the top, so its first end is at the bottom
@@ -515,11 +334,11 @@ def resistor(x0, y0, chains, region, spine, lines):
     for first, last, count in chains:
         for j in range(count - 1):
             hy = heads["top" if j % 2 == 0 else "bottom"]
-            box(LI, xs[start + j], hy - 0.08, xs[start + j + 1] + RES_W, hy + RES_HEAD + 0.08)
+            drawing.box(LI, xs[start + j], hy - 0.08, xs[start + j + 1] + RES_W, hy + RES_HEAD + 0.08)
         ends = [(first, start, "bottom"), (last, start + count - 1, "top" if count % 2 else "bottom")]
         for net, segment, side in ends:
             cx = xs[segment] + RES_W / 2
-            mcon(cx, pads[side])
+            drawing.mcon(cx, pads[side])
             if side == "bottom":
                 points.append((net, cx, pads["bottom"]))
             else:
@@ -528,14 +347,14 @@ def resistor(x0, y0, chains, region, spine, lines):
 
     edge = top + 0.2
     if top_points:
-        above, risen = route(region + "_top", top_points, top + 1.0, spine=False)
+        above, risen = drawing.route(region + "_top", top_points, top + 1.0, spine=False)
         edge = above - TRACK_PITCH + 0.13
         points += [(net, riser_x[net], y) for net, y in risen.items()]
     points += [(net, lx, None) for net, lx in lines.items() if net in nets]
-    floor, ys = route(region, points, y0, spine)
+    floor, ys = drawing.route(region, points, y0, spine)
     for net, lx in lines.items():
         if net in ys:
-            via2(lx, ys[net])
+            drawing.via2(lx, ys[net])
     return edge, xs[-1] + RES_W + 0.46, floor, ys
 
 
@@ -562,7 +381,7 @@ def resistor_banks(right, y0):
                 reach[net].append(ys[net])
         y = top + BANK_GAP
     for net, lx in lines.items():
-        box(MET3, lx - SPINE_WIDTH / 2, min(reach[net]) - 0.165, lx + SPINE_WIDTH / 2, max(reach[net]) + 0.165)
+        drawing.box(MET3, lx - SPINE_WIDTH / 2, min(reach[net]) - 0.165, lx + SPINE_WIDTH / 2, max(reach[net]) + 0.165)
     return lowest[0], y - BANK_GAP, lowest[1]
 
 
@@ -641,7 +460,7 @@ def build():
         + [fet(0.42, 0.5, f"code{k}", f"code{k}_b", "vss") for k in range(6)],
     ]
     for index, devices in enumerate(rows_n):
-        y, _ = device_row(f"n{index}", y, "n", devices, rows_x)
+        y, _, _ = drawing.device_row(f"n{index}", y, "n", devices, rows_x)
         y += ROW_SPACE
 
     # pfet rows and switches in the n-well of the array
@@ -655,7 +474,7 @@ def build():
            fet(0.42, 0.5, "en", "vbp_loop", "vdda"), fet(0.42, 0.5, "sense", "arm", "vdda")],
     ]
     for index, devices in enumerate(rows_p):
-        y, right = device_row(f"p{index}", y, "p", devices, x0)
+        y, right, _ = drawing.device_row(f"p{index}", y, "p", devices, x0)
         well_right = max(well_right, right)
         y += ROW_SPACE
 
@@ -716,12 +535,12 @@ def build():
             sys.exit(f"the {net} switches lie outside the trim array: split the switch rows again")
         cx = min(options, key=lambda x: abs(x - centre))
         used.append(cx)
-        mcon(cx, mid_y)
-        via1(cx, mid_y)
-        via2(cx, mid_y)
-        box(MET3, cx - 0.15, mid_y, cx + 0.15, max(bit_buses[net]))
+        drawing.mcon(cx, mid_y)
+        drawing.via1(cx, mid_y)
+        drawing.via2(cx, mid_y)
+        drawing.box(MET3, cx - 0.15, mid_y, cx + 0.15, max(bit_buses[net]))
         for by in bit_buses[net]:
-            via2(cx, by)
+            drawing.via2(cx, by)
 
     # guard ring and the taps between rows
     ring = [(ring_left - 0.29, array_y, ring_right + 0.29, array_y + 0.29),
@@ -731,54 +550,15 @@ def build():
     for ty in taps_between:
         ring.append((ring_left - 0.29, ty, ring_right + 0.29, ty + TAP_HEIGHT))
     for xa, ya, xb, yb in ring:
-        box(TAP, xa, ya, xb, yb)
-        box(LI, xa, ya, xb, yb)
-        box(MET1, xa, ya, xb, yb)
-        if xb - xa > yb - ya:
-            for cx in cuts(xa + 0.4, xb - 0.4, 0.17, 0.17):
-                square(LICON, cx, (ya + yb) / 2, 0.17)
-            for cx in cuts(xa + 0.4, xb - 0.4, 0.17, 0.2):
-                square(MCON, cx, (ya + yb) / 2, 0.17)
-        else:
-            for cy in cuts(ya + 0.4, yb - 0.4, 0.17, 0.17):
-                square(LICON, (xa + xb) / 2, cy, 0.17)
-            for cy in cuts(ya + 0.4, yb - 0.4, 0.17, 0.2):
-                square(MCON, (xa + xb) / 2, cy, 0.17)
-        box(NSDM, xa - 0.125, ya - 0.125, xb + 0.125, yb + 0.125)
-    box(NWELL, ring_left - 0.9, well_bottom, well_right + 0.9, array_top + 0.6)
+        drawing.tap_strip(xa, ya, xb, yb, NSDM)
+    drawing.box(NWELL, ring_left - 0.9, well_bottom, well_right + 0.9, array_top + 0.6)
 
-    # spines: one met3 line for every net that leaves its own region; rows
-    # may run on under them, since a row carries no met3 there
-    regions = {}
-    for region, net, *_ in tracks:
-        regions.setdefault(net, set()).add(region)
-    shared = [net for net in regions if len(regions[net]) > 1 or net in PORTS]
-    spine_x0 = ring_right + 0.29 + 2.0
-    spine_x = {net: spine_x0 + i * SPINE_PITCH for i, net in enumerate(shared)}
-    reach = {}
-    for region, net, xa, xb, ty in tracks:
-        if net not in spine_x:
-            continue
-        sx = spine_x[net]
-        box(MET2, xb, ty - TRACK_WIDTH / 2, sx, ty + TRACK_WIDTH / 2)
-        via2(sx, ty)
-        reach.setdefault(net, []).append(ty)
-    for net, sx in spine_x.items():
-        y0, y1 = min(reach[net]), max(reach[net])
-        if net in PORTS:
-            y1 = max(y1, array_top)
-        box(MET3, sx - SPINE_WIDTH / 2, y0 - 0.165, sx + SPINE_WIDTH / 2, y1 + 0.165)
-        if net in PORTS:
-            cell.add(gdstk.Label(net, (snap(sx), snap(y1)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+    drawing.spines(ring_right + 0.29 + 2.0, PORTS, array_top)
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/suntrim_core.gds")
     build()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    library.add(cell)
-    library.write_gds(out)
+    drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/suntrim_core.gds")
 
 
 if __name__ == "__main__":
