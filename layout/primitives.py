@@ -15,6 +15,7 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+MET1_LABEL = (68, 5)
 MET3_LABEL = (70, 5)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -34,6 +35,11 @@ TRACK_WIDTH = 0.26
 TAP_HEIGHT = 0.29
 TAP_TO_DIFF = 0.6
 ROW_SPACE = 0.8
+MIDDLE = 0.51
+
+# upright strips: a gate's side contact on its pad, this far from the strip
+SIDE = 0.32
+PAD = 0.33
 
 SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.3
@@ -48,6 +54,14 @@ def cuts(low, high, size, space):
     span = count * size + (count - 1) * space
     start = (low + high - span) / 2 + size / 2
     return [start + i * (size + space) for i in range(count)]
+
+
+def part_length(index, count, part):
+    if isinstance(part, (int, float)):
+        return part
+    if isinstance(part, str):
+        return CONTACT if index in (0, count - 1) else MIDDLE
+    return part[1] if isinstance(part[0], str) else part[0]
 
 
 def fet(w, l, gate, drain, source):
@@ -95,6 +109,11 @@ class Drawing:
         self.square(LICON, x, y, 0.17)
         self.square(NPC, x, y, 0.37)
         self.box(LI, x - 0.165, y - 0.095, x + 0.165, y + 0.095)
+
+    def pad_contact(self, x, y):
+        self.square(POLY, x, y, PAD)
+        self.poly_contact(x, y)
+        self.mcon(x, y)
 
     def stub(self, x, y0, y1):
         self.box(MET1, x - 0.115, y0, x + 0.115, y1)
@@ -155,7 +174,57 @@ class Drawing:
                 points.append((net, gx, gy))
                 position += length
         self.box(DIFF, x, y, position, y + w)
+        if len(gates) == 1 and gates[0][0] < 0.5:
+            points = self.short_gate(points)
         return position, points
+
+    def short_gate(self, points):
+        """a gate under 0.5 um needs a poly pad under its contact, and the
+        stubs of its source and drain moved out, clear of the gate's stub"""
+        (source, sx, sy), (gate, gx, gy), (drain, dx, dy) = points
+        self.box(POLY, gx - 0.165, gy - 0.135, gx + 0.165, gy + 0.135)
+        self.box(MET1, sx - 0.465, sy - 0.145, sx, sy + 0.145)
+        self.box(MET1, dx, dy - 0.145, dx + 0.465, dy + 0.145)
+        return [(source, sx - 0.35, sy), (gate, gx, gy), (drain, dx + 0.35, dy)]
+
+    def strip(self, x, w, parts, y=None, top=None, bare=(), rails=None):
+        """an upright diffusion strip from y, or ending at top. parts: a net (or net and
+        length) is a contact, (l, net) a gate and (l, net, side) a gate with its contact at
+        the left or right, a number an uncontacted gap. Contacts on nets in bare reach the
+        nearest of their net's rails (y values) on li. Returns the met1 points of the strip."""
+        lengths = [part_length(i, len(parts), part) for i, part in enumerate(parts)]
+        y = top - sum(lengths) if y is None else y
+        start = y
+        points = []
+        for part, length in zip(parts, lengths):
+            if isinstance(part, str) or isinstance(part, tuple) and isinstance(part[0], str):
+                net = part if isinstance(part, str) else part[0]
+                cy = y + length / 2
+                licons = cuts(x + 0.06, x + w - 0.06, 0.17, 0.17)
+                for cx in licons:
+                    self.square(LICON, cx, cy, 0.17)
+                self.box(LI, licons[0] - 0.085, cy - 0.17, licons[-1] + 0.085, cy + 0.17)
+                if net in bare:
+                    row = min(rails[net], key=lambda ry: abs(ry - cy))
+                    self.box(LI, licons[0] - 0.085, cy, licons[-1] + 0.085, row)
+                else:
+                    self.mcon(x + 0.21, cy)
+                    points.append((net, x + 0.21, cy))
+            elif isinstance(part, tuple):
+                net, side = part[1], part[2] if len(part) > 2 else None
+                left, right = x - 0.13, x + w + 0.13
+                if side:
+                    px = x - SIDE if side == "left" else x + w + SIDE
+                    py = y + min(length, 0.5) / 2
+                    self.box(POLY, px, py - PAD / 2, left if side == "left" else right, py + PAD / 2)
+                    self.square(POLY, px, py, PAD)
+                    self.poly_contact(px, py)
+                    self.mcon(px, py)
+                    points.append((net, px, py))
+                self.box(POLY, left, y, right, y + length)
+            y += length
+        self.box(DIFF, x, start, x + w, y)
+        return points
 
     def device_row(self, region, y0, kind, devices, x0, spine=True):
         """transistor strips in a row above a body tap, each terminal on its
