@@ -6,8 +6,6 @@
 xmpd iring iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 um2 at gm/id 10 for 3% per copy, vsg 1.17 V at ss_cold leaves 0.45 V to the sink
 xmpb vbn iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same unit as the pull-up copies
 xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 3.4 um2 at gm/id 9 for 3% per copy
-cwbp iring vss 2f $ est. wire
-cwbn vbn vss 2f $ est. wire
 
 * the current sources sit at the rails, outside the switches, so that their channel charge
 * stays off the ring nodes and they can be sized for matching. Stage 1 is a C-element that
@@ -15,54 +13,49 @@ cwbn vbn vss 2f $ est. wire
 
 * stage 1
 xmpc1 up1 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmpo1 hold_up n3 up1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
-xmps1 n1 n7 hold_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmpo1 hold_up n3 up1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.9 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmps1 n1 n7 hold_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.9 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
 xmns1 n1 n7 hold_down vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmno1 hold_down n3 down1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc1 down1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 * stages 2 to 7
 xmpc2 up2 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps2 n2 n1 up2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmps2 n2 n1 up2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.9 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
 xmns2 n2 n1 down2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc2 down2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc3 up3 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps3 n3 n2 up3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmps3 n3 n2 up3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.9 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
 xmns3 n3 n2 down3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc3 down3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc4 up4 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps4 n4 n3 up4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmps4 n4 n3 up4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.9 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
 xmns4 n4 n3 down4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc4 down4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc5 up5 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps5 n5 n4 up5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmps5 n5 n4 up5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.9 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
 xmns5 n5 n4 down5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc5 down5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc6 up6 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps6 n6 n5 up6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmps6 n6 n5 up6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.9 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
 xmns6 n6 n5 down6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc6 down6 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 xmpc7 up7 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up copy of iring
-xmps7 n7 n6 up7 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
+xmps7 n7 n6 up7 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.9 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long switch, its gate is the node load
 xmns7 n7 n6 down7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low-vt switch
 xmnc7 down7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down copy of iring
 
 * node loads
-* The switch gates are the only load. Long pfet switches and low-vt nfet switches, in place of
-* minimum switches with added gate loads, narrow the ring's own change over 0 C to 70 C at
-* 250 nA from -6.5%, +2.5% and -7.6% to -5.2%, -1.5% and -5.3% at tt, ss_cold and ff_hot.
-cw1 n1 vss 1.5f $ est. wire
-cw2 n2 vss 1.5f $ est. wire
-cw3 n3 vss 1.5f $ est. wire
-cw4 n4 vss 1.5f $ est. wire
-cw5 n5 vss 1.5f $ est. wire
-cw6 n6 vss 1.5f $ est. wire
-cw7 n7 vss 1.5f $ est. wire
+* The switch gates and the drawn wiring are the load. Long pfet switches and low-vt nfet
+* switches, in place of minimum switches with added gate loads, narrow the ring's own change
+* over 0 C to 70 C at 250 nA. The pfet switches were 2.5 um long against an estimated 1.5 fF
+* of wire a node. The drawn nodes carry 1.9 to 5.4 fF, which slowed the ring by 14% to 16%
+* with those switches, and 1.9 um brings its frequency at 250 nA back within 1%.
 
 * preset
 * with ring_run low every node is held at 0101010 from n1 up, so stage 1 sees its own
@@ -87,7 +80,6 @@ xmqni clk_n n5 square_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 a
 xmqno square_down n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum load on the tap
 xmop ring_clk clk_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ drives about 5 fF in under 1 ns at ss_cold
 xmon ring_clk clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-cwq clk_n vss 0.5f $ est. wire
 
 * keeper
 * a feedback inverter from ring_clk whose pull-up and pull-down are copies of iring. A keeper
