@@ -31,20 +31,25 @@ tables: $(VENV)/.stamp
 test: $(VENV)/.stamp
 	$(PYTHON) -m pytest -q tests
 
+DRAWN := suntrim_core suntrim_dist suntrim_ring
+
 layout: $(VENV)/.stamp
-	$(PYTHON) layout/suntrim_core.py build/gds/suntrim_core.gds
+	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
 # Magic's extraction with each group's parallel units merged, which every bench simulates
 extract: layout
 	signoff extract -D core_netlist= signoff/suntrim_core.toml
-	$(PYTHON) scripts/merge_extracted.py build/extracted/suntrim_core.spice build/extracted/suntrim_core.merged.spice
+	signoff extract signoff/suntrim_dist.toml
+	for cell in suntrim_core suntrim_dist; do \
+		$(PYTHON) scripts/merge_extracted.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
-# gate area of each schematic block and the drawn core's bounding box
+# gate area of each schematic block and the drawn blocks' bounding boxes
 area: layout
-	$(PYTHON) scripts/area.py --gds build/gds/suntrim_core.gds
+	$(PYTHON) scripts/area.py --gds build/gds
 
 layout-png: layout
-	$(PYTHON) layout/plot.py build/gds/suntrim_core.gds doc/suntrim_core.png
+	for cell in $(DRAWN); do $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
 
 # main job: the on-chip search on transistors at the typical corner, on the drawn core's extraction
 calibrate: $(VENV)/.stamp rtl extract

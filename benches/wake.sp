@@ -15,6 +15,10 @@ vc3 code3_src 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vc4 code4_src 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vc5 code5_src 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 
+* Gear integration, because the trapezoidal rule rang from step to step on the extracted
+* distribution mirror's outputs, by up to 0.8% of the ammeter currents at code 0.
+.option method=gear
+
 .control
 save i(vm0) i(vm1) i(vm2) i(vm3) xa.xcore.vbp en
 tran 10n 70u

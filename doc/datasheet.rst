@@ -3,7 +3,7 @@ Suntrim datasheet
 
 Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capacitor converter of a wearable patch. A beta-multiplier reference on res_high_po and a CTAT current, a gate-source voltage across res_high_po, sum into a master current that the outputs follow nearly flat over temperature. A six-bit binary-weighted pfet mirror trims it, and a cascoded nfet mirror delivers four copies of the trimmed current at IOUT0 to IOUT3. A current-controlled ring oscillator, a replica of the converter's pulse generator, runs from a fifth copy. After reset the control logic counts the ring against a 1 MHz clock and searches for the code at which the ring runs at 2 MHz. The code is then held in an always-on register while the analog core sleeps, so the converter's bias follows the process corner of its own pulse generator.
 
-Every figure in this datasheet comes from the sign-off run of 2026-12-22 (``signoff run signoff/suntrim.toml`` on the committed sources, the run that ``make check`` and CI make), unless the text names another run. The tables and the first four plots are made from that run's output by ``make datasheet`` (scripts/datasheet.py), and CI makes them again into ``build/datasheet``. "Extracted core" means Magic's extraction of the drawn suntrim_core with each group's parallel units merged (``make extract``). The distribution mirror, the ring and the logic are simulated from their schematics, and the reference's loop and start-up devices are probed on the schematic reference.
+Every figure in this datasheet comes from the sign-off run of 2026-12-22 (``signoff run signoff/suntrim.toml`` on the committed sources, the run that ``make check`` and CI make), unless the text names another run. The tables and the first four plots are made from that run's output by ``make datasheet`` (scripts/datasheet.py), and CI makes them again into ``build/datasheet``. The three analog blocks are drawn, and "extracted" means Magic's extraction of each (capacitance only), the core's and the distribution mirror's with each group's parallel fingers merged (``make extract``). The wires between the blocks are still estimated in the analog top, the logic is simulated from its RTL, and the reference's loop and start-up devices are probed on the schematic reference.
 
 Function
 --------
@@ -152,7 +152,7 @@ The weak-inversion beta multiplier gives a PTAT current near n UT ln K / R, whic
      - +3.79%
      - +4.12%
      - +3.54%
-   * - Ring alone at 250 nA (ringtemp, schematic distribution and ring)
+   * - Ring alone at 250 nA (ringtemp, extracted distribution and ring)
      - -5.25%
      - -1.53%
      - -5.33%
@@ -165,7 +165,7 @@ The drift row holds within 5% at every corner, and at 1.22% to 2.06% over the si
 
 .. figure:: temperature_curve.png
 
-   IOUT0 against temperature at code 100000 with EN high and the ring off, at the three corners (outtemp bench, extracted core, schematic distribution).
+   IOUT0 against temperature at code 100000 with EN high and the ring off, at the three corners (outtemp bench, extracted core and distribution).
 
 The compensation costs 0.11 uA of quiescent current (1.01 uA at tt against 0.90 uA in the second cut's sign-off run, whose reference was uncompensated) and 4,480 um2 of drawn area (19,269 um2 against 14,790 um2), most of it in the 86 CTAT segments and in larger trim units.
 
@@ -196,7 +196,7 @@ The system bench measured 467.3 us from the RST_N release to DONE at every corne
 
 .. figure:: search_trace.png
 
-   Trial code against time from the RST_N release, whole circuit at tt (system bench, extracted core, schematic distribution and ring, logic in d_cosim). The search ends at code 22.
+   Trial code against time from the RST_N release, whole circuit at tt (system bench, extracted core, distribution and ring, logic in d_cosim). The search ends at code 22.
 
 Timing of a track and a load
 ----------------------------
@@ -231,7 +231,7 @@ The track bench loads a code two steps below and two steps above the one that th
 
 .. figure:: track_trace.png
 
-   CODE against time from EN rising for tracks from codes 20 and 24 at tt (track bench, extracted core, schematic distribution and ring, logic in d_cosim). The dashed lines mark DONE.
+   CODE against time from EN rising for tracks from codes 20 and 24 at tt (track bench, extracted core, distribution and ring, logic in d_cosim). The dashed lines mark DONE.
 
 Trim
 ----
@@ -251,7 +251,7 @@ IOUT0 to IOUT3 each carry a 1:1 copy of the trimmed current. At the code found i
 
 .. figure:: wake_ss_cold.png
 
-   The four outputs after EN rises at codes 0 and 63, ss_cold (wake bench, extracted core, schematic distribution). All are within 1% of final 15.0 us after EN.
+   The four outputs after EN rises at codes 0 and 63, ss_cold (wake bench, extracted core and distribution). All are within 1% of final 15.0 us after EN.
 
 A fast supply ramp overshoots the outputs (finding R8 of the design review). From a 1 us ramp the highest output current is 1.79 uA at tt (6.4 times its final value), 1.58 uA at ss_cold (7.1 times) and 1.98 uA at ff_hot (5.3 times), and the outputs settle within 1% in 13.0 us at worst. From a 10 ms ramp they do not overshoot. A next stage that must not see this peak can be held off until DONE.
 
@@ -262,7 +262,7 @@ The output current changes by 1.72% at worst over 1.62 to 1.98 V with the code h
 
 .. figure:: supply_curve.png
 
-   Left: mean output current against VDDA at codes 0 and 63 (supply bench). Right: ring frequency against VDDA with the code held at 100000 (ringsupply bench). Both at the three corners, extracted core with schematic distribution and ring.
+   Left: mean output current against VDDA at codes 0 and 63 (supply bench). Right: ring frequency against VDDA with the code held at 100000 (ringsupply bench). Both at the three corners, extracted core, distribution and ring.
 
 Ring charge per cycle
 ---------------------
@@ -277,7 +277,7 @@ With EN low the analog core draws 0.97 nA at ff_hot (sleep bench), and the start
 Reference noise (estimate from .noise)
 --------------------------------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a search is an estimate from .noise at a held code (refnoise bench, extracted core into the schematic distribution). The noise current of itrim, weighted by the sinc response of one 64 us window from 1/468 us upwards, is 0.030% to 0.032% rms of the current, a count sigma of 0.040 to 0.043 counts. A decision whose noiseless count lies within one count of the threshold flips with a chance of 1.61% to 1.71%, and 9.3% to 9.8% if all six decisions lie there. Noise below 1/468 us is 0.042% to 0.045% rms and acts as an offset of the whole search. The copy that feeds the ring (iring) carries 1.19 times the noise of itrim: 0.049 counts at tt.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a search is an estimate from .noise at a held code (refnoise bench, extracted core into the extracted distribution). The noise current of itrim, weighted by the sinc response of one 64 us window from 1/468 us upwards, is 0.030% to 0.032% rms of the current, a count sigma of 0.040 to 0.043 counts. A decision whose noiseless count lies within one count of the threshold flips with a chance of 1.61% to 1.71%, and 9.3% to 9.8% if all six decisions lie there. Noise below 1/468 us is 0.042% to 0.045% rms and acts as an offset of the whole search. The copy that feeds the ring (iring) carries 1.19 times the noise of itrim: 0.049 counts at tt.
 
 The reference's nfet diode and its 1:1 PTAT copy on the master dominate through their flicker noise: 59% and 24% of the density at 1 kHz, and 32% and 17% at 100 kHz (tt, code 26). The second cut's uncompensated reference, with no PTAT copy, gave 0.024 to 0.029 counts in its sign-off run. The 101 res_high_po segments of the loop and CTAT resistors contribute 1.8% of the density at 1 kHz and 7.4% at 100 kHz. The estimate leaves out the ring's own jitter, the clock's jitter, mismatch and noise below 1 Hz.
 
@@ -313,17 +313,17 @@ Area
      - 1237.2
      - 19269 (116.2 by 165.9 um)
    * - suntrim_dist
-     - 20
+     - 44
      - 217.6
      - 0
      - 0
-     -
+     - 4204 (84.3 by 49.9 um)
    * - suntrim_ring
      - 52
-     - 82.6
+     - 80.6
      - 0
      - 0
-     -
+     - 491 (19.6 by 25.1 um)
    * - suntrim_ctrl
      - 313 cells and 108 taps
      -
@@ -331,11 +331,19 @@ Area
      -
      - 9486 (die of the stock flow)
 
-The gate areas come from the schematics (``make area``), and the drawn area from the layout's bounding box. The logic's figures come from the stock OpenROAD flow (``make flow``).
+The gate areas come from the schematics (``make area``), and the drawn areas from the layouts' bounding boxes. The logic's figures come from the stock OpenROAD flow (``make flow``). The three drawn blocks are not yet joined into a drawn top, so the wires between them are still estimated in suntrim_analog (30 fF on itrim and 40 fF on iring).
 
 .. figure:: suntrim_core.png
 
    The drawn suntrim_core (``make layout-png``): the common-centroid trim array with its ring of dummies, the reference fingers and the res_high_po segments.
+
+.. figure:: suntrim_dist.png
+
+   The drawn suntrim_dist: four rows of l = 8 um mirror fingers, each stack split into four fingers in pairs about a shared drain, the upper two rows the lower two turned about the centre so that every output and the ring copy share the input's centroid, with a tied-off dummy at each end of every row. The lvt cascode fingers follow in one row in the order 0 1 in ring 2 3 and back, beside the enable logic.
+
+.. figure:: suntrim_ring.png
+
+   The drawn suntrim_ring: one column a stage, folded in the order 1, 7, 2, 6, 3, 5, 4 so that each stage's output reaches the next stage's input across at most two columns, the return from stage 7 to stage 1 included. n3 also runs to the C-element's second input in stage 1 and to the squarer, and is the longest ring node (27.9 um). The pull-up copies share one iring gate plate at the top and the pull-down copies one vbn plate at the bottom, with the bias diodes at the left and the squarer, its keeper and the output inverter at the right, next to stage 4.
 
 Logic implementation
 --------------------
@@ -345,4 +353,4 @@ suntrim_ctrl is taken through the stock OpenROAD flow for sky130hd by ``flow/run
 What was not run
 ----------------
 
-The crossings of the supply, temperature and passives ranges are not run in CI. ``make crossings`` ran once on 2026-12-22 on the third cut (its table is in doc/design_review.rst): every row held, the search ended at 2.002 to 2.025 MHz at codes 8 to 43, and the trim range was at least 40.8% each way with no reversal. The distribution mirror, the ring and the logic are not drawn, so their figures carry estimated wire loads only. A track that falls back to a search is run by the logic bench and the model only, because the whole-circuit track bench stops at four windows to stay short. LOAD is run on the whole circuit only as the start of the track bench.
+The crossings of the supply, temperature and passives ranges are not run in CI. ``make crossings`` ran once on 2026-12-23 on the three drawn blocks (its table is in doc/design_review.rst): every row held, the search ended at 1.980 to 2.021 MHz at codes 7 to 44, and the trim range was at least 43.0% each way with no reversal. The wires between the three blocks are estimated in the analog top (30 fF on itrim, 40 fF on iring) until the top is drawn, and the logic is not drawn. A track that falls back to a search is run by the logic bench and the model only, because the whole-circuit track bench stops at four windows to stay short. LOAD is run on the whole circuit only as the start of the track bench.

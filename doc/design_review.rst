@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2, a reading of the first cut's netlists and waveforms added R1 to R9, a review of the revised plan added C1 to C5, and a review of the second and third cuts added D1 to D6 and T1 to T5. The status column gives the figures of the last ``signoff run signoff/suntrim.toml`` (or of the named make target) for the bench in the column before it. suntrim_core is drawn, so every bench that simulates it uses its extraction (Magic, capacitance only). The distribution mirror, the ring and the logic are schematics, and the loop and refstate benches include the schematic reference directly.
+The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2, a reading of the first cut's netlists and waveforms added R1 to R9, a review of the revised plan added C1 to C5, a review of the second and third cuts added D1 to D6 and T1 to T5, and the plan for drawing the distribution mirror and the ring added E4 and F1. The status column gives the figures of the last ``signoff run signoff/suntrim.toml`` (or of the named make target) for the bench in the column before it. suntrim_core, suntrim_dist and suntrim_ring are drawn, so every bench that simulates them uses their extractions (Magic, capacitance only). The logic is simulated from its RTL, the wires between the three blocks are still estimated in the analog top, and the loop and refstate benches include the schematic reference directly.
 
 .. list-table::
    :header-rows: 1
@@ -276,10 +276,38 @@ The second and third cuts of the reference were read again together with their s
      - ``make crossings``; trim bench; untrimmed bench (30 samples at tt)
      - Met: untrimmed 1.675 to 3.213 MHz over the corners and crossings. Code 63 reaches 30.9% above 2 MHz at the slowest crossing and code 0 20.6% below it at the fastest, against 15.9% at 3 sigma. The searches end at codes 8 to 43.
 
+Review of the drawn blocks
+--------------------------
+
+The plan for drawing the distribution mirror and the ring was read against the core's layout script and the ring's node loads (E4 and F1). F1's second half, setting the trim array's base again on the three extracted blocks, belongs to the fourth cut of the trim array and is not done here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - E4
+     - The core's layout script was 785 lines with its drawing primitives mixed into its placement, and two more blocks were to be drawn.
+     - low
+     - layout/primitives.py holds the layers, contacts and vias, the horizontal transistor strip and the upright strip, the device row with one met2 track a net above it, the tap strip and the met3 spines with the port labels. Each block's script holds its placement alone (core 565 lines, distribution 105, ring 193).
+     - DRC, LVS and extraction in signoff/suntrim_core.toml, suntrim_dist.toml and suntrim_ring.toml
+     - Done: the core's GDS is polygon for polygon the same as before the move (19,269 um2), and all three configurations pass.
+   * - F1
+     - The ring's node loads were set with an estimated 1.5 fF of wire a node, about a sixth of a node's load, and a plain row of seven cells would make the return from stage 7 to stage 1 60 to 80 um long.
+     - high
+     - The stages are drawn as identical columns folded in the order 1, 7, 2, 6, 3, 5, 4, so that every stage reaches the next one across at most two columns, the return included. The drawn nodes carry 1.9 to 5.4 fF (n3, which also feeds the C-element and the squarer, is the longest at 27.9 um), and the ring ran 14% to 16% slower at 250 nA. The pfet switches were shortened from 2.5 to 1.9 um, which brings the frequency at 250 nA back within 1% at every corner.
+     - ring bench (signoff/suntrim_ring.toml); ringsweep; calibration and system at each corner; ``make crossings``
+     - Done for the layout: 1.906, 2.201 and 1.549 MHz at 250 nA at tt, ss_cold and ff_hot on the extracted ring, against 1.913, 2.185 and 1.565 MHz on the schematic with estimated wires. The searches find the same codes as before (22, 20 and 25).
+
 Crossings
 ---------
 
-``make crossings`` ran once on 2026-12-22, outside CI, on the third cut: the merged extraction of the drawn core with the distribution mirror and ring as schematics. Every row holds at every crossing, and temperature_drift, a stretch row, is within 5% at each of them. The untrimmed frequency is the trim bench's, at code 100000.
+``make crossings`` ran once on 2026-12-23, outside CI, on the three drawn blocks: the merged extractions of the core and the distribution mirror and Magic's extraction of the ring, with the ring's pfet switches at 1.9 um. In that run the wake deck still integrated with the trapezoidal rule, before it moved to Gear (doc/failures.rst), and every wake settled. Every row holds at every crossing, and temperature_drift, a stretch row, is within 5% at each of them. The untrimmed frequency is the trim bench's, at code 100000, and the code is the one that the model's search finds.
 
 .. list-table::
    :header-rows: 1
@@ -300,83 +328,83 @@ Crossings
    * - ss, 1.98 V, 0 C, high passives
      - 2.017
      - 33
-     - 0.00
-     - 1.22
-     - 1.982
-     - 55.5
-     - 54.5
-     - 12.6
-     - 1.72
+     - 0.02
+     - 1.10
+     - 1.981
+     - 56.1
+     - 56.6
+     - 12.8
+     - 1.77
      - 10.3
      - -9.28
      - 0.92
    * - ss, 1.98 V, 0 C, low passives
-     - 2.013
+     - 2.014
      - 17
-     - 0.01
-     - 1.26
-     - 2.727
-     - 55.6
-     - 54.9
-     - 10.2
-     - 1.77
+     - 0.02
+     - 1.14
+     - 2.753
+     - 56.4
+     - 57.9
+     - 10.4
+     - 1.83
      - 8.2
      - -9.22
      - 0.92
    * - ff, 1.62 V, 70 C, low passives
-     - 2.018
+     - 2.006
      - 12
-     - 0.28
-     - 1.53
-     - 3.049
-     - 54.6
-     - 51.7
-     - 12.7
-     - 1.49
+     - 0.34
+     - 1.60
+     - 3.070
+     - 55.6
+     - 55.0
+     - 13.1
+     - 1.48
      - 10.6
      - -9.35
-     - 0.71
+     - 0.72
    * - ff, 1.62 V, 70 C, high passives
-     - 2.017
+     - 2.005
      - 26
-     - 0.28
-     - 1.59
-     - 2.240
-     - 54.8
-     - 52.2
-     - 15.5
-     - 1.49
+     - 0.34
+     - 1.67
+     - 2.231
+     - 55.5
+     - 54.5
+     - 16.3
+     - 1.48
      - 13.4
      - -9.41
-     - 0.71
+     - 0.72
    * - ss, 1.62 V, 0 C, low passives
-     - 2.025
-     - 8
-     - 0.02
-     - 1.72
-     - 3.212
-     - 50.6
-     - 40.8
-     - 12.7
-     - 1.77
-     - 10.8
+     - 1.980
+     - 7
+     - 0.09
+     - 1.79
+     - 3.273
+     - 51.5
+     - 43.0
+     - 12.9
+     - 1.83
+     - 10.9
      - -9.20
      - 0.59
    * - ff, 1.98 V, 70 C, high passives
-     - 2.002
-     - 43
-     - 0.15
-     - 2.06
-     - 1.675
-     - 56.0
-     - 56.3
-     - 14.4
-     - 1.49
+     - 2.021
+     - 44
+     - 0.21
+     - 1.97
+     - 1.658
+     - 56.5
+     - 58.2
+     - 15.4
+     - 1.48
      - 12.4
      - -9.44
-     - 0.97
+     - 0.98
 
-The searches end between codes 8 and 43. The calibrated frequency is 2.002 to 2.025 MHz, the model's sweep over one step and the window phase stays within 1.961 to 2.031 MHz, and the drift over 0 to 70 C with the code held is 1.22% to 2.06%.
+The searches end between codes 7 and 44, against 8 and 43 with the ring and the distribution mirror as schematics. The calibrated frequency is 1.980 to 2.021 MHz, and the drift over 0 to 70 C with the code held is 1.10% to 1.97%. Code 63 reaches 31.2% above 2 MHz at the slowest crossing (ff, 1.98 V, 70 C, high passives) and code 0 20.7% below it at the fastest (ss, 1.62 V, 0 C, low passives), against 15.9% at 3 sigma of the untrimmed spread, so the trim range keeps its end margins.
 
 Model, noise and logic flow
 ---------------------------

@@ -305,6 +305,55 @@ Spare units refused by LVS
    netgen, so the array has no spare units and its corner cells are empty. Dummies are fully
    tied off.
 
+Drawn distribution mirror and ring
+----------------------------------
+
+Short gates too close to their neighbours' stubs
+   The shared transistor strip placed the gate contact of an l = 0.15 um device (the ring-copy
+   switch) with no poly pad under it, and its met1 stub 0.1 um from the source and drain
+   stubs. Fix: a gate under 0.5 um gets a poly pad, and its source and drain stubs step 0.35 um
+   outwards, in the shared primitives.
+
+Tap contacts at the strip ends
+   The first ring layout placed the licons of its tap strips 0.1 um from the strip ends, under
+   Magic's 0.12 um enclosure. Fix: the cuts start 0.2 um in. Those taps were later replaced by
+   li straps.
+
+Poly neck over the diffusion
+   A trial of the ring with side contacts on its 0.15 um gates ran the poly neck to the contact
+   over the diffusion, and LVS read a 0.34 um wide device. Fix: the neck leaves from the gate's
+   end cap, off the diffusion.
+
+Metal notch at a jog
+   The stop line of the preset column jogged beside a contact pad and left a met1 notch under
+   the minimum spacing. Fix: the jog overlaps the pad.
+
+Ring 22% slow on the first extraction
+   The first drawn ring ran at 1.480 MHz at 250 nA at tt against 1.913 MHz with the estimated
+   wire loads, because its nodes carried 2.3 to 8.4 fF. The switch gates are the only other
+   load, so the wiring weighs heavily. Fix: li straps in place of the tap bands between the
+   rows, 0.14 um met1 lines, a 0.8 um track pitch, narrow poly necks, the squarer beside
+   stage 4 and a 1.3 um column pitch, which brought it to 1.633 MHz (nodes of 2.0 to 5.7 fF).
+   The remaining 14% to 16% at every corner was taken back by shortening the pfet switches
+   from 2.5 to 1.9 um, which gives 1.906, 2.201 and 1.549 MHz at tt, ss_cold and ff_hot
+   against 1.913, 2.185 and 1.565 MHz before.
+
+Trapezoidal ringing on the extracted outputs
+   With the distribution mirror extracted, the ammeter currents of the wake deck alternated
+   from one time step to the next by up to 0.8% at code 0 (tt), so the tail never held within
+   half of the 1% band and the wake had no figure at tt. The extraction couples each output to
+   the mirror's source nodes by about 5 fF. Fix: the wake deck integrates with the Gear method,
+   which gives 12.6 us at tt and 15.1 us at ss_cold.
+
+Ring bench options lost at each reset
+   ``option reltol`` set once before the sweep was undone by the ``reset`` of every point, so
+   the sweep ran at the default tolerances. Fix: the options are set after each ``reset``.
+
+Ring frequency moved with the time step
+   With the default chgtol of 10 fC, about a ring node's whole swing, the time step did not
+   follow the node charge and the frequency moved by 0.3% with the step limit. Fix: the ring
+   bench sets chgtol to 1e-16, and the figures then agree within 0.01% over step limits.
+
 Measurement
 -----------
 

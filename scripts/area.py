@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gate and resistor area of each schematic block, and the drawn area of suntrim_core."""
+"""Gate and resistor area of each schematic block, and the drawn area of each drawn block."""
 
 import argparse
 import re
@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("suntrim_bmref", "suntrim_trim", "suntrim_core", "suntrim_dist", "suntrim_ring")
-DRAWN = "suntrim_core"
+DRAWN = ("suntrim_core", "suntrim_dist", "suntrim_ring")
 RESISTOR_WIDTH = re.compile(r"^sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?$")
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
@@ -148,7 +148,7 @@ def netlist_area(path, name=None):
     return block_area(read_subcircuits(path), name or path.stem)
 
 
-def drawn_area(gds, cell=DRAWN):
+def drawn_area(gds, cell):
     """Width, height and area of the cell's bounding box in um."""
     import gdstk
 
@@ -171,8 +171,8 @@ def table(rows, drawn):
              "|---|---|---|---|---|---|"]
     for name, area in rows:
         box = ""
-        if name == DRAWN:
-            width, height, size = drawn
+        if name in drawn:
+            width, height, size = drawn[name]
             box = f"{size:.0f} ({width:.1f} by {height:.1f} um)"
         lines.append(f"| {name} | {area.transistors} | {area.gate_um2:.1f} | {area.resistors} | "
                      f"{area.resistor_um2:.1f} | {box} |")
@@ -182,10 +182,11 @@ def table(rows, drawn):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--analog", default=str(ROOT / "analog"))
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "suntrim_core.gds"))
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"), help="folder of the drawn blocks' GDS")
     args = parser.parse_args(argv)
     rows = [(name, netlist_area(Path(args.analog) / f"{name}.spice")) for name in BLOCKS]
-    print(table(rows, drawn_area(args.gds)))
+    drawn = {name: drawn_area(Path(args.gds) / f"{name}.gds", name) for name in DRAWN}
+    print(table(rows, drawn))
     return 0
 
 

@@ -25,31 +25,31 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#2060b0", "ss_cold": "#30a040", "ff_hot": "#c03030"}
 
 # where each figure comes from
-TRANSISTORS = "transistors: extracted core, schematic distribution and ring"
+TRANSISTORS = "transistors: extracted core, distribution and ring"
 SOURCES = {
-    "system": "transistors: extracted core, schematic distribution and ring, logic in d_cosim",
+    "system": "transistors: extracted core, distribution and ring, logic in d_cosim",
     "calibration.ring_mhz": TRANSISTORS + ", one counted window",
     "calibration.agree_pct": "model against transistors",
     "calibration.done_us": "model with the RTL in Icarus",
-    "calibration.sweep_low_mhz": "model on block benches of the extracted core",
-    "calibration.sweep_high_mhz": "model on block benches of the extracted core",
+    "calibration.sweep_low_mhz": "model on block benches of the three extracted blocks",
+    "calibration.sweep_high_mhz": "model on block benches of the three extracted blocks",
     "calibration.drift_pct": TRANSISTORS,
-    "trim": "model on block benches of the extracted core",
+    "trim": "model on block benches of the three extracted blocks",
     "trimstep.worst_error_pct": "model on the extracted core's levels, mismatch",
     "trimstep": "extracted core, mismatch",
     "untrimmed": TRANSISTORS + ", mismatch",
-    "mismatch": "extracted core, schematic distribution, mismatch",
+    "mismatch": "extracted core and distribution, mismatch",
     "loop": "schematic reference",
     "refstate": "schematic reference",
-    "refnoise": "estimate from .noise: extracted core, schematic distribution",
+    "refnoise": "estimate from .noise: extracted core and distribution",
     "logic": "RTL in Icarus",
     "flow": "routed logic, stock OpenROAD flow, slow and fast Liberty",
     "suntrim_core": "extracted layout",
     "ctatloop": "schematic reference",
-    "ringtemp": "schematic distribution and ring from an ideal 250 nA",
-    "outtemp": "transistors: extracted core, schematic distribution",
-    "track": "transistors: extracted core, schematic distribution and ring, logic in d_cosim",
-    "trackmodel": "model on block benches of the extracted core",
+    "ringtemp": "extracted distribution and ring from an ideal 250 nA",
+    "outtemp": "transistors: extracted core and distribution",
+    "track": "transistors: extracted core, distribution and ring, logic in d_cosim",
+    "trackmodel": "model on block benches of the three extracted blocks",
 }
 for bench in ("wake", "supply", "quiescent", "sleep", "startup", "ringcharge", "ringsupply"):
     SOURCES[bench] = TRANSISTORS

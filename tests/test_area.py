@@ -78,17 +78,19 @@ def test_drawn_area(tmp_path):
     cell = library.new_cell("suntrim_core")
     cell.add(gdstk.rectangle((0, 0), (10, 20)), gdstk.rectangle((5, -2), (12, 3)))
     library.write_gds(tmp_path / "core.gds")
-    width, height, size = area.drawn_area(tmp_path / "core.gds")
+    width, height, size = area.drawn_area(tmp_path / "core.gds", "suntrim_core")
     assert (width, height) == pytest.approx((12, 22))
     assert size == pytest.approx(264)
     with pytest.raises(ValueError):
         area.drawn_area(tmp_path / "core.gds", "other")
     with pytest.raises(FileNotFoundError):
-        area.drawn_area(tmp_path / "none.gds")
+        area.drawn_area(tmp_path / "none.gds", "suntrim_core")
 
 
-def test_table_row_of_the_drawn_core():
-    rows = [("suntrim_trim", area.Area(2, 3.0, 0, 0.0)), ("suntrim_core", area.Area(4, 10.5, 1, 2.0))]
-    text = area.table(rows, (10.0, 20.0, 200.0))
+def test_table_rows_of_the_drawn_blocks():
+    rows = [("suntrim_trim", area.Area(2, 3.0, 0, 0.0)), ("suntrim_core", area.Area(4, 10.5, 1, 2.0)),
+            ("suntrim_ring", area.Area(3, 1.5, 0, 0.0))]
+    text = area.table(rows, {"suntrim_core": (10.0, 20.0, 200.0), "suntrim_ring": (4.0, 2.5, 10.0)})
     assert "| suntrim_core | 4 | 10.5 | 1 | 2.0 | 200 (10.0 by 20.0 um) |" in text
+    assert "| suntrim_ring | 3 | 1.5 | 0 | 0.0 | 10 (4.0 by 2.5 um) |" in text
     assert "| suntrim_trim | 2 | 3.0 | 0 | 0.0 |  |" in text

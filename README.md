@@ -23,7 +23,7 @@ Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capac
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/suntrim.toml` and one `signoff run signoff/suntrim_core.toml` (the runs that `make check` and CI make). suntrim_core, the reference with its trim array, is drawn: every bench simulates Magic's extraction of it (capacitance only) with each group's parallel units merged (`make extract`), and "extracted core" in the table means that netlist. The distribution mirror, the ring and the logic are simulated from their schematics. The loop and refstate benches include the schematic reference directly and say so in their title lines. The bench column names the bench that printed the figure. Both configurations end SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every row with its source and the figures that no row limits.
+Every figure below comes from the CI run of `signoff run` on the four configurations in `signoff/` (the runs that `make check` makes). The reference with its trim array (suntrim_core), the distribution mirror (suntrim_dist) and the ring (suntrim_ring) are drawn, and every bench simulates Magic's extraction of each (capacitance only), the core's and the distribution mirror's with each group's parallel fingers merged (`make extract`). "Extracted" in the table means those netlists. The wires between the three blocks are still estimated in the analog top, and the logic is simulated from its RTL. The loop and refstate benches include the schematic reference directly and say so in their title lines. The bench column names the bench that printed the figure. All four configurations end SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every row with its source and the figures that no row limits.
 
 | Figure | Limit | Worst | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -68,11 +68,11 @@ Every figure below comes from one `signoff run signoff/suntrim.toml` and one `si
 
 The worst calibrated error on each sample's levels, 2.90%, lies close to its 3% limit. It rose from 1.76% with a base of 38 units, as the largest step, at the lowest codes, rose from 2.6% to 3.7% of the frequency with the base of 26.
 
-The layout of the drawn core is shown in `doc/suntrim_core.png`. Its DRC (KLayout and Magic), LVS and extraction pass in `signoff/suntrim_core.toml`.
+The drawn blocks are shown in `doc/suntrim_core.png`, `doc/suntrim_dist.png` and `doc/suntrim_ring.png`. Their DRC (KLayout and Magic), LVS and extraction pass in `signoff/suntrim_core.toml`, `suntrim_dist.toml` and `suntrim_ring.toml`, each with its own row on the block alone and a planted layout fault that LVS catches.
 
-`make crossings` ran once outside CI at the six crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, each with both passives, and the two corners with their passives swapped), on the third cut's merged extraction. Every row held there. The worst figures over the crossings were a calibrated frequency of 2.025 MHz (code 8), a drift of 2.06% over 0 to 70 C, a wake of 15.5 us, a supply change of 1.77%, a start-up of 13.4 us, a loop return ratio of -9.20 dB and a powered-down current of 0.97 nA. The table is in `doc/design_review.rst`.
+`make crossings` ran once outside CI at the six crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, each with both passives, and the two corners with their passives swapped), on the three drawn blocks (2026-12-23). Every row held there. The worst figures over the crossings were a calibrated frequency of 1.980 MHz (code 7), a drift of 1.97% over 0 to 70 C, a wake of 16.3 us, a supply change of 1.83%, a start-up of 13.4 us, a loop return ratio of -9.20 dB and a powered-down current of 0.98 nA. The table is in `doc/design_review.rst`.
 
-The control logic has four modes: the search from reset, a load of CODE_IN at the release of RST_N (LOAD high), a hold wake that keeps the code (TRACK low), and a track (TRACK high at an EN rise with DONE high) that refreshes the held code by counted windows, one step a window, and goes on as a search after four windows outside the band. The datasheet gives their pins and timing. The distribution mirror and the ring are not drawn yet, and `signoff/pending` lists them.
+The control logic has four modes: the search from reset, a load of CODE_IN at the release of RST_N (LOAD high), a hold wake that keeps the code (TRACK low), and a track (TRACK high at an EN rise with DONE high) that refreshes the held code by counted windows, one step a window, and goes on as a search after four windows outside the band. The datasheet gives their pins and timing.
 
 ## Using it
 
@@ -84,10 +84,10 @@ Two commands are all the set-up that a fresh machine needs. Each creates the Pyt
 | `make check` | Builds the sizing tables, the co-simulated RTL and the layout, runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`. This is the test command. |
 | `make tables` | Sweeps nfet_01v8 and pfet_01v8 in ngspice and writes the gm/ID and delay tables under `build/tables/`. |
 | `make ringstart` | Starts the ring from three travelling edges at each corner (outside CI). |
-| `make extract` | Extracts the drawn core with signoff and merges each group's parallel units into `build/extracted/suntrim_core.merged.spice`, the netlist that every bench simulates. |
-| `make layout` | Draws suntrim_core with the gdstk script and writes `build/gds/suntrim_core.gds`. `make layout-png` also renders `doc/suntrim_core.png`. |
+| `make extract` | Extracts the drawn core and distribution mirror with signoff and merges each group's parallel fingers into `build/extracted/suntrim_core.merged.spice` and `suntrim_dist.merged.spice`, the netlists that every bench simulates. The ring's extraction is small and signoff makes it in each run. |
+| `make layout` | Draws suntrim_core, suntrim_dist and suntrim_ring with their gdstk scripts into `build/gds/`. `make layout-png` also renders their pictures into `doc/`. |
 | `make flow` | Takes the control logic through the stock OpenROAD flow at `$FLOW_HOME` for sky130hd (slow and fast Liberty, 5% derate) under `build/flow/` and prints its slack and violations. |
-| `make area` | Prints the gate area of each schematic block and the drawn core's area. |
+| `make area` | Prints the gate area of each schematic block and the area of each drawn block. |
 | `make datasheet` | Makes the tables and plots of `doc/datasheet.rst` from the last `signoff run signoff/suntrim.toml`. |
 | `make crossings` | Runs the calibration, trim, wake, supply, loop, sleep and start-up benches at the six crossings of `crossings/suntrim_crossings.toml` and prints one table (outside CI). |
 
@@ -98,12 +98,12 @@ The project needs these tools on the path: ngspice 45 with d_cosim, Icarus Veril
 | Folder | Contents |
 |---|---|
 | `analog/` | One hand-written SPICE subcircuit a block: suntrim_bmref, suntrim_trim, suntrim_core (includes the two), suntrim_dist, suntrim_ring, and the analog top suntrim_analog |
-| `layout/` | The gdstk script that draws suntrim_core, and the script that renders its picture |
+| `layout/` | One gdstk script a drawn block (suntrim_core, suntrim_dist, suntrim_ring), the drawing primitives that they share, and the script that renders their pictures |
 | `crossings/` | The configuration of the crossing corners, run by `make crossings` and never by CI |
 | `rtl/` | Control logic in SystemVerilog (suntrim_ctrl) |
 | `flow/` | The script, configuration and SDC that take the logic through the stock OpenROAD flow |
 | `benches/` | ngspice decks and command benches of `signoff/suntrim.toml` |
 | `scripts/` | Sizing tables, the calibration model, the noise estimate, the area report, the datasheet's tables and plots, and the waveform measurements |
-| `signoff/` | The sign-off configurations (`suntrim.toml` for every row, `suntrim_core.toml` for the drawn core), the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (`suntrim.toml` for every row, and `suntrim_core.toml`, `suntrim_dist.toml` and `suntrim_ring.toml` for the drawn blocks), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement scripts, the logic testbenches, planted faults and test decks |
 | `doc/` | Datasheet with its plots, design review and design failures |
