@@ -3,7 +3,7 @@ Suntrim datasheet
 
 Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capacitor converter of a wearable patch. A beta-multiplier reference on res_high_po and a CTAT current, a gate-source voltage across res_high_po, sum into a master current that the outputs follow nearly flat over temperature. A six-bit binary-weighted pfet mirror trims it, and a cascoded nfet mirror delivers four copies of the trimmed current at IOUT0 to IOUT3. A current-controlled ring oscillator, a replica of the converter's pulse generator, runs from a fifth copy. After reset the control logic counts the ring against a 1 MHz clock and searches for the code at which the ring runs at 2 MHz. The code is then held in an always-on register while the analog core sleeps, so the converter's bias follows the process corner of its own pulse generator.
 
-Every figure in this datasheet comes from the sign-off run of 2026-12-22 (``signoff run signoff/suntrim.toml`` on the committed sources, the run that ``make check`` and CI make), unless the text names another run. The tables and the first four plots are made from that run's output by ``make datasheet`` (scripts/datasheet.py), and CI makes them again into ``build/datasheet``. The three analog blocks are drawn, and "extracted" means Magic's extraction of each (capacitance only), the core's and the distribution mirror's with each group's parallel fingers merged (``make extract``). The wires between the blocks are still estimated in the analog top, the logic is simulated from its RTL, and the reference's loop and start-up devices are probed on the schematic reference.
+Every figure in this datasheet comes from the sign-off run of 2026-12-23 on a fresh clone (``signoff run signoff/suntrim.toml`` in CI, the run that ``make check`` makes), unless the text names another run. The tables and the first four plots are made from that run's output by ``make datasheet`` (scripts/datasheet.py), and CI makes them again into ``build/datasheet``. The three analog blocks are drawn, and "extracted" means Magic's extraction of each (capacitance only), the core's and the distribution mirror's with each group's parallel fingers merged (``make extract``). The wires between the blocks are still estimated in the analog top, the logic is simulated from its RTL, and the reference's loop and start-up devices are probed on the schematic reference.
 
 Function
 --------
@@ -133,7 +133,7 @@ These rows set no limit, except temperature_drift, a stretch row of the specific
 
 .. include:: reported.inc
 
-The on-chip search found codes 22, 20 and 25 at tt, ss_cold and ff_hot, with the ring at 2.002, 1.996 and 2.007 MHz. The model's search on the block benches found the same codes.
+The on-chip search found codes 22, 20 and 25 at tt, ss_cold and ff_hot, with the ring at 2.002, 2.002 and 1.998 MHz. The model's search on the block benches found the same codes.
 
 Temperature
 -----------
@@ -149,19 +149,19 @@ The weak-inversion beta multiplier gives a PTAT current near n UT ln K / R, whic
      - ss_cold
      - ff_hot
    * - Output current at code 100000 (outtemp)
-     - +3.79%
-     - +4.12%
-     - +3.54%
+     - +3.75%
+     - +4.11%
+     - +3.48%
    * - Ring alone at 250 nA (ringtemp, extracted distribution and ring)
-     - -5.25%
-     - -1.53%
-     - -5.33%
+     - -5.37%
+     - -1.40%
+     - -5.36%
    * - Ring at the code found (calibration, temperature_drift)
-     - 1.81%
-     - 1.67%
-     - 1.99%
+     - 1.84%
+     - 1.86%
+     - 1.91%
 
-The drift row holds within 5% at every corner, and at 1.22% to 2.06% over the six crossings (``make crossings``). Each corner keeps its own supply and passives over the sweep. The drift over the supply range is much larger (see Supply), so the calibrated frequency holds only near the supply at which the search ran.
+The drift row holds within 5% at every corner, and at 1.10% to 1.97% over the six crossings (``make crossings``). Each corner keeps its own supply and passives over the sweep. The drift over the supply range is much larger (see Supply), so the calibrated frequency holds only near the supply at which the search ran.
 
 .. figure:: temperature_curve.png
 
@@ -227,7 +227,7 @@ Timing of a track and a load
      - 3
      - 3 us
 
-The track bench loads a code two steps below and two steps above the one that the search finds at each corner, then wakes with TRACK. The tracks end in two or three windows, 171.3 or 245.3 us after EN rises, with the ring at 1.961 to 2.007 MHz. A track from below can end one code short of the search's code, because a count of 126 already lies in the band. The model's tracks from every code, after a move over 0 to 70 C and after a move between the two ends of the supply and temperature ranges, end within 1.963 to 2.031 MHz at the three corners (trackmodel bench). A move over 0 to 70 C takes two or three windows, and a move across the supply range always falls back to a search.
+The track bench loads a code two steps below and two steps above the one that the search finds at each corner, then wakes with TRACK. The tracks end in two or three windows, 171.3 or 245.3 us after EN rises, with the ring at 1.958 to 2.004 MHz. A track from below can end one code short of the search's code, because a count of 126 already lies in the band. The model's tracks from every code, after a move over 0 to 70 C and after a move between the two ends of the supply and temperature ranges, end within 1.967 to 2.020 MHz at the three corners (trackmodel bench). A move over 0 to 70 C takes two or three windows, and a move across the supply range always falls back to a search.
 
 .. figure:: track_trace.png
 
@@ -236,13 +236,13 @@ The track bench loads a code two steps below and two steps above the one that th
 Trim
 ----
 
-The trim array is a base of 26 units and 2^k units for bit k, each unit a pfet_01v8 of W = 1.15 um, L = 13.8 um, mirrored from a master diode of 18 fingers of W = 1 um, L = 6 um. The calibration bench fits the trim sweep of the extracted core to I(code) = Iu (B + code) with each group's error. It gives Iu = 5.49, 4.94 and 6.28 nA and B = 26.02 at tt, ss_cold and ff_hot, with every group within 0.007% of its weight and the fit within 0.001% of the swept currents. The ring's period fits T = Q / I + t0 within 0.49%. The trim range is 51.7% below and 43.6% above the untrimmed frequency at ss_cold, and more at the other corners. The base and the master's finger count were set so that code 63 reaches 2 MHz at the slowest crossing and code 0 at the fastest, with 3 sigma of the untrimmed frequency's mismatch (5.3% at tt, untrimmed bench) to spare at both ends.
+The trim array is a base of 26 units and 2^k units for bit k, each unit a pfet_01v8 of W = 1.15 um, L = 13.8 um, mirrored from a master diode of 18 fingers of W = 1 um, L = 6 um. The calibration bench fits the trim sweep of the extracted core to I(code) = Iu (B + code) with each group's error. It gives Iu = 5.49, 4.94 and 6.28 nA and B = 26.02 at tt, ss_cold and ff_hot, with every group within 0.007% of its weight and the fit within 0.001% of the swept currents. The ring's period fits T = Q / I + t0 within 0.59%. The trim range is 52.5% below and 45.4% above the untrimmed frequency at ss_cold, and more at the other corners. The base and the master's finger count were set so that code 63 reaches 2 MHz at the slowest crossing and code 0 at the fastest, with 3 sigma of the untrimmed frequency's mismatch (5.3% at tt when they were set, 4.9% with the distribution mirror and the ring drawn, untrimmed bench) to spare at both ends.
 
 .. figure:: trim_curve.png
 
    Ring frequency against code at the three corners (trim bench: the model's ring fit on the extracted core's current at every code).
 
-The calibrated frequency is bounded by the model's step sweep (finding 1 of the design review). At each corner every code's frequency is moved across one whole trim step above the code found, in 48 points, and the search runs at 16 window phases shared by every step and 32 fixed-seed draws of one phase per step. The lowest and highest results are 1.974 and 2.031 MHz. The noise of a window acts on a decision as a change of phase does, so the sweep covers it too.
+The calibrated frequency is bounded by the model's step sweep (finding 1 of the design review). At each corner every code's frequency is moved across one whole trim step above the code found, in 48 points, and the search runs at 16 window phases shared by every step and 32 fixed-seed draws of one phase per step. The lowest and highest results are 1.973 and 2.031 MHz. The noise of a window acts on a decision as a change of phase does, so the sweep covers it too.
 
 Output current and wake
 -----------------------
@@ -251,14 +251,14 @@ IOUT0 to IOUT3 each carry a 1:1 copy of the trimmed current. At the code found i
 
 .. figure:: wake_ss_cold.png
 
-   The four outputs after EN rises at codes 0 and 63, ss_cold (wake bench, extracted core and distribution). All are within 1% of final 15.0 us after EN.
+   The four outputs after EN rises at codes 0 and 63, ss_cold (wake bench, extracted core and distribution). All are within 1% of final 15.1 us after EN.
 
-A fast supply ramp overshoots the outputs (finding R8 of the design review). From a 1 us ramp the highest output current is 1.79 uA at tt (6.4 times its final value), 1.58 uA at ss_cold (7.1 times) and 1.98 uA at ff_hot (5.3 times), and the outputs settle within 1% in 13.0 us at worst. From a 10 ms ramp they do not overshoot. A next stage that must not see this peak can be held off until DONE.
+A fast supply ramp overshoots the outputs (finding R8 of the design review). From a 1 us ramp the highest output current is 1.81 uA at tt (5.7 times its final value), 1.59 uA at ss_cold (5.6 times) and 2.00 uA at ff_hot (5.5 times), and the outputs settle within 1% in 13.0 us at worst. From a 10 ms ramp they do not overshoot. A next stage that must not see this peak can be held off until DONE.
 
 Supply
 ------
 
-The output current changes by 1.72% at worst over 1.62 to 1.98 V with the code held (supply bench, worse of codes 0 and 63). The ring itself is much more sensitive to the supply, because both switches of a stage conduct between the two starving points: with the code held at 100000 its frequency spans 21% to 27% of its 1.8 V value over the same range. The calibrated frequency therefore holds only at the supply at which the search ran.
+The output current changes by 1.77% at worst over 1.62 to 1.98 V with the code held (supply bench, worse of codes 0 and 63). The ring itself is much more sensitive to the supply, because both switches of a stage conduct between the two starving points: with the code held at 100000 its frequency spans 22% to 28% of its 1.8 V value over the same range. The calibrated frequency therefore holds only at the supply at which the search ran.
 
 .. figure:: supply_curve.png
 
@@ -267,12 +267,12 @@ The output current changes by 1.72% at worst over 1.62 to 1.98 V with the code h
 Ring charge per cycle
 ---------------------
 
-The ring's supply charge per cycle is printed by the ringcharge bench with the ring on its own supply. It is 0.477 and 0.465 pC at codes 0 and 63 at tt, 0.374 and 0.404 pC at ss_cold, and 0.616 and 0.574 pC at ff_hot, so the ring's consumption follows its frequency within 8% over the trim range.
+The ring's supply charge per cycle is printed by the ringcharge bench with the ring on its own supply. It is 0.499 and 0.477 pC at codes 0 and 63 at tt, 0.391 and 0.413 pC at ss_cold, and 0.651 and 0.594 pC at ff_hot, so the ring's consumption follows its frequency within 9% over the trim range.
 
 Sleep and retention
 -------------------
 
-With EN low the analog core draws 0.97 nA at ff_hot (sleep bench), and the start-up injector carries 6e-5 nA (refstate bench, schematic reference). The seven sky130_fd_sc_hd__dfrtp_1 registers that hold CODE and DONE leak 0.94 nA at ff_hot (sleep bench, the kit's cell netlists). The quiescent current with EN high and the ring off is 1.01 uA at tt at both codes 0 and 63.
+With EN low the analog core draws 0.98 nA at ff_hot (sleep bench), and the start-up injector carries 6e-5 nA (refstate bench, schematic reference). The seven sky130_fd_sc_hd__dfrtp_1 registers that hold CODE and DONE leak 0.94 nA at ff_hot (sleep bench, the kit's cell netlists). The quiescent current with EN high and the ring off is 1.01 uA at tt at both codes 0 and 63.
 
 Reference noise (estimate from .noise)
 --------------------------------------
@@ -344,6 +344,60 @@ The gate areas come from the schematics (``make area``), and the drawn areas fro
 .. figure:: suntrim_ring.png
 
    The drawn suntrim_ring: one column a stage, folded in the order 1, 7, 2, 6, 3, 5, 4 so that each stage's output reaches the next stage's input across at most two columns, the return from stage 7 to stage 1 included. n3 also runs to the C-element's second input in stage 1 and to the squarer, and is the longest ring node (27.9 um). The pull-up copies share one iring gate plate at the top and the pull-down copies one vbn plate at the bottom, with the bias diodes at the left and the squarer, its keeper and the output inverter at the right, next to stage 4.
+
+Figures moved by drawing the distribution mirror and the ring
+-------------------------------------------------------------
+
+The table compares the sign-off run of 2026-12-22, with the distribution mirror and the ring as schematics with estimated wire loads, with the CI run of 2026-12-23 on the three extracted blocks. The ring's drawn nodes carry 1.9 to 5.4 fF against an estimated 1.5 fF, and with its first switches the drawn ring ran 14% to 16% slower at 250 nA (1.633, 1.843 and 1.347 MHz at tt, ss_cold and ff_hot, ring bench on the extraction). Its pfet switches were shortened from 2.5 to 1.9 um to take that back. The distribution mirror puts 130 fF of wiring on itrim, against an estimated 20 fF, and its mirror devices are drawn as four fingers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Schematics, estimated wires
+     - Three extracted blocks
+   * - Ring at 250 nA, ring alone (tt, ss_cold, ff_hot)
+     - 1.913, 2.185, 1.565 MHz
+     - 1.906, 2.201, 1.549 MHz
+   * - Whole-circuit search (tt, ss_cold, ff_hot)
+     - 2.002, 1.996, 2.007 MHz at codes 22, 20, 25
+     - 2.002, 2.002, 1.998 MHz at codes 22, 20, 25
+   * - Wake at worst (ss_cold, code 0)
+     - 15.0 us
+     - 15.1 us
+   * - Calibrated frequency (tt, ss_cold, ff_hot)
+     - 2.018, 2.002, 2.025 MHz
+     - 2.014, 2.012, 2.014 MHz
+   * - temperature_drift (tt, ss_cold, ff_hot)
+     - 1.81%, 1.67%, 1.99%
+     - 1.84%, 1.86%, 1.91%
+   * - Ring alone over 0 to 70 C (tt, ss_cold, ff_hot)
+     - -5.25%, -1.53%, -5.33%
+     - -5.37%, -1.40%, -5.36%
+   * - Trim range at ss_cold, below and above
+     - 51.7%, 43.6%
+     - 52.5%, 45.4%
+   * - Untrimmed spread, sigma over mean (tt)
+     - 5.3%
+     - 4.9%
+   * - Output mismatch, sigma (tt)
+     - 1.60%
+     - 1.60%
+   * - Supply change at worst (ss_cold)
+     - 1.72%
+     - 1.77%
+   * - Ring charge per cycle at codes 0 and 63 (tt)
+     - 0.477, 0.465 pC
+     - 0.499, 0.477 pC
+   * - Ring over 1.62 to 1.98 V (tt)
+     - 24.8%
+     - 25.9%
+   * - Lowest track end, track bench
+     - 1.961 MHz
+     - 1.958 MHz
+
+The other rows moved by less than 1% of their values, except the model's agreement with transistors (at most 0.18% before, 0.21% now), the output's change over 0 to 70 C (+3.54% to +4.12% before, +3.48% to +4.11% now), the powered-down current (0.97 to 0.98 nA), the trim range at tt and ff_hot (up by 1% to 5% of its value) and the tracks. The track bench's ends moved by up to 2%, its track from code 20 at tt now takes three windows, and the model's track ends span 1.967 to 2.020 MHz against 1.963 to 2.031 MHz. The searches at the six crossings end at codes 7 to 44 against 8 to 43 before.
 
 Logic implementation
 --------------------

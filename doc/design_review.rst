@@ -18,19 +18,19 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - high
      - A count above the target clears the trial bit, and ring_mhz is taken from edge times, not from the count. The rule is now a count of 130 or more (C2).
      - calibration bench (ring_mhz, agree_pct, sweep_low_mhz, sweep_high_mhz) at all three corners; logic bench cases for counts of 129 and 130
-     - Met: 2.025 MHz worst, agreement 0.18% at most. The model's sweep across one trim step and the window phase gives 1.974 to 2.031 MHz over the three corners (rows calibration_sweep_low and calibration_sweep_high).
+     - Met: 2.014 MHz worst, agreement 0.21% at most. The model's sweep across one trim step and the window phase gives 1.973 to 2.031 MHz over the three corners (rows calibration_sweep_low and calibration_sweep_high).
    * - 2
      - The start-up device injected while vbn was low, and sleep clamps vbn low, so it drew 70 to 560 nA through sleep at ff_hot.
      - high
      - The injector and the wake pull-down pass through EN-gated devices and release once the mirror current passes about 1/12 of the diode current.
      - sleep deck at ff_hot (idd_na); refstate deck on the schematic reference (sleep_inject_na, start_inject_na); planted fault startup_armed_in_sleep
-     - Met: 0.97 nA in sleep at ff_hot, with the injector at 6e-5 nA in sleep and 0.007 nA at most after start. The planted fault draws 1792 nA and fails sleep_current.
+     - Met: 0.98 nA in sleep at ff_hot, with the injector at 6e-5 nA in sleep and 0.007 nA at most after start. The planted fault draws 1792 nA and fails sleep_current.
    * - 3
      - vbp fell about 1.0 V at ss_cold on 200 nA, so with 3 pF on vbp the wake took 22 to 27 us.
      - high
      - vbp carries 1.2 pF with the wire estimate, and an EN-armed pull-down of 1.0 to 1.8 uA acts until the reference conducts.
      - wake deck (settle_us, vbp_swing_v, vbp_settle_us) and startup deck with the 1 us ramp, at each corner
-     - Met: wake 15.0 us at worst (ss_cold, code 0), start-up from a 1 us ramp 13.0 us at worst. vbp carries about 5 pF (C1).
+     - Met: wake 15.1 us at worst (ss_cold, code 0), start-up from a 1 us ramp 13.0 us at worst. vbp carries about 5 pF (C1).
    * - 4
      - The untrimmed frequency at the crossings asked 58 to 145 units against the 64 to 127 of the array.
      - high
@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - medium
      - Mirror devices at gm/ID near 19 /V with 32 um2 of gate. The cascodes are nfet_01v8_lvt devices on the mirror gate, which put the mirror drains near 0.1 V with no bias branch.
      - supply deck at each corner (change_pct, iout_low_v, cascode_margin_v)
-     - Met: 1.72% at worst. At the crossings the outputs sit 0.48 V above ground with 0.39 V across the cascode at 1.62 V.
+     - Met: 1.77% at worst. At the crossings the outputs sit 0.48 V above ground with 0.39 V across the cascode at 1.62 V.
    * - 9
      - The quiescent table left out the trim units steered to the dump node.
      - low
@@ -100,7 +100,7 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
      - high
      - A base of 38 units and a unit of 3.7 nA at tt (the second cut), set from the untrimmed frequency at every corner and crossing with 3 sigma of its own mismatch in hand at both ends.
      - ``make crossings`` outside CI; trim bench at the corners; untrimmed bench (30 samples at tt)
-     - Met: the searches end between codes 8 and 43 at the crossings and at codes 20 to 25 at the corners. The untrimmed sigma is 5.3% of the mean.
+     - Met: the searches end between codes 7 and 44 at the crossings and at codes 20 to 25 at the corners. The untrimmed sigma is 4.9% of the mean.
    * - R2
      - The code 31 to 32 step had a sigma of 0.77 LSB, and 5 of 30 samples reversed a major step.
      - high
@@ -118,7 +118,7 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
      - medium
      - Units of l = 12 um and reference fingers of l = 6 um. Target 2.5%.
      - supply deck at both codes
-     - Met: 1.72% at worst, 1.77% at worst over the crossings.
+     - Met: 1.77% at worst, 1.83% at worst over the crossings.
    * - R5
      - The squarer is a dynamic C-element whose output floats for two stage delays, and the ring's charge per cycle over the trim range is not shown.
      - medium
@@ -168,7 +168,7 @@ Review of the revised plan
      - high
      - The pull-down is to stay armed until about 70% of the final current. The second cut keeps vbp near 5 pF with 12 um2 units and a reference pair of 30 fingers at l = 6 um (a sixth of the gate area of 64 units), and its sense releases the pull-down near the final current at ss_cold, so the release point was not moved. Units of 18 and 24 um2 missed the wake (doc/failures.rst).
      - wake deck at codes 0 and 63 and startup deck with the 1 us ramp, at each corner and crossing
-     - Met: wake 15.0 us at worst, 15.5 us over the crossings; start-up 13.0 us, 13.4 us over the crossings.
+     - Met: wake 15.1 us at worst, 16.3 us over the crossings; start-up 13.0 us, 13.4 us over the crossings.
    * - C2
      - With the lowest codes stepping near 2.6%, a count above 128 clearing the bit lets the result fall to 1.9397 MHz.
      - high
@@ -186,13 +186,13 @@ Review of the revised plan
      - medium
      - End margins from a fixed-seed run of the untrimmed frequency. Larger ring bias devices at the same W/L made the spread worse (doc/failures.rst), so the range covers it instead.
      - untrimmed bench (30 samples at tt); ``make crossings``
-     - Met: sigma 5.3%. The margins are 20.6% at code 0 at ss, 1.62 V, 0 C, low passives and 30.9% at code 63 at ff, 1.98 V, 70 C, high passives, against 15.9% at 3 sigma (T5).
+     - Met: sigma 4.9%. The margins are 20.7% at code 0 at ss, 1.62 V, 0 C, low passives and 31.2% at code 63 at ff, 1.98 V, 70 C, high passives, against 14.7% at 3 sigma (15.9% at the 5.3% with which T5 set them).
    * - C5
      - Magic's flat extraction holds every drawn unit and dummy (516 devices), and the system bench's time follows the device count.
      - medium
      - Every bench simulates Magic's extraction with each group's parallel units merged into one kit device with ``mult`` and ``m`` and the tied-off dummies dropped, its wiring capacitance kept (``make extract``, scripts/merge_extracted.py, signoff's ``extracted`` key). The kit divides each mismatch draw by the root of ``mult``, so a merged group keeps the statistics of its summed current.
      - the whole CI run
-     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one. With the third cut's reference ``make check`` takes 14 minutes on 8 cores (80 CPU minutes), and ``.ci/run`` on a fresh clone, with ``make calibrate`` beside it, 16.2 minutes (96 CPU minutes). With the track and load modes ``.ci/run`` took 54.4 minutes (348 CPU minutes) on a machine whose system bench takes 17 minutes at tt when run alone and 28 to 31 minutes beside the other runs. The track and trackmodel benches take about 100 of those CPU minutes. This is over the 30 minute aim.
+     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one. With the third cut's reference ``make check`` takes 14 minutes on 8 cores (80 CPU minutes), and ``.ci/run`` on a fresh clone, with ``make calibrate`` beside it, 16.2 minutes (96 CPU minutes). With the track and load modes ``.ci/run`` took 54.4 minutes (348 CPU minutes) on a machine whose system bench takes 17 minutes at tt when run alone and 28 to 31 minutes beside the other runs. The track and trackmodel benches take about 100 of those CPU minutes. With the distribution mirror and the ring drawn, ``.ci/run`` took 54.8 minutes on a fresh clone (354 CPU minutes), with all four configurations ending SIGNOFF PASS, against 51.0 minutes (332 CPU minutes) before. The whole-circuit benches run about 10% slower on the extracted blocks (ringcharge at tt, side by side with the schematics: 381 against 345 s), and the KLU solver gave no gain there. The spec group took 48 minutes. This is over the 30 minute aim.
 
 Review of the third cut
 -----------------------
@@ -220,25 +220,25 @@ The second and third cuts of the reference were read again together with their s
      - high
      - Third cut of the reference: a CTAT current summed with the PTAT one on a master diode outside the loop, and the ring's own spread narrowed (doc/failures.rst, attempts 1 and 2).
      - calibration bench (drift_pct), ringtemp and outtemp at each corner; ``make crossings``
-     - Met: 1.81%, 1.67% and 1.99% at tt, ss_cold and ff_hot, and 1.22% to 2.06% over the crossings.
+     - Met: 1.84%, 1.86% and 1.91% at tt, ss_cold and ff_hot, and 1.10% to 1.97% over the crossings.
    * - D3
      - The calibrated frequency holds only where the search ran. With the code held the ring moved 22% to 34% over 0 C to 70 C (second cut) and 21% to 27% over the supply range, and a wake after such a change had no way back but RST_N and a whole 468 us search.
      - medium
      - TRACK and LOAD inputs. EN rising with DONE and TRACK high refreshes the held code by counted windows, one step a window, and LOAD at the release of RST_N takes CODE_IN with no search.
      - track bench at each corner, two steps on either side of the search's code; trackmodel bench; logic bench cases of both modes
-     - Met: the track bench ends at 1.961 to 2.007 MHz at every corner, in two or three windows (171 to 245 us from EN to DONE). The model's tracks from every code end within 1.963 to 2.031 MHz over the three corners.
+     - Met: the track bench ends at 1.958 to 2.004 MHz at every corner, in two or three windows (171 to 245 us from EN to DONE). The model's tracks from every code end within 1.967 to 2.020 MHz over the three corners.
    * - D4
      - The outputs rose about 30% from 0 C to 70 C at a held code, and no figure of the datasheet said so.
      - low
      - outtemp bench and a curve of output current against temperature in the datasheet.
      - outtemp bench (stretch row output_temp_drift)
-     - Done: +3.79%, +4.12% and +3.54% at tt, ss_cold and ff_hot, plotted in the datasheet.
+     - Done: +3.75%, +4.11% and +3.48% at tt, ss_cold and ff_hot, plotted in the datasheet.
    * - D5
      - trim_major_step_mismatch had little margin (0.207 to 0.269 LSB on different draws against 0.25), and with the third cut's reference the CI's draw read 0.257 LSB.
      - low
      - Units of w = 1.15 um, l = 13.8 um (15.9 um2) at the W/L of the old ones. 18 and 24 um2 units missed the wake (doc/failures.rst).
      - trimstep (30 samples at tt); wake deck at ss_cold
-     - Met: 0.163 LSB, with a wake of 15.0 us at ss_cold, at the 15 us budget.
+     - Met: 0.163 LSB, with a wake of 15.1 us at ss_cold, 0.1 us over the 15 us budget.
    * - D6
      - The drawn core was 82.0 by 180.5 um with the lower 40% of its box mostly empty.
      - low
@@ -268,13 +268,13 @@ The second and third cuts of the reference were read again together with their s
      - medium
      - I_C / I_P of 0.90 at tt, and the ring's own spread narrowed by its switches. Quiescent and area budgets of 1.4 uA and 22,000 um2.
      - ringtemp, outtemp and calibration at each corner; quiescent; core_area
-     - Met: the ring's own change is -5.25%, -1.53% and -5.33%, the outputs move +3.79%, +4.12% and +3.54%, the drift is 1.67% to 1.99%. Quiescent 1.01 uA at tt, sleep 0.97 nA at ff_hot, ctat loop phase margin 75.7 degrees at worst.
+     - Met: the ring's own change is -5.37%, -1.40% and -5.36%, the outputs move +3.75%, +4.11% and +3.48%, the drift is 1.84% to 1.91%. Quiescent 1.01 uA at tt, sleep 0.97 nA at ff_hot, ctat loop phase margin 75.7 degrees at worst.
    * - T5
      - Compensation takes the top end of the trim range: the ff, 1.98 V, 70 C, high-passives crossing needed code 57 to 63.
      - high
      - A base of 26 units and a master of 18 fingers (a unit of 5.49 nA at tt), set from the trim bench's untrimmed frequency at the three corners and six crossings with 3 sigma of the untrimmed bench at both ends.
      - ``make crossings``; trim bench; untrimmed bench (30 samples at tt)
-     - Met: untrimmed 1.675 to 3.213 MHz over the corners and crossings. Code 63 reaches 30.9% above 2 MHz at the slowest crossing and code 0 20.6% below it at the fastest, against 15.9% at 3 sigma. The searches end at codes 8 to 43.
+     - Met: untrimmed 1.658 to 3.273 MHz over the corners and crossings on the three drawn blocks. Code 63 reaches 31.2% above 2 MHz at the slowest crossing and code 0 20.7% below it at the fastest, against 15.9% at 3 sigma of the spread that set them. The searches end at codes 7 to 44.
 
 Review of the drawn blocks
 --------------------------
