@@ -12,7 +12,7 @@ empty :=
 space := $(empty) $(empty)
 CROSSING_LIST := $(subst $(space),$(comma),$(strip $(CROSSINGS)))
 
-.PHONY: all venv tables test calibrate check ringstart crossings layout layout-png extract area flow datasheet clean
+.PHONY: all venv tables test calibrate check ringstart crossings shares layout layout-png extract area flow datasheet clean
 
 all: tables rtl
 
@@ -71,6 +71,13 @@ crossings: $(VENV)/.stamp tables rtl extract
 	$(PYTHON) scripts/crossings.py --corners $(CROSSING_LIST) build/crossings/benches.log \
 		build/crossings/startup.log || status=1; \
 	exit $$status
+
+# each device group's share of the untrimmed frequency's spread: the untrimmed bench's 30
+# samples at tt, then each sample again with mismatch on one group alone (outside CI)
+SHARE_JOBS ?= 6
+shares: $(VENV)/.stamp extract
+	signoff sim signoff/suntrim.toml untrimmed --corner tt -j $(SHARE_JOBS) --out build/shares/untrimmed
+	$(PYTHON) scripts/shares.py build/shares/untrimmed/spec/untrimmed --out build/shares/groups -j $(SHARE_JOBS)
 
 check: $(VENV)/.stamp tables rtl extract test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -12,7 +12,14 @@ xmirror_diode vbp_loop vbp_loop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.2
 xmirror_out cascode vbp_loop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=15 m=15 $ same as the diode
 
 * nfet pair
-xdiode loop_out loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gm/id near 24 /V at 129 nA, l of 4 against clm
+* The diode and the ptat copy are each four of the w=4 l=4 unit, two chains of two in series:
+* the W/L of one unit at four times the area. The pair was the second share of the untrimmed
+* spread (2.3% of 4.9%), and this halves it. The chains conduct a little less than one unit,
+* which lowers the ptat current by 2.6% at tt.
+xdiode_a1 loop_out loop_out diode_a vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gm/id near 24 /V at 129 nA, l of 4 against clm
+xdiode_a2 diode_a loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdiode_b1 loop_out loop_out diode_b vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdiode_b2 diode_b loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xratio ratio_drain loop_in degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult=8 m=8 $ k of 8 diode units in parallel, return ratio near -9 dB
 
 * cascodes
@@ -41,10 +48,13 @@ xres_switch degen_bottom en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad
 
 * master diode
 * The trim units mirror this diode. It sums the ptat copy and the ctat current.
-xmaster vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=18 m=18 $ 18 fingers, each about 2 trim units, set with the base of 26 from the untrimmed frequency at the corners and crossings
+xmaster vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=26 m=26 $ 26 fingers, set with the base of 34 from the untrimmed frequency at the corners and crossings with 3 sigma and 5% to spare at both ends
 
 * ptat copy
-xcopy copy_drain loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same as xdiode, a 1:1 copy of the loop current
+xcopy_a1 copy_drain loop_out copy_a vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same as the diode's chains, a 1:1 copy of the loop current
+xcopy_a2 copy_a loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcopy_b1 copy_drain loop_out copy_b vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcopy_b2 copy_b loop_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcopy_cascode vbp cascode copy_drain vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same as xcascode_diode, so the copy's drain sits at vbn
 
 * ctat branch

@@ -3,9 +3,40 @@
 .subckt suntrim_ring vdda vss ring_run iring ring_clk
 
 * bias from iring
-xmpd iring iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 um2 at gm/id 10 for 3% per copy, vsg 1.17 V at ss_cold leaves 0.45 V to the sink
-xmpb vbn iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same unit as the pull-up copies
-xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 3.4 um2 at gm/id 9 for 3% per copy
+* Each bias device is nine of its copies' unit, three chains of three in series: the W/L of
+* one unit at nine times the area. Their mismatch moves all seven stages at once and was the
+* largest share of the untrimmed spread (3.7% of 4.9%), and nine units take it to a third.
+* A chain conducts about 3.6% less than one unit at the same gate voltage, so each copy
+* carries that much more than iring and the ring runs about 7.5% faster for a given iring;
+* the trim array's base and unit were set with it. The unit is 4 um2 at gm/id 10 (pfet) and 3.4 um2 at
+* gm/id 9 (nfet); the pfet diode's vsg of 1.17 V at ss_cold leaves 0.45 V to the sink.
+xmpd_a1 pd_a1 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pfet diode, iring in
+xmpd_a2 pd_a2 iring pd_a1 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpd_a3 iring iring pd_a2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpd_b1 pd_b1 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpd_b2 pd_b2 iring pd_b1 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpd_b3 iring iring pd_b2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpd_c1 pd_c1 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpd_c2 pd_c2 iring pd_c1 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpd_c3 iring iring pd_c2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpb_a1 pb_a1 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pfet copy into the nfet diode
+xmpb_a2 pb_a2 iring pb_a1 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpb_a3 vbn iring pb_a2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpb_b1 pb_b1 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpb_b2 pb_b2 iring pb_b1 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpb_b3 vbn iring pb_b2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpb_c1 pb_c1 iring vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpb_c2 pb_c2 iring pb_c1 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpb_c3 vbn iring pb_c2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmnd_a1 vbn vbn nd_a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ nfet diode, vbn to the pull-down copies
+xmnd_a2 nd_a1 vbn nd_a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnd_a3 nd_a2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnd_b1 vbn vbn nd_b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnd_b2 nd_b1 vbn nd_b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnd_b3 nd_b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnd_c1 vbn vbn nd_c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnd_c2 nd_c1 vbn nd_c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnd_c3 nd_c2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * the current sources sit at the rails, outside the switches, so that their channel charge
 * stays off the ring nodes and they can be sized for matching. Stage 1 is a C-element that

@@ -26,7 +26,8 @@ cvbp vbp 0 100f $ est. wire
 
 .control
 op
-let iref_na = @m.xloop.xdiode.msky130_fd_pr__nfet_01v8[id]*1e9
+* the diode is two chains of two units
+let iref_na = (@m.xloop.xdiode_a1.msky130_fd_pr__nfet_01v8[id] + @m.xloop.xdiode_b1.msky130_fd_pr__nfet_01v8[id])*1e9
 print iref_na
 ac dec 20 1 1g
 let gain_db = db(v(loop_out)/v(loop_in))

@@ -28,12 +28,13 @@ xload itrim itrim 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd
 .control
 * device probes of the schematic reference, kept here alone
 set inject_probe = "@m.xreference.xloop.xinject4.msky130_fd_pr__nfet_01v8[id]"
-set ptat_probe = "@m.xreference.xloop.xcopy.msky130_fd_pr__nfet_01v8[id]"
+set ptat_probe = "@m.xreference.xloop.xcopy_a1.msky130_fd_pr__nfet_01v8[id]"
+set ptat_probe_b = "@m.xreference.xloop.xcopy_b1.msky130_fd_pr__nfet_01v8[id]"
 set ctat_probe = "@m.xreference.xloop.xctat_follower.msky130_fd_pr__nfet_01v8[id]"
 
 * EN low until 20 us. The injector chain sits near 0 V once started, and a step above
 * 10 ns leaves tens of uV on it and a false tail of nA through its bottom device.
-save i(vdump) $inject_probe $ptat_probe $ctat_probe
+save i(vdump) $inject_probe $ptat_probe $ptat_probe_b $ctat_probe
 tran 10n 200u
 let inject = abs($inject_probe)
 meas tran sleep_inject avg inject from=10u to=20u
@@ -41,7 +42,10 @@ meas tran start_inject avg inject from=150u to=200u
 meas tran dump avg i(vdump) from=150u to=200u
 
 * the two parts of the master current, which do not depend on the code
-meas tran ptat avg $ptat_probe from=150u to=200u
+* the copy is two chains of two units
+meas tran ptat_a avg $ptat_probe from=150u to=200u
+meas tran ptat_b avg $ptat_probe_b from=150u to=200u
+let ptat = ptat_a + ptat_b
 meas tran ctat avg $ctat_probe from=150u to=200u
 let ptat_na = ptat * 1e9
 let ctat_na = ctat * 1e9

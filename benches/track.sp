@@ -4,8 +4,8 @@ suntrim whole circuit, a track from a loaded code with the RTL in d_cosim
 
 * loaded code
 * The deck learns its corner only from the supply, so the code that the search finds at
-* tt, ss_cold and ff_hot (22, 20 and 25) is picked by vdd and moved by the row's offset.
-.param found = {vdd < 1.71 ? 20 : vdd > 1.89 ? 25 : 22}
+* tt, ss_cold and ff_hot (23, 21 and 27) is picked by vdd and moved by the row's offset.
+.param found = {vdd < 1.71 ? 21 : vdd > 1.89 ? 27 : 23}
 .param start = {offset + found}
 
 vdda vdda 0 {vdd}

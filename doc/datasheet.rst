@@ -133,7 +133,7 @@ These rows set no limit, except temperature_drift, a stretch row of the specific
 
 .. include:: reported.inc
 
-The on-chip search found codes 22, 20 and 25 at tt, ss_cold and ff_hot, with the ring at 2.002, 2.002 and 1.998 MHz. The model's search on the block benches found the same codes.
+The on-chip search found codes 23, 21 and 27 at tt, ss_cold and ff_hot, with the ring at 1.993, 2.006 and 2.008 MHz. The model's search on the block benches found 24, 21 and 27. At tt the model puts code 24 at 2.0285 MHz, 0.2 edges below the clearing count, while a counted window on transistors at code 24 reads 131 edges, so the on-chip search clears that bit.
 
 Temperature
 -----------
@@ -167,7 +167,7 @@ The drift row holds within 5% at every corner, and at 1.10% to 1.97% over the si
 
    IOUT0 against temperature at code 100000 with EN high and the ring off, at the three corners (outtemp bench, extracted core and distribution).
 
-The compensation costs 0.11 uA of quiescent current (1.01 uA at tt against 0.90 uA in the second cut's sign-off run, whose reference was uncompensated) and 4,480 um2 of drawn area (19,269 um2 against 14,790 um2), most of it in the 86 CTAT segments and in larger trim units.
+In the third cut the compensation cost 0.11 uA of quiescent current (1.01 uA at tt against 0.90 uA in the second cut's sign-off run, whose reference was uncompensated) and 4,480 um2 of drawn area (19,269 um2 against 14,790 um2), most of it in the 86 CTAT segments and in larger trim units. With the fourth cut's smaller units the quiescent current is 0.93 uA at tt, and the core is 21,584 um2.
 
 Timing of a search
 ------------------
@@ -236,7 +236,9 @@ The track bench loads a code two steps below and two steps above the one that th
 Trim
 ----
 
-The trim array is a base of 26 units and 2^k units for bit k, each unit a pfet_01v8 of W = 1.15 um, L = 13.8 um, mirrored from a master diode of 18 fingers of W = 1 um, L = 6 um. The calibration bench fits the trim sweep of the extracted core to I(code) = Iu (B + code) with each group's error. It gives Iu = 5.49, 4.94 and 6.28 nA and B = 26.02 at tt, ss_cold and ff_hot, with every group within 0.007% of its weight and the fit within 0.001% of the swept currents. The ring's period fits T = Q / I + t0 within 0.59%. The trim range is 52.5% below and 45.4% above the untrimmed frequency at ss_cold, and more at the other corners. The base and the master's finger count were set so that code 63 reaches 2 MHz at the slowest crossing and code 0 at the fastest, with 3 sigma of the untrimmed frequency's mismatch (5.3% at tt when they were set, 4.9% with the distribution mirror and the ring drawn, untrimmed bench) to spare at both ends.
+The trim array is a base of 34 units and 2^k units for bit k, each unit a pfet_01v8 of W = 1.15 um, L = 12 um (13.8 um2), mirrored from a master diode of 26 fingers of W = 1 um, L = 6 um. The calibration bench fits the trim sweep of the extracted core to I(code) = Iu (B + code) with each group's error. It gives Iu = 4.29, 3.85 and 4.90 nA and B = 34.03 at tt, ss_cold and ff_hot, with every group within 0.009% of its weight and the fit within 0.001% of the swept currents. The current steps 2.86% from code 0 to code 1 and 1.03% from code 62 to code 63 (trim bench). The ring's period fits T = Q / I + t0 within 1.27%. The trim range is 46.0% below and 40.8% above the untrimmed frequency at ss_cold, and more at the other corners.
+
+The base, the unit and the master's finger count were set on the three extracted blocks from the trim bench's frequency at codes 0 and 63 at the three corners and the six crossings. Code 0 lies 13.8% below 2 MHz at the fastest crossing (ss, 1.62 V, 0 C, low passives) and code 63 19.2% above it at the slowest (ff, 1.98 V, 70 C, high passives), so a part 16.0% fast or 16.1% slow still reaches 2 MHz. The untrimmed frequency has a sigma of 3.13% at tt (untrimmed bench), so both ends keep 3 sigma and 6.6% more. Over the whole range of untrimmed frequencies the model's search on each mismatch sample's 64 levels ends at worst 2.30% from 2 MHz (trimstep bench), 0.70 points inside the specification's 3%, and the code 31 to 32 step has a sigma of 0.200 LSB.
 
 .. figure:: trim_curve.png
 
@@ -272,7 +274,7 @@ The ring's supply charge per cycle is printed by the ringcharge bench with the r
 Sleep and retention
 -------------------
 
-With EN low the analog core draws 0.98 nA at ff_hot (sleep bench), and the start-up injector carries 6e-5 nA (refstate bench, schematic reference). The seven sky130_fd_sc_hd__dfrtp_1 registers that hold CODE and DONE leak 0.94 nA at ff_hot (sleep bench, the kit's cell netlists). The quiescent current with EN high and the ring off is 1.01 uA at tt at both codes 0 and 63.
+With EN low the analog core draws 0.98 nA at ff_hot (sleep bench), and the start-up injector carries 6e-5 nA (refstate bench, schematic reference). The seven sky130_fd_sc_hd__dfrtp_1 registers that hold CODE and DONE leak 0.94 nA at ff_hot (sleep bench, the kit's cell netlists). The quiescent current with EN high and the ring off is 0.93 uA at tt and 1.08 uA at ff_hot, the same at codes 0 and 63.
 
 Reference noise (estimate from .noise)
 --------------------------------------
@@ -295,23 +297,23 @@ Area
      - Resistor area (um2)
      - Drawn area (um2)
    * - suntrim_bmref
-     - 99
-     - 593.8
+     - 113
+     - 737.8
      - 101
      - 1237.2
      -
    * - suntrim_trim
-     - 281
-     - 1454.2
+     - 305
+     - 1383.7
      - 0
      - 0
      -
    * - suntrim_core
-     - 380
-     - 2048.0
+     - 418
+     - 2121.5
      - 101
      - 1237.2
-     - 19269 (116.2 by 165.9 um)
+     - 21584 (134.5 by 160.5 um)
    * - suntrim_dist
      - 44
      - 217.6
@@ -319,11 +321,11 @@ Area
      - 0
      - 4204 (84.3 by 49.9 um)
    * - suntrim_ring
-     - 52
-     - 80.6
+     - 76
+     - 171.4
      - 0
      - 0
-     - 491 (19.6 by 25.1 um)
+     - 637 (25.4 by 25.1 um)
    * - suntrim_ctrl
      - 313 cells and 108 taps
      -
@@ -343,7 +345,7 @@ The gate areas come from the schematics (``make area``), and the drawn areas fro
 
 .. figure:: suntrim_ring.png
 
-   The drawn suntrim_ring: one column a stage, folded in the order 1, 7, 2, 6, 3, 5, 4 so that each stage's output reaches the next stage's input across at most two columns, the return from stage 7 to stage 1 included. n3 also runs to the C-element's second input in stage 1 and to the squarer, and is the longest ring node (27.9 um). The pull-up copies share one iring gate plate at the top and the pull-down copies one vbn plate at the bottom, with the bias diodes at the left and the squarer, its keeper and the output inverter at the right, next to stage 4.
+   The drawn suntrim_ring: one column a stage, folded in the order 1, 7, 2, 6, 3, 5, 4 so that each stage's output reaches the next stage's input across at most two columns, the return from stage 7 to stage 1 included. n3 also runs to the C-element's second input in stage 1 and to the squarer, and is the longest ring node (27.9 um). The pull-up copies share one iring gate plate at the top and the pull-down copies one vbn plate at the bottom, with the bias devices at the left and the squarer, its keeper and the output inverter at the right, next to stage 4. Each bias device is three chains of three units: the six pfet chains run upright across three iring plates, the top one shared with the copies, and the nine nfet units stand on the vbn plate below them.
 
 Figures moved by drawing the distribution mirror and the ring
 -------------------------------------------------------------

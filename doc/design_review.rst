@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2, a reading of the first cut's netlists and waveforms added R1 to R9, a review of the revised plan added C1 to C5, a review of the second and third cuts added D1 to D6 and T1 to T5, and the plan for drawing the distribution mirror and the ring added E4 and F1. The status column gives the figures of the last ``signoff run signoff/suntrim.toml`` (or of the named make target) for the bench in the column before it. suntrim_core, suntrim_dist and suntrim_ring are drawn, so every bench that simulates them uses their extractions (Magic, capacitance only). The logic is simulated from its RTL, the wires between the three blocks are still estimated in the analog top, and the loop and refstate benches include the schematic reference directly.
+The plan was reviewed before any design work by reading and arithmetic, against the specification and its limits. Every finding below was fixed in the plan before the blocks were drawn up. A second reading of the plan added the cases S1 and S2, a reading of the first cut's netlists and waveforms added R1 to R9, a review of the revised plan added C1 to C5, a review of the second and third cuts added D1 to D6 and T1 to T5, the plan for drawing the distribution mirror and the ring added E4 and F1, and a review of the third cut's base and drift added E1 to E3 and F2. The status column gives the figures of the last ``signoff run signoff/suntrim.toml`` (or of the named make target) for the bench in the column before it. suntrim_core, suntrim_dist and suntrim_ring are drawn, so every bench that simulates them uses their extractions (Magic, capacitance only). The logic is simulated from its RTL, the wires between the three blocks are still estimated in the analog top, and the loop and refstate benches include the schematic reference directly.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ Review of the revised plan
      - medium
      - End margins from a fixed-seed run of the untrimmed frequency. Larger ring bias devices at the same W/L made the spread worse (doc/failures.rst), so the range covers it instead.
      - untrimmed bench (30 samples at tt); ``make crossings``
-     - Met: sigma 4.9%. The margins are 20.7% at code 0 at ss, 1.62 V, 0 C, low passives and 31.2% at code 63 at ff, 1.98 V, 70 C, high passives, against 14.7% at 3 sigma (15.9% at the 5.3% with which T5 set them).
+     - Met: sigma 3.13% with the fourth cut (E1, F2). Code 0 lies 13.8% below 2 MHz at ss, 1.62 V, 0 C, low passives and code 63 19.2% above it at ff, 1.98 V, 70 C, high passives, so a part 16.0% fast or 16.1% slow still reaches 2 MHz, against 9.4% at 3 sigma.
    * - C5
      - Magic's flat extraction holds every drawn unit and dummy (516 devices), and the system bench's time follows the device count.
      - medium
@@ -274,12 +274,12 @@ The second and third cuts of the reference were read again together with their s
      - high
      - A base of 26 units and a master of 18 fingers (a unit of 5.49 nA at tt), set from the trim bench's untrimmed frequency at the three corners and six crossings with 3 sigma of the untrimmed bench at both ends.
      - ``make crossings``; trim bench; untrimmed bench (30 samples at tt)
-     - Met: untrimmed 1.658 to 3.273 MHz over the corners and crossings on the three drawn blocks. Code 63 reaches 31.2% above 2 MHz at the slowest crossing and code 0 20.7% below it at the fastest, against 15.9% at 3 sigma of the spread that set them. The searches end at codes 7 to 44.
+     - Set again by the fourth cut (E1): a base of 34 units and a master of 26 fingers, on the three drawn blocks. Untrimmed 1.562 to 3.145 MHz over the crossings, searches ending at codes 6 to 49.
 
 Review of the drawn blocks
 --------------------------
 
-The plan for drawing the distribution mirror and the ring was read against the core's layout script and the ring's node loads (E4 and F1). F1's second half, setting the trim array's base again on the three extracted blocks, belongs to the fourth cut of the trim array and is not done here.
+The plan for drawing the distribution mirror and the ring was read against the core's layout script and the ring's node loads (E4 and F1). F1's second half, setting the trim array's base again on the three extracted blocks, is done by the fourth cut (E1).
 
 .. list-table::
    :header-rows: 1
@@ -302,12 +302,97 @@ The plan for drawing the distribution mirror and the ring was read against the c
      - high
      - The stages are drawn as identical columns folded in the order 1, 7, 2, 6, 3, 5, 4, so that every stage reaches the next one across at most two columns, the return included. The drawn nodes carry 1.9 to 5.4 fF (n3, which also feeds the C-element and the squarer, is the longest at 27.9 um), and the ring ran 14% to 16% slower at 250 nA. The pfet switches were shortened from 2.5 to 1.9 um, which brings the frequency at 250 nA back within 1% at every corner.
      - ring bench (signoff/suntrim_ring.toml); ringsweep; calibration and system at each corner; ``make crossings``
-     - Done for the layout: 1.906, 2.201 and 1.549 MHz at 250 nA at tt, ss_cold and ff_hot on the extracted ring, against 1.913, 2.185 and 1.565 MHz on the schematic with estimated wires. The searches find the same codes as before (22, 20 and 25).
+     - Done for the layout: 1.906, 2.201 and 1.549 MHz at 250 nA at tt, ss_cold and ff_hot on the extracted ring, against 1.913, 2.185 and 1.565 MHz on the schematic with estimated wires. The searches find the same codes as before (22, 20 and 25). The fourth cut's nine-unit bias devices make the ring 7.5% faster at 250 nA (2.049, 2.349 and 1.668 MHz), and its base was set on the drawn blocks with them (E1).
+
+Review of the fourth cut
+------------------------
+
+The third cut's base was read against the calibrated frequency under mismatch, the drift bench and the two searches (E1 to E3), and the plan to narrow the untrimmed spread was checked against the kit's mismatch coefficients (F2). The fourth cut was then set on the three extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - E1
+     - The base of 26 units reopened C2. The lowest codes stepped 3.85%, so the search's band at code 0 was 1.941 to 2.031 MHz, and trim_calibration_under_mismatch read 2.90% on the CI's draw and 2.96% on another fixed-seed draw, against 3%.
+     - high
+     - The untrimmed spread narrowed first (F2), then a base of 34 units of w = 1.15 um, l = 12 um under a master of 26 fingers of w = 1 um, l = 6 um (4.29 nA a unit at tt), set from the trim bench's frequency at codes 0 and 63 at the three corners and six crossings, with 3 sigma of the untrimmed spread and 5% to spare at both ends. The current steps 2.86% from code 0 to 1 and 1.03% from code 62 to 63 (trim bench).
+     - trimstep rows (30 samples at tt); untrimmed bench; trim bench at the corners and crossings; ``make crossings``
+     - Met: trim_calibration_under_mismatch 2.30%, the code 31 to 32 step sigma 0.200 LSB, untrimmed sigma 3.13% (``signoff sim`` of the trimstep and untrimmed benches at tt on the extracted blocks, the CI's seeds). Code 0 lies 13.8% below 2 MHz at ss, 1.62 V, 0 C, low passives and code 63 19.2% above it at ff, 1.98 V, 70 C, high passives, so a part 16.0% fast or 16.1% slow still reaches 2 MHz, against 9.4% at 3 sigma (trim bench, nominal).
+   * - E2
+     - temperature_drift was taken from the two ends of the range. At sf, 1.62 V the ends differed by 0.14% while the ring moved 0.72% over 0 C to 70 C.
+     - low
+     - The calibration bench counts a short window at 0, 35 and 70 C with the code held and takes the span of the three frequencies over the calibrated frequency (model.drift_span_pct). It prints the three frequencies.
+     - calibration bench; tests/test_model.py, a bowed curve whose ends are equal, both orders, and bad input
+     - Done: 1.16%, 2.52% and 1.16% at tt, ss_cold and ff_hot. At ss_cold the ring rises 2.5% from 0 C to 35 C and 0.4% more to 70 C.
+   * - E3
+     - At ff_hot the RTL's search on the model's table ended at code 24 and the model's search at 25, with no note of why.
+     - low
+     - No fault. The calibration bench's model searches with every window at phase 0, while each window of the RTL starts where the running ring leaves it. A trial whose frequency lies less than one count below the clearing count (2.016 to 2.031 MHz) can be cleared by the RTL and kept by the model, or the other way. Both codes lie within the band that the step sweep bounds. The bench prints logic_code beside code.
+     - calibration bench (code, logic_code); tests/test_search_rtl.py: the model's search with the RTL bench's window phases gives the RTL's code on every table, and a table with 129.6 counts at the first trial parts the two searches at phase 0 only
+     - Done. In the fourth cut the codes are 24 and 24 at tt, 21 and 21 at ss_cold, and 27 and 26 at ff_hot, where the model's frequency at code 27 is 2.0244 MHz (129.6 counts) and the counted window on transistors read 130 edges.
+   * - F2
+     - The listed devices could not take the untrimmed sigma from 5.3% to 3%, and the ring's current sources, once enlarged fourfold at the same W/L, ran the ring near 4 MHz with an 8.5% sigma.
+     - medium
+     - Each group's share was measured by rerunning the untrimmed bench's 30 samples with the mismatch of every other device switched off (scripts/shares.py gives them mult = 1e12, which the kit's models use only to scale the mismatch draw). The two largest were enlarged as series and parallel units of their present size, so that the W/L stays that of one unit: the ring's three bias devices to nine units each (three chains of three), and the reference's diode and PTAT copy to four units each (two chains of two). The K pair was left as it was. Enlarging the distribution mirror's input and ring copy fourfold took the sigma to 2.49% but the wake at ss_cold to 16.5 us, and was reverted (doc/failures.rst).
+     - untrimmed bench; scripts/shares.py (tests/test_shares.py); the table below
+     - Met: sigma 3.13% against the 3.5% budget (4.91% before).
+
+Each share is sigma over mean of the untrimmed frequency at code 100000 with mismatch on that group alone, over the untrimmed bench's 30 samples at tt (the CI's seeds), on the extracted core, distribution mirror and ring. The shares add in squares to about the whole. The second column is the third cut as drawn, the third the fourth cut, where the groups that had under 0.4% were not run again. The groups that are left are the distribution mirror's input and ring copy, whose enlargement cost the wake (F2), and the loop mirror, which sits in the core's mirror array beside the master.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Third cut, %
+     - Fourth cut, %
+   * - All devices
+     - 4.91
+     - 3.13
+   * - Ring's bias devices (iring diode, its vbn copy, vbn diode)
+     - 3.75
+     - 1.29
+   * - Reference's nfet diode and PTAT copy
+     - 2.30
+     - 0.90
+   * - Distribution mirror's input and ring copy
+     - 2.05
+     - 1.77
+   * - Reference's pfet loop mirror
+     - 1.33
+     - 1.49
+   * - Master diode against the trim array
+     - 1.08
+     - 0.92
+   * - Ring's stage current copies
+     - 0.66
+     - 0.84
+   * - Reference's K pair (ratio devices)
+     - 0.22
+     - 0.24
+   * - CTAT branch
+     - 0.21
+     - 0.19
+   * - Distribution mirror, other devices
+     - 0.39
+     - not run
+   * - Ring, other devices
+     - 0.25
+     - not run
+   * - Reference cascodes, other core devices, logic buffers
+     - 0.08 each
+     - not run
 
 Crossings
 ---------
 
-``make crossings`` ran once on 2026-12-23, outside CI, on the three drawn blocks: the merged extractions of the core and the distribution mirror and Magic's extraction of the ring, with the ring's pfet switches at 1.9 um. In that run the wake deck still integrated with the trapezoidal rule, before it moved to Gear (doc/failures.rst), and every wake settled. Every row holds at every crossing, and temperature_drift, a stretch row, is within 5% at each of them. The untrimmed frequency is the trim bench's, at code 100000, and the code is the one that the model's search finds.
+``make crossings`` ran once on 2026-12-23, outside CI, on the fourth cut and the three drawn blocks: the merged extractions of the core and the distribution mirror and Magic's extraction of the ring. Its loop runs failed on a device probe that still named the reference's single nfet diode, so the loop bench was run again at the six crossings once its deck read the two chains, and the table was made from both logs. Every row holds at every crossing, and temperature_drift, a stretch row, is within 5% at each of them. The untrimmed frequency is the trim bench's, at code 100000. The code is the one that the model's search finds, and the RTL code the one that the RTL finds on the model's table (E3).
 
 .. list-table::
    :header-rows: 1
@@ -315,8 +400,9 @@ Crossings
    * - Crossing
      - Calibrated MHz
      - Code
+     - RTL code
      - Model against transistors, %
-     - Drift 0 to 70 C, %
+     - Drift 0, 35, 70 C, %
      - Untrimmed MHz
      - Trim down, %
      - Trim up, %
@@ -326,85 +412,91 @@ Crossings
      - Loop, dB
      - Sleep, nA
    * - ss, 1.98 V, 0 C, high passives
-     - 2.017
-     - 33
-     - 0.02
-     - 1.10
-     - 1.981
-     - 56.1
-     - 56.6
-     - 12.8
+     - 2.030
+     - 37
+     - 36
+     - 0.26
+     - 0.56
+     - 1.876
+     - 49.6
+     - 50.1
+     - 13.0
      - 1.77
-     - 10.3
-     - -9.28
-     - 0.92
-   * - ss, 1.98 V, 0 C, low passives
-     - 2.014
-     - 17
-     - 0.02
-     - 1.14
-     - 2.753
-     - 56.4
-     - 57.9
-     - 10.4
-     - 1.83
-     - 8.2
-     - -9.22
-     - 0.92
-   * - ff, 1.62 V, 70 C, low passives
-     - 2.006
-     - 12
-     - 0.34
-     - 1.60
-     - 3.070
-     - 55.6
-     - 55.0
-     - 13.1
-     - 1.48
-     - 10.6
-     - -9.35
-     - 0.72
-   * - ff, 1.62 V, 70 C, high passives
-     - 2.005
-     - 26
-     - 0.34
-     - 1.67
-     - 2.231
-     - 55.5
-     - 54.5
-     - 16.3
-     - 1.48
-     - 13.4
-     - -9.41
-     - 0.72
-   * - ss, 1.62 V, 0 C, low passives
-     - 1.980
-     - 7
-     - 0.09
-     - 1.79
-     - 3.273
-     - 51.5
-     - 43.0
-     - 12.9
-     - 1.83
-     - 10.9
-     - -9.20
-     - 0.59
-   * - ff, 1.98 V, 70 C, high passives
-     - 2.021
-     - 44
-     - 0.21
-     - 1.97
-     - 1.658
-     - 56.5
-     - 58.2
-     - 15.4
-     - 1.48
-     - 12.4
-     - -9.44
+     - 11.2
+     - -8.93
      - 0.98
+   * - ss, 1.98 V, 0 C, low passives
+     - 2.036
+     - 18
+     - 17
+     - 0.25
+     - 0.43
+     - 2.612
+     - 50.0
+     - 51.4
+     - 10.6
+     - 1.81
+     - 8.9
+     - -8.84
+     - 0.98
+   * - ff, 1.62 V, 70 C, low passives
+     - 2.040
+     - 12
+     - 12
+     - 0.76
+     - 1.10
+     - 2.945
+     - 49.6
+     - 50.2
+     - 13.4
+     - 1.49
+     - 11.6
+     - -8.85
+     - 0.75
+   * - ff, 1.62 V, 70 C, high passives
+     - 2.035
+     - 29
+     - 29
+     - 0.77
+     - 1.27
+     - 2.119
+     - 49.3
+     - 49.3
+     - 16.4
+     - 1.49
+     - 14.5
+     - -8.94
+     - 0.75
+   * - ss, 1.62 V, 0 C, low passives
+     - 2.010
+     - 6
+     - 6
+     - 0.29
+     - 2.76
+     - 3.145
+     - 45.2
+     - 38.9
+     - 13.4
+     - 1.81
+     - 11.8
+     - -8.82
+     - 0.62
+   * - ff, 1.98 V, 70 C, high passives
+     - 2.006
+     - 49
+     - 49
+     - 0.04
+     - 1.51
+     - 1.562
+     - 50.4
+     - 52.7
+     - 14.9
+     - 1.49
+     - 13.2
+     - -8.97
+     - 1.03
 
-The searches end between codes 7 and 44, against 8 and 43 with the ring and the distribution mirror as schematics. The calibrated frequency is 1.980 to 2.021 MHz, and the drift over 0 to 70 C with the code held is 1.10% to 1.97%. Code 63 reaches 31.2% above 2 MHz at the slowest crossing (ff, 1.98 V, 70 C, high passives) and code 0 20.7% below it at the fastest (ss, 1.62 V, 0 C, low passives), against 15.9% at 3 sigma of the untrimmed spread, so the trim range keeps its end margins.
+The searches end between codes 6 and 49, against 7 and 44 with the third cut. The calibrated frequency is 2.006 to 2.040 MHz, and the drift over 0, 35 and 70 C with the code held is 0.43% to 2.76%. Code 63 reaches 19.2% above 2 MHz at the slowest crossing (ff, 1.98 V, 70 C, high passives) and code 0 13.8% below it at the fastest (ss, 1.62 V, 0 C, low passives), so a part 16.1% slow or 16.0% fast still reaches 2 MHz, against 9.4% at 3 sigma of the untrimmed spread (3.13%) and 5% to spare. The wake at ff, 1.62 V, 70 C, high passives is 16.4 us, against 20 us.
 
 Model, noise and logic flow
 ---------------------------

@@ -197,6 +197,38 @@ Longer trim units at the same W/L
    of 30 and the base 26 units instead of 38, set from the trim bench at the corners and the
    six crossings (T5 of the design review).
 
+Fourth cut, first attempt: trim units of w = 1 um
+   A base of 34 units of w = 1 um, l = 12.6 um under a 20-finger master was meant to lower the
+   unit current by 14%, but the unit current stayed at 5.49 nA at tt. At w = 1 um the unit
+   falls in another model bin with a lower threshold, so it carries 18% more current than its
+   W/L gives and sits deeper in weak inversion. The code 31 to 32 step sigma rose to 0.259 LSB
+   on the schematic (30 samples at tt, limit 0.25), against 0.205 for the third cut's units on
+   the same kind of draw. The worst calibrated error read 2.22% and the core 21,826 um2. The
+   wake, drift and quiescent benches were not run on it. Fix: units stay at w = 1.15 um.
+
+Fourth cut, second attempt: the ring's bias devices moved the base
+   Units of w = 1.15 um, l = 12.75 um under a 24-finger master, with the ring's bias devices
+   and the reference's diode and copy made of series and parallel units, read a worst
+   calibrated error of 1.96%, a step sigma of 0.172 LSB and an untrimmed sigma of 3.65% on the
+   extracted blocks (30 samples at tt), and a core of 21,886 um2. The wake, drift and quiescent
+   benches were not run on it. The trim bench at the corners
+   and crossings then left code 0 only 12.1% below 2 MHz at ss, 1.62 V, 0 C, low passives,
+   against 16% for 3 sigma and 5%, while code 63 had 21.9% in hand. The nine-unit diodes (three
+   chains of three) conduct about 3.6% less than a single unit at the same gate voltage, so
+   each single-unit copy carries 3.6% more than before, and the ring ran about 7.5% faster for
+   the same input current. Fix: 26 master fingers and units of l = 12 um, which lower
+   the unit current by another 2% and balance the two ends (third and fourth attempts).
+
+Fourth cut, third attempt: the distribution mirror's input and ring copy enlarged
+   With the input diode and the ring copy each made 16 fingers (eight chains of two), the
+   untrimmed sigma fell to 2.49% and both end margins were near 16%. The wake at ss_cold rose
+   to 16.53 us at code 0 (15.90 us with the third cut's distribution mirror), above the 16 us
+   budget: the input and the ring copy doubled the gate area on itrim, whose tail settles on
+   the input's gm at 125 nA. The block grew from 4,204 to 6,126 um2. The trimstep bench was
+   not run on it; its core is the fourth attempt's. Reverted. The distribution mirror is the
+   third cut's, and its ring copy stays the largest share of the spread (table in
+   doc/design_review.rst).
+
 Ring oscillator
 ---------------
 

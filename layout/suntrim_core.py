@@ -5,13 +5,13 @@ from primitives import (CONTACT, DEVICE_GAP, DIFF, LI, LICON, MET1, MET2, MET3, 
                         TRACK_PITCH, TRACK_WIDTH, Drawing, cuts, fet, fingers, snap)
 
 # trim and mirror array
-BASE_UNITS = 26
+BASE_UNITS = 34
 UNIT_SPACE = 0.54
 TRIM_ROWS = 3
 # the fewest columns that hold the base and the 63 bit units, made odd for a centre unit
 TRIM_COLUMNS = -(-(BASE_UNITS + 63) // TRIM_ROWS) | 1
 TRIM_W = 1.15
-TRIM_L = 13.8
+TRIM_L = 12.0
 MIRROR_W = 1.0
 MIRROR_L = 6.0
 ROW_GAP = 1.2
@@ -40,7 +40,7 @@ CTAT_SEGMENTS = 86
 # segment split to both sides of it on another. The upper row holds half of
 # every group and the lower row is the upper one turned about the array's centre.
 MIRROR_PAIRS = [
-    (("vbp_loop", {"vbp_loop": 15, "cascode": 15, "ctat_drive": 2}), ("vbp", {"vbp": 18})),
+    (("vbp_loop", {"vbp_loop": 15, "cascode": 15, "ctat_drive": 2}), ("vbp", {"vbp": 26})),
 ]
 
 # resistor chains: first net, last net, segments; folded over banks of equal
@@ -442,9 +442,11 @@ def build():
     # resistor banks at the left, nfet rows beside the lowest
     res_right, _, y = resistor_banks(ring_left - 2.0, 0.0)
     rows_x = res_right + 1.8
+    # diode and copy chains on one strip, ordered diode, copy, copy, diode
+    diode_and_copy = (4, [(4, "vbn")] * 8, ["vbn", None, "vss", None, "copy_drain", None, "vss", None, "vbn"])
     rows_n = [
         [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4
-        + [fet(4, 4, "vbn", "vbn", "vss"), fet(4, 4, "vbn", "copy_drain", "vss")]
+        + [diode_and_copy]
         + [fet(4, 4, "vbn", "ratio_drain", "degen")] * 4
         + [fingers(4, 1, "cascode", "vbp_loop", "ratio_drain", 4), fet(4, 1, "cascode", "cascode", "vbn"),
            fet(4, 1, "cascode", "vbp", "copy_drain"), fingers(4, 1, "cascode", "vbp_loop", "ratio_drain", 4)],

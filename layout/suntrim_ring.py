@@ -1,7 +1,7 @@
 import sys
 
 from primitives import (CONTACT, LI, LVTN, MET1, MET1_LABEL, MET2, MIDDLE, NSDM, NWELL, PAD, POLY, PSDM, SIDE,
-                        Drawing)
+                        STACK_GAP, Drawing)
 
 # column order
 # The stages are folded so that no ring node spans more than two pitches. A column with
@@ -47,6 +47,15 @@ Y_WIDE = Y_NODE_P + SHORT + 2 * SWITCH_P + HOLD + CONTACT + STRIP_GAP
 Y_PTOP = Y_WIDE + 2 * CONTACT + PULL_UP
 Y_RAIL = Y_PTOP + 0.3
 SUPPLY_ROWS = {"vss": [RAIL / 2, Y_NTOP - CONTACT / 2], "vdda": [Y_P + CONTACT / 2, Y_RAIL + RAIL / 2]}
+
+# bias chains
+# Every bias device is three chains of three units. A pfet chain is one strip across three
+# iring plates, the top one shared with the copies, so the well under it reaches down into the
+# nfet band. An nfet chain is three strips on the vbn plate, joined at alternate ends.
+CHAINS = ["a", "b", "c"]
+Y_BIAS = Y_PTOP - 2 * CONTACT - 3 * PULL_UP - 2 * STACK_GAP
+N_PITCH = (5 * PITCH + WIDE - NARROW) / 8
+STAGE_GAP = 0.9
 
 # met2 tracks across the band, shared by nets that never overlap
 TRACK_Y = [Y_STOP - 0.15 + 0.8 * i for i in range(4)]
@@ -114,17 +123,70 @@ def logic(x, output, gates):
     join(points)
 
 
+def bias(diodes, copies, end_p, end_n):
+    """the iring diode and its vbn copy from x diodes and copies, the vbn diode under them;
+    the top iring plate runs on to end_p and the vbn plate to end_n"""
+    pad = diodes - SIDE
+    drain_y = Y_BIAS + CONTACT / 2
+    vbn_top = Y_N + CONTACT + PULL_DOWN
+    wire_y = (vbn_top + CONTACT + Y_BIAS) / 2
+
+    # pfet chains
+    stack = [(PULL_UP, "iring"), STACK_GAP, (PULL_UP, "iring"), STACK_GAP, (PULL_UP, "iring")]
+    points = []
+    for index in range(len(CHAINS)):
+        for x, drain in ((diodes + index * PITCH, "iring"), (copies + index * PITCH, "vbn")):
+            points += drawing.strip(x, WIDE, [drain] + stack + ["vdda"], top=Y_PTOP, bare=("vdda",), rails=SUPPLY_ROWS)
+
+    # nfet chains
+    for index, chain in enumerate(CHAINS):
+        first, second = f"nd_{chain}1", f"nd_{chain}2"
+        for unit, (bottom, top) in enumerate([(first, "vbn"), (first, second), ("vss", second)]):
+            x = diodes + (3 * index + unit) * N_PITCH
+            points += drawing.strip(x, NARROW, [bottom, (PULL_DOWN, "vbn"), top], y=Y_N, bare=("vss",), rails=SUPPLY_ROWS)
+
+    # series links at alternate ends
+    for net in {net for net, _, _ in points if net.startswith("nd_")}:
+        xs = [x for other, x, _ in points if other == net]
+        y = next(y for other, _, y in points if other == net)
+        drawing.box(MET1, min(xs) - 0.115, y - 0.115, max(xs) + 0.115, y + 0.115)
+
+    # gate plates, the lower two iring plates only over the chains
+    right = copies + (len(CHAINS) - 1) * PITCH + WIDE
+    pads = []
+    for index in range(3):
+        bottom = Y_BIAS + CONTACT + index * (PULL_UP + STACK_GAP)
+        end = end_p if index == 2 else right
+        drawing.box(POLY, pad - PAD / 2, bottom, end + 0.13, bottom + PULL_UP)
+        drawing.pad_contact(pad, bottom + PULL_UP - 0.3)
+        pads.append(bottom + PULL_UP - 0.3)
+    drawing.box(POLY, pad - PAD / 2, vbn_top - PULL_DOWN, end_n + 0.13, vbn_top)
+    drawing.pad_contact(pad, vbn_top - 0.3)
+
+    # iring from the diode drains up the pads
+    drains = [x for net, x, _ in points if net == "iring"]
+    drawing.stub(pad, drain_y - 0.115, max(pads) + 0.115)
+    drawing.box(MET1, pad - 0.115, drain_y - 0.115, max(drains) + 0.115, drain_y + 0.115)
+
+    # vbn on a wire between the bands, from the pad, the nfet diodes and the copy drains
+    ends = [(x, y) for net, x, y in points if net == "vbn"]
+    drawing.stub(pad, vbn_top - 0.3 - 0.115, wire_y + 0.115)
+    for x, y in ends:
+        drawing.stub(x, min(y, wire_y) - 0.115, max(y, wire_y) + 0.115)
+    drawing.box(MET1, pad - 0.115, wire_y - 0.115, max(x for x, _ in ends) + 0.115, wire_y + 0.115)
+    return right
+
+
 def build():
-    column = [LEFT]
-    for index in range(1, 13):
+    column = [LEFT, LEFT + len(CHAINS) * PITCH]
+    column.append(column[1] + (len(CHAINS) - 1) * PITCH + WIDE + STAGE_GAP)
+    for index in range(3, 13):
         column.append(column[-1] + (PITCH_LEFT if index in (3, 10) else PITCH))
     right = column[-1] + 1.8
     left = LEFT - 0.8
 
-    # bias diodes, preset, stages, keeper, squarer and output inverter
-    join(drawing.strip(column[0], WIDE, ["iring", (PULL_UP, "iring"), "vdda"], y=Y_WIDE, bare=("vdda",), rails=SUPPLY_ROWS))
-    join(drawing.strip(column[1], WIDE, ["vbn", (PULL_UP, "iring"), "vdda"], y=Y_WIDE, bare=("vdda",), rails=SUPPLY_ROWS)
-         + drawing.strip(column[1], NARROW, ["vss", (PULL_DOWN, "vbn"), "vbn"], y=Y_N, bare=("vss",), rails=SUPPLY_ROWS))
+    # bias chains, preset, stages, keeper, squarer and output inverter
+    bias_right = bias(column[0], column[1], column[11] + WIDE, column[11] + NARROW)
     logic(column[2], "stop", [("ring_run", "right")])
     for index, k in enumerate(STAGE_ORDER):
         stage(column[3 + index], k)
@@ -132,17 +194,7 @@ def build():
     keeper(column[11])
     logic(column[12], "ring_clk", [("clk_n", "right")])
 
-    # gate plates of the pull-up and pull-down copies, contacted at their left ends to the diodes
-    iring_top = Y_WIDE + CONTACT + PULL_UP
     vbn_top = Y_N + CONTACT + PULL_DOWN
-    plates = [(0, iring_top - PULL_UP, iring_top, WIDE, Y_WIDE + CONTACT / 2),
-              (1, vbn_top - PULL_DOWN, vbn_top, NARROW, vbn_top + CONTACT / 2)]
-    for index, bottom, top, width, drain in plates:
-        x = column[index] - SIDE
-        drawing.box(POLY, x - PAD / 2, bottom, column[11] + width + 0.13, top)
-        drawing.pad_contact(x, top - 0.3)
-        drawing.stub(x, min(drain, top - 0.3) - 0.115, max(drain, top - 0.3) + 0.115)
-        drawing.box(MET1, x - 0.115, drain - 0.115, column[index] + 0.325, drain + 0.115)
 
     # keeper gate lines from the preset, stop over the odd stages and ring_run over the even ones
     drawing.box(POLY, column[2] - SIDE - PAD / 2, Y_STOP, column[8] + NARROW + 0.13, Y_STOP + KEEPER_N)
@@ -173,8 +225,11 @@ def build():
         drawing.mcon(right - 0.4, band)
         drawing.stub(right - 0.4, band, rail)
     drawing.box(NWELL, left - 0.2, Y_WELL, right + 0.2, Y_RAIL + RAIL + 0.18)
-    drawing.box(NSDM, left, Y_N - 0.125, right, Y_NTOP + 0.125)
+    drawing.box(NWELL, left - 0.2, Y_BIAS - 0.2, bias_right + 0.2, Y_WELL)
+    drawing.box(NSDM, left, Y_N - 0.125, right, Y_BIAS - 0.125)
+    drawing.box(NSDM, bias_right + 0.125, Y_N - 0.125, right, Y_NTOP + 0.125)
     drawing.box(PSDM, left, Y_P - 0.125, right, Y_PTOP + 0.125)
+    drawing.box(PSDM, left, Y_BIAS - 0.125, bias_right + 0.125, Y_P)
 
     # port labels on met1
     spots = {"vdda": (right - 1.0, Y_RAIL + RAIL / 2), "vss": (right - 1.0, RAIL / 2),

@@ -18,7 +18,7 @@ import waves  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 RING_CURRENTS_NA = [150, 180, 210, 240, 270, 300, 330, 360]
-DRIFT_TEMPS = (0, 70)
+DRIFT_TEMPS = (0, 35, 70)
 DRIFT_CYCLES = 16
 SUPPLY_RANGE = (1.62, 1.98)
 TEMP_RANGE = (0, 70)
@@ -164,7 +164,8 @@ def calibrate(corner):
     figures = {
         "ring_mhz": f_window * 1e-6,
         "agree_pct": abs(f_model / f_window - 1) * 100,
-        "drift_pct": abs(drift[1] - drift[0]) / f_window * 100,
+        "drift_pct": model.drift_span_pct(drift, f_window),
+        **{f"ring_{temp}c_mhz": f * 1e-6 for temp, f in zip(DRIFT_TEMPS, drift)},
         "done_us": done_cycles / model.CLOCK_HZ * 1e6,
         "code": code,
         "logic_code": logic_code,

@@ -11,6 +11,7 @@ from pathlib import Path
 COLUMNS = [
     ("ring_mhz", "calibration", "ring_mhz"),
     ("code", "calibration", "code"),
+    ("logic_code", "calibration", "logic_code"),
     ("agree_pct", "calibration", "agree_pct"),
     ("drift_pct", "calibration", "drift_pct"),
     ("untrimmed_mhz", "trim", "untrimmed_mhz"),

@@ -242,6 +242,15 @@ def track_after_move(before, after, phases):
     return {**track_sweep(after, found, phases), "found": found}
 
 
+def drift_span_pct(frequencies, reference):
+    """Span of the ring frequency over the temperatures run with the code held, over `reference`."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or not np.all(np.isfinite(frequencies)) \
+            or np.any(frequencies <= 0) or not reference > 0:
+        raise ValueError("expected two or more positive frequencies and a positive reference")
+    return float(100 * (frequencies.max() - frequencies.min()) / reference)
+
+
 def step_sweep(frequencies, points=48, phases=None):
     """Calibrated frequency while the untrimmed frequency moves across one whole trim step.
 

@@ -9,8 +9,8 @@ import crossings  # noqa: E402
 CORNERS = "ss_cold_hv_high,ff_hot_lv_low"
 
 BENCHES_LOG = """\
-calibration ss_cold_hv_high: ring_mhz=2.0056, agree_pct=0.25902, drift_pct=12.327, done_us=468, code=32
-calibration ff_hot_lv_low: ring_mhz=1.9871, agree_pct=0.61, drift_pct=3.25, done_us=468, code=27
+calibration ss_cold_hv_high: ring_mhz=2.0056, agree_pct=0.25902, drift_pct=12.327, done_us=468, code=32, logic_code=32
+calibration ff_hot_lv_low: ring_mhz=1.9871, agree_pct=0.61, drift_pct=3.25, done_us=468, code=27, logic_code=26
 trim ss_cold_hv_high: down_pct=32.3, up_pct=30.3, reversals=0, untrimmed_mhz=2.0004
 trim ff_hot_lv_low: down_pct=31.1, up_pct=29.4, reversals=1, untrimmed_mhz=2.7433
 wake ss_cold_hv_high: settle_us=7.6479, vbp_settle_us=2.3405
@@ -58,6 +58,7 @@ def test_table_from_known_logs(tmp_path, capsys):
     assert slow["drift_pct"] == "12.327"
     assert slow["untrimmed_mhz"] == "2.0004"
     assert rows["ff_hot_lv_low"]["drift_pct"] == "3.25"
+    assert (rows["ff_hot_lv_low"]["code"], rows["ff_hot_lv_low"]["logic_code"]) == ("27", "26")
     assert slow["reversals"] == "0"
     assert slow["wake_settle_us"] == "7.6479"
     assert slow["startup_settle_us"] == "4.0047"

@@ -493,3 +493,18 @@ def test_track_from_reach_ends_past_a_search_code_at_the_top_of_the_band():
     late = model.track(lambda c: frequencies[c], found + model.track_reach(), 0.9)
     assert late.code == found - 1
     assert late.windows == model.TRACK_WINDOWS
+
+
+def test_drift_span_takes_the_whole_range():
+    # a bowed curve whose ends are equal still drifts by its middle
+    assert model.drift_span_pct([2.00e6, 2.03e6, 2.00e6], 2.0e6) == pytest.approx(1.5)
+    assert model.drift_span_pct([2.00e6, 1.96e6, 2.02e6], 2.0e6) == pytest.approx(3.0)
+    assert model.drift_span_pct([2.02e6, 1.96e6, 2.00e6], 2.0e6) == pytest.approx(3.0)
+    assert model.drift_span_pct([1.9e6, 2.1e6], 1.0e6) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("frequencies,reference", [([2e6], 2e6), ([2e6, float("nan")], 2e6), ([2e6, -1.0], 2e6),
+                                                   ([2e6, 2.1e6], 0.0), ([[2e6, 2.1e6]], 2e6)])
+def test_drift_span_refuses_bad_input(frequencies, reference):
+    with pytest.raises(ValueError):
+        model.drift_span_pct(frequencies, reference)

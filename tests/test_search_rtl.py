@@ -113,3 +113,14 @@ def test_tables_reach_counts_of_129_and_130():
 def test_trials_of_a_code():
     assert trials_of(0b101101) == [0b100000, 0b110000, 0b101000, 0b101100, 0b101110, 0b101101]
     assert trials_of(0) == [32, 16, 8, 4, 2, 1]
+
+
+def test_window_phase_alone_parts_the_model_and_the_rtl(tmp_path):
+    # a count of 129 and a fraction at a trial: the RTL's window phase may clear the bit that the
+    # model's search at phase 0 keeps, and the phase-aware search then agrees with the RTL
+    periods = first_trial_table(129.6)
+    frequencies = 1e12 / periods
+    _, rtl_code = rtl_search(tmp_path, periods)
+    _, phases = bench_windows(periods, trials_of(rtl_code))
+    assert model.search(lambda c: frequencies[c]) != rtl_code
+    assert model.search(lambda c: frequencies[c], phases) == rtl_code

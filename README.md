@@ -70,7 +70,7 @@ Every figure below comes from the CI run of `signoff run` on the four configurat
 | Ring frequency over 1.62 to 1.98 V, code held (reported) | none | 22% to 28% of its 1.8 V value | every corner | extracted core, distribution and ring | ringsupply |
 | Highest output current from a 1 us ramp (reported) | none | 2.00 uA (5.5 times final) | ff_hot | extracted core and distribution | startup |
 
-The worst calibrated error on each sample's levels, 2.90%, lies close to its 3% limit. It rose from 1.76% with a base of 38 units, as the largest step, at the lowest codes, rose from 2.6% to 3.7% of the frequency with the base of 26.
+The worst calibrated error on each sample's levels is 2.30%, against 2.90% with the third cut's base of 26 units. The fourth cut narrowed the untrimmed frequency's spread from 4.9% to 3.1% (the ring's bias devices and the reference's diode and PTAT copy made of series and parallel units), which let the base rise to 34 units, so the lowest codes step 2.9% of the current instead of 3.8%. `doc/design_review.rst` gives each device group's share of the spread.
 
 The drawn blocks are shown in `doc/suntrim_core.png`, `doc/suntrim_dist.png` and `doc/suntrim_ring.png`. Their DRC (KLayout and Magic), LVS and extraction pass in `signoff/suntrim_core.toml`, `suntrim_dist.toml` and `suntrim_ring.toml`, each with its own row on the block alone and a planted layout fault that LVS catches.
 
@@ -94,6 +94,7 @@ Two commands are all the set-up that a fresh machine needs. Each creates the Pyt
 | `make area` | Prints the gate area of each schematic block and the area of each drawn block. |
 | `make datasheet` | Makes the tables and plots of `doc/datasheet.rst` from the last `signoff run signoff/suntrim.toml`. |
 | `make crossings` | Runs the calibration, trim, wake, supply, loop, sleep and start-up benches at the six crossings of `crossings/suntrim_crossings.toml` and prints one table (outside CI). |
+| `make shares` | Runs the untrimmed bench's 30 samples at tt, then each sample again with mismatch on one device group alone, and prints each group's share of the untrimmed frequency's spread (outside CI). |
 
 The project needs these tools on the path: ngspice 45 with d_cosim, Icarus Verilog 13 (`iverilog`, `vvp`) for the logic bench, Verilator 5 with g++ for the logic that d_cosim runs in the whole-circuit bench (built by ngspice's `vlnggen` script), GNU make, Python 3.11 with `venv`, the sky130A PDK under `$PDK_ROOT`, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and extraction of the drawn core), Yosys with OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` for the logic's flow, and `signoff`, the sign-off command that judges every bench against the specification's limits. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 
