@@ -138,7 +138,7 @@ The on-chip search found codes 23, 21 and 27 at tt, ss_cold and ff_hot, with the
 Temperature
 -----------
 
-The weak-inversion beta multiplier gives a PTAT current near n UT ln K / R, which rises about 20% from 0 C to 70 C. A CTAT current, the gate-source voltage of a weak-inversion nfet across 86 res_high_po segments, falls about 25% over the same range, and both sum on the master diode that the trim array mirrors, with I_C / I_P = 0.90 at tt (116 and 129 nA). The CTAT branch is biased from the reference's loop diode, so it has no zero state of its own, and its follower loop has a phase margin of 75.7 degrees at worst (ctatloop bench). The trim units gain about 5% on the master over the range and the ring alone loses about 5%, so the outputs are set to rise about 4%.
+The weak-inversion beta multiplier gives a PTAT current near n UT ln K / R, which rises about 20% from 0 C to 70 C. A CTAT current, the gate-source voltage of a weak-inversion nfet across 86 res_high_po segments, falls about 25% over the same range, and both sum on the master diode that the trim array mirrors, with I_C / I_P = 0.92 at tt (116 and 126 nA). The CTAT branch is biased from the reference's loop diode, so it has no zero state of its own, and its follower loop has a phase margin of 75.9 degrees at worst (ctatloop bench). The trim units gain about 5% on the master over the range and the ring alone loses about 5%, so the outputs are set to rise about 4%.
 
 .. list-table::
    :header-rows: 1
@@ -149,19 +149,19 @@ The weak-inversion beta multiplier gives a PTAT current near n UT ln K / R, whic
      - ss_cold
      - ff_hot
    * - Output current at code 100000 (outtemp)
-     - +3.75%
-     - +4.11%
-     - +3.48%
+     - +3.37%
+     - +3.70%
+     - +3.15%
    * - Ring alone at 250 nA (ringtemp, extracted distribution and ring)
-     - -5.37%
-     - -1.40%
-     - -5.36%
-   * - Ring at the code found (calibration, temperature_drift)
-     - 1.84%
-     - 1.86%
-     - 1.91%
+     - -4.27%
+     - -0.05%
+     - -4.41%
+   * - Ring at the code found, span over 0, 35 and 70 C (calibration, temperature_drift)
+     - 1.16%
+     - 2.52%
+     - 1.16%
 
-The drift row holds within 5% at every corner, and at 1.10% to 1.97% over the six crossings (``make crossings``). Each corner keeps its own supply and passives over the sweep. The drift over the supply range is much larger (see Supply), so the calibrated frequency holds only near the supply at which the search ran.
+The drift row holds within 5% at every corner, and at 0.43% to 2.76% over the six crossings (``make crossings``). It is the span of the ring's frequency at 0, 35 and 70 C over the calibrated frequency, so a curve that bows between the ends counts in full. Each corner keeps its own supply and passives over the sweep. The drift over the supply range is much larger (see Supply), so the calibrated frequency holds only near the supply at which the search ran.
 
 .. figure:: temperature_curve.png
 
@@ -196,7 +196,7 @@ The system bench measured 467.3 us from the RST_N release to DONE at every corne
 
 .. figure:: search_trace.png
 
-   Trial code against time from the RST_N release, whole circuit at tt (system bench, extracted core, distribution and ring, logic in d_cosim). The search ends at code 22.
+   Trial code against time from the RST_N release, whole circuit at tt (system bench, extracted core, distribution and ring, logic in d_cosim). The search ends at code 23.
 
 Timing of a track and a load
 ----------------------------
@@ -227,11 +227,11 @@ Timing of a track and a load
      - 3
      - 3 us
 
-The track bench loads a code two steps below and two steps above the one that the search finds at each corner, then wakes with TRACK. The tracks end in two or three windows, 171.3 or 245.3 us after EN rises, with the ring at 1.958 to 2.004 MHz. A track from below can end one code short of the search's code, because a count of 126 already lies in the band. The model's tracks from every code, after a move over 0 to 70 C and after a move between the two ends of the supply and temperature ranges, end within 1.967 to 2.020 MHz at the three corners (trackmodel bench). A move over 0 to 70 C takes two or three windows, and a move across the supply range always falls back to a search.
+The track bench loads a code two steps below and two steps above the one that the search finds at each corner, then wakes with TRACK. The tracks end in two or three windows, 171.3 or 245.3 us after EN rises, with the ring at 1.972 to 2.007 MHz. A track from below can end one code short of the search's code, because a count of 126 already lies in the band. The model's tracks from every code, after a move over 0 to 70 C and after a move between the two ends of the supply and temperature ranges, end within 1.956 to 2.031 MHz at the three corners (trackmodel bench). A move over 0 to 70 C takes two or three windows, and a move across the supply range always falls back to a search.
 
 .. figure:: track_trace.png
 
-   CODE against time from EN rising for tracks from codes 20 and 24 at tt (track bench, extracted core, distribution and ring, logic in d_cosim). The dashed lines mark DONE.
+   CODE against time from EN rising for tracks from codes 21 and 25 at tt (track bench, extracted core, distribution and ring, logic in d_cosim). The dashed lines mark DONE.
 
 Trim
 ----
@@ -244,23 +244,23 @@ The base, the unit and the master's finger count were set on the three extracted
 
    Ring frequency against code at the three corners (trim bench: the model's ring fit on the extracted core's current at every code).
 
-The calibrated frequency is bounded by the model's step sweep (finding 1 of the design review). At each corner every code's frequency is moved across one whole trim step above the code found, in 48 points, and the search runs at 16 window phases shared by every step and 32 fixed-seed draws of one phase per step. The lowest and highest results are 1.973 and 2.031 MHz. The noise of a window acts on a decision as a change of phase does, so the sweep covers it too.
+The calibrated frequency is bounded by the model's step sweep (finding 1 of the design review). At each corner every code's frequency is moved across one whole trim step above the code found, in 48 points, and the search runs at 16 window phases shared by every step and 32 fixed-seed draws of one phase per step. The lowest and highest results are 1.979 and 2.031 MHz. The noise of a window acts on a decision as a change of phase does, so the sweep covers it too.
 
 Output current and wake
 -----------------------
 
-IOUT0 to IOUT3 each carry a 1:1 copy of the trimmed current. At the code found it is 264, 227 and 320 nA at tt, ss_cold and ff_hot (calibration bench, Iu (B + code)), because the search sets the current that brings the ring to 2 MHz. Codes 0 and 63 bound it: 143 and 489 nA at tt.
+IOUT0 to IOUT3 each carry a 1:1 copy of the trimmed current. At the code found it is 249, 212 and 299 nA at tt, ss_cold and ff_hot (calibration bench, Iu (B + code)), because the search sets the current that brings the ring to 2 MHz. Codes 0 and 63 bound it: 146 and 417 nA at tt (quiescent bench).
 
 .. figure:: wake_ss_cold.png
 
-   The four outputs after EN rises at codes 0 and 63, ss_cold (wake bench, extracted core and distribution). All are within 1% of final 15.1 us after EN.
+   The four outputs after EN rises at codes 0 and 63, ss_cold (wake bench, extracted core and distribution). All are within 1% of final 15.9 us after EN.
 
-A fast supply ramp overshoots the outputs (finding R8 of the design review). From a 1 us ramp the highest output current is 1.81 uA at tt (5.7 times its final value), 1.59 uA at ss_cold (5.6 times) and 2.00 uA at ff_hot (5.5 times), and the outputs settle within 1% in 13.0 us at worst. From a 10 ms ramp they do not overshoot. A next stage that must not see this peak can be held off until DONE.
+A fast supply ramp overshoots the outputs (finding R8 of the design review). From a 1 us ramp the highest output current is 1.81 uA at tt (6.4 times its final value), 1.59 uA at ss_cold (6.3 times) and 2.00 uA at ff_hot (6.1 times), and the outputs settle within 1% in 14.0 us at worst. From a 10 ms ramp they do not overshoot. A next stage that must not see this peak can be held off until DONE.
 
 Supply
 ------
 
-The output current changes by 1.77% at worst over 1.62 to 1.98 V with the code held (supply bench, worse of codes 0 and 63). The ring itself is much more sensitive to the supply, because both switches of a stage conduct between the two starving points: with the code held at 100000 its frequency spans 22% to 28% of its 1.8 V value over the same range. The calibrated frequency therefore holds only at the supply at which the search ran.
+The output current changes by 1.77% at worst over 1.62 to 1.98 V with the code held (supply bench, worse of codes 0 and 63). The ring itself is much more sensitive to the supply, because both switches of a stage conduct between the two starving points: with the code held at 100000 its frequency spans 23% to 29% of its 1.8 V value over the same range. The calibrated frequency therefore holds only at the supply at which the search ran.
 
 .. figure:: supply_curve.png
 
@@ -269,19 +269,19 @@ The output current changes by 1.77% at worst over 1.62 to 1.98 V with the code h
 Ring charge per cycle
 ---------------------
 
-The ring's supply charge per cycle is printed by the ringcharge bench with the ring on its own supply. It is 0.499 and 0.477 pC at codes 0 and 63 at tt, 0.391 and 0.413 pC at ss_cold, and 0.651 and 0.594 pC at ff_hot, so the ring's consumption follows its frequency within 9% over the trim range.
+The ring's supply charge per cycle is printed by the ringcharge bench with the ring on its own supply. It is 0.482 and 0.460 pC at codes 0 and 63 at tt, 0.378 and 0.394 pC at ss_cold, and 0.629 and 0.572 pC at ff_hot, so the ring's consumption follows its frequency within 10% over the trim range.
 
 Sleep and retention
 -------------------
 
-With EN low the analog core draws 0.98 nA at ff_hot (sleep bench), and the start-up injector carries 6e-5 nA (refstate bench, schematic reference). The seven sky130_fd_sc_hd__dfrtp_1 registers that hold CODE and DONE leak 0.94 nA at ff_hot (sleep bench, the kit's cell netlists). The quiescent current with EN high and the ring off is 0.93 uA at tt and 1.08 uA at ff_hot, the same at codes 0 and 63.
+With EN low the analog core draws 1.03 nA at ff_hot (sleep bench), and the start-up injector carries 6e-5 nA (refstate bench, schematic reference). The seven sky130_fd_sc_hd__dfrtp_1 registers that hold CODE and DONE leak 0.94 nA at ff_hot (sleep bench, the kit's cell netlists). The quiescent current with EN high and the ring off is 0.93 uA at tt and 1.08 uA at ff_hot, the same at codes 0 and 63.
 
 Reference noise (estimate from .noise)
 --------------------------------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a search is an estimate from .noise at a held code (refnoise bench, extracted core into the extracted distribution). The noise current of itrim, weighted by the sinc response of one 64 us window from 1/468 us upwards, is 0.030% to 0.032% rms of the current, a count sigma of 0.040 to 0.043 counts. A decision whose noiseless count lies within one count of the threshold flips with a chance of 1.61% to 1.71%, and 9.3% to 9.8% if all six decisions lie there. Noise below 1/468 us is 0.042% to 0.045% rms and acts as an offset of the whole search. The copy that feeds the ring (iring) carries 1.19 times the noise of itrim: 0.049 counts at tt.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a search is an estimate from .noise at a held code (refnoise bench, extracted core into the extracted distribution). The noise current of itrim, weighted by the sinc response of one 64 us window from 1/468 us upwards, is 0.022% to 0.024% rms of the current, a count sigma of 0.030 to 0.032 counts. A decision whose noiseless count lies within one count of the threshold flips with a chance of 1.21% to 1.29%, and 7.0% to 7.5% if all six decisions lie there. Noise below 1/468 us is 0.026% to 0.028% rms and acts as an offset of the whole search. The copy that feeds the ring (iring) carries 1.34 times the noise of itrim: 0.042 counts at tt.
 
-The reference's nfet diode and its 1:1 PTAT copy on the master dominate through their flicker noise: 59% and 24% of the density at 1 kHz, and 32% and 17% at 100 kHz (tt, code 26). The second cut's uncompensated reference, with no PTAT copy, gave 0.024 to 0.029 counts in its sign-off run. The 101 res_high_po segments of the loop and CTAT resistors contribute 1.8% of the density at 1 kHz and 7.4% at 100 kHz. The estimate leaves out the ring's own jitter, the clock's jitter, mismatch and noise below 1 Hz.
+The core's transistors carry 95% of the density at 1 kHz and 91% at 100 kHz (tt, code 26), and no single device more than 12.5%. In the third cut, whose reference's nfet diode and PTAT copy were single devices, those two carried 59% and 24% at 1 kHz and the count sigma was 0.040 to 0.043 counts. The fourth cut makes each of them four units, which quarters their flicker noise power. The second cut's uncompensated reference, with no PTAT copy, gave 0.024 to 0.029 counts in its sign-off run. The 101 res_high_po segments of the loop and CTAT resistors contribute 4.7% of the density at 1 kHz and 9.4% at 100 kHz. The estimate leaves out the ring's own jitter, the clock's jitter, mismatch and noise below 1 Hz.
 
 Area
 ----
@@ -401,6 +401,58 @@ The table compares the sign-off run of 2026-12-22, with the distribution mirror 
 
 The other rows moved by less than 1% of their values, except the model's agreement with transistors (at most 0.18% before, 0.21% now), the output's change over 0 to 70 C (+3.54% to +4.12% before, +3.48% to +4.11% now), the powered-down current (0.97 to 0.98 nA), the trim range at tt and ff_hot (up by 1% to 5% of its value) and the tracks. The track bench's ends moved by up to 2%, its track from code 20 at tt now takes three windows, and the model's track ends span 1.967 to 2.020 MHz against 1.963 to 2.031 MHz. The searches at the six crossings end at codes 7 to 44 against 8 to 43 before.
 
+Figures moved by the fourth cut of the trim array
+-------------------------------------------------
+
+The table compares the CI run of the third cut on the three extracted blocks with the CI run of the fourth cut, both of 2026-12-23. The fourth cut made the ring's three bias devices nine units each and the reference's nfet diode and PTAT copy four units each, as chains of series units, and set a base of 34 units of 1.15 by 12 um under a 26-finger master (see Trim). The nine-unit bias devices conduct about 3.6% less than one unit at the same gate voltage, so the ring runs 7.5% faster for a given iring (2.049, 2.349 and 1.668 MHz at 250 nA at tt, ss_cold and ff_hot, ring bench), and the base was set with that. The drift row is now the span over three temperatures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Third cut
+     - Fourth cut
+   * - On-chip search, tt, ss_cold, ff_hot (system)
+     - 2.002, 2.002, 1.998 MHz at codes 22, 20, 25
+     - 1.993, 2.006, 2.008 MHz at codes 23, 21, 27
+   * - Calibrated frequency, worst (calibration)
+     - 2.014 MHz
+     - 2.040 MHz
+   * - Worst calibrated error under mismatch (trimstep)
+     - 2.90%
+     - 2.30%
+   * - Code 31 to 32 step sigma (trimstep)
+     - 0.163 LSB
+     - 0.200 LSB
+   * - Untrimmed spread, sigma over mean (untrimmed)
+     - 4.9%
+     - 3.1%
+   * - Trim range at ss_cold, below and above (trim)
+     - 52.5%, 45.4%
+     - 46.0%, 40.8%
+   * - Drift, tt, ss_cold, ff_hot (calibration)
+     - 1.84%, 1.86%, 1.91% (0 C and 70 C)
+     - 1.16%, 2.52%, 1.16% (span over 0, 35, 70 C)
+   * - Wake at ss_cold (wake)
+     - 15.1 us
+     - 15.9 us
+   * - Start-up from a 1 us ramp, worst (startup)
+     - 13.0 us
+     - 14.0 us
+   * - Quiescent current at tt (quiescent)
+     - 1.01 uA
+     - 0.93 uA
+   * - Reference loop return ratio, worst (loop)
+     - -9.25 dB
+     - -8.88 dB
+   * - Count sigma from reference noise, worst (refnoise)
+     - 0.043 counts
+     - 0.032 counts
+   * - Core and ring area
+     - 19,269 and 491 um2
+     - 21,584 and 637 um2
+
 Logic implementation
 --------------------
 
@@ -409,4 +461,4 @@ suntrim_ctrl is taken through the stock OpenROAD flow for sky130hd by ``flow/run
 What was not run
 ----------------
 
-The crossings of the supply, temperature and passives ranges are not run in CI. ``make crossings`` ran once on 2026-12-23 on the three drawn blocks (its table is in doc/design_review.rst): every row held, the search ended at 1.980 to 2.021 MHz at codes 7 to 44, and the trim range was at least 43.0% each way with no reversal. The wires between the three blocks are estimated in the analog top (30 fF on itrim, 40 fF on iring) until the top is drawn, and the logic is not drawn. A track that falls back to a search is run by the logic bench and the model only, because the whole-circuit track bench stops at four windows to stay short. LOAD is run on the whole circuit only as the start of the track bench.
+The crossings of the supply, temperature and passives ranges are not run in CI. ``make crossings`` ran once on 2026-12-23 on the fourth cut and the three drawn blocks (its table is in doc/design_review.rst): every row held, the search ended at 2.006 to 2.040 MHz at codes 6 to 49, and the trim range was at least 38.9% each way with no reversal. The wires between the three blocks are estimated in the analog top (30 fF on itrim, 40 fF on iring) until the top is drawn, and the logic is not drawn. A track that falls back to a search is run by the logic bench and the model only, because the whole-circuit track bench stops at four windows to stay short. LOAD is run on the whole circuit only as the start of the track bench.

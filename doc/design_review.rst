@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reading and arithmetic, against 
      - low
      - Dump row added to the budget.
      - quiescent deck at tt at codes 0 and 63 (idd_ua); refstate deck (dump_na)
-     - Met: 1.01 uA at both codes. The dump carries 346 nA at code 0 and 0.2 nA at code 63 (tt).
+     - Met: 0.93 uA at both codes. The dump carries 270 nA at code 0 and 0.2 nA at code 63 (tt).
    * - S1
      - EN falling a few hundred picoseconds before the edge that raises DONE could reset the code to 100000, or partly, while DONE still rose, and sleep would keep that code.
      - high
@@ -106,7 +106,7 @@ The first cut's netlists, decks and logic were read as a designer reads them at 
      - high
      - Trim units of 12 um2 (pfet_01v8, w = 1 um, l = 12 um), with the larger units that a smaller sigma needs ruled out by the wake (doc/failures.rst).
      - trimstep rows over every step where a bit group changes, and the model search on each sample's 64 levels
-     - Met on the merged extraction: 0.163 LSB sigma, smallest step 0.71 LSB, worst calibrated error 2.90%.
+     - Met on the merged extraction: 0.200 LSB sigma, smallest step 0.51 LSB, worst calibrated error 2.30% (fourth cut, rows now at 0.21 LSB and 2.4%).
    * - R3
      - The rows taken after trim ran at code 100000 only, while the search ends anywhere in the array.
      - medium
@@ -174,7 +174,7 @@ Review of the revised plan
      - high
      - A count of 130 or more clears the trial bit, in the RTL, the model's search and the logic bench together.
      - logic bench cases for counts of 129 and 130; a test that runs the RTL search and the model's search on the same tables; trimstep's worst calibrated error
-     - Met: logic bench failures = 0; the model and the RTL agree on every table; worst calibrated error 2.90%; the model's sweep over one step and the window phase stays within 1.974 to 2.031 MHz at the three corners.
+     - Met: logic bench failures = 0; the model and the RTL agree on every table; worst calibrated error 2.30%; the model's sweep over one step and the window phase stays within 1.979 to 2.031 MHz at the three corners.
    * - C3
      - A segmented array exchanges as many units at its 7 to 8 step as the binary array and carries twice the sigma there.
      - high
@@ -192,7 +192,7 @@ Review of the revised plan
      - medium
      - Every bench simulates Magic's extraction with each group's parallel units merged into one kit device with ``mult`` and ``m`` and the tied-off dummies dropped, its wiring capacitance kept (``make extract``, scripts/merge_extracted.py, signoff's ``extracted`` key). The kit divides each mismatch draw by the root of ``mult``, so a merged group keeps the statistics of its summed current.
      - the whole CI run
-     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one. With the third cut's reference ``make check`` takes 14 minutes on 8 cores (80 CPU minutes), and ``.ci/run`` on a fresh clone, with ``make calibrate`` beside it, 16.2 minutes (96 CPU minutes). With the track and load modes ``.ci/run`` took 54.4 minutes (348 CPU minutes) on a machine whose system bench takes 17 minutes at tt when run alone and 28 to 31 minutes beside the other runs. The track and trackmodel benches take about 100 of those CPU minutes. With the distribution mirror and the ring drawn, ``.ci/run`` took 54.8 minutes on a fresh clone (354 CPU minutes), with all four configurations ending SIGNOFF PASS, against 51.0 minutes (332 CPU minutes) before. The whole-circuit benches run about 10% slower on the extracted blocks (ringcharge at tt, side by side with the schematics: 381 against 345 s), and the KLU solver gave no gain there. The spec group took 48 minutes. This is over the 30 minute aim.
+     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one. With the third cut's reference ``make check`` takes 14 minutes on 8 cores (80 CPU minutes), and ``.ci/run`` on a fresh clone, with ``make calibrate`` beside it, 16.2 minutes (96 CPU minutes). With the track and load modes ``.ci/run`` took 54.4 minutes (348 CPU minutes) on a machine whose system bench takes 17 minutes at tt when run alone and 28 to 31 minutes beside the other runs. The track and trackmodel benches take about 100 of those CPU minutes. With the distribution mirror and the ring drawn, ``.ci/run`` took 54.8 minutes on a fresh clone (354 CPU minutes), with all four configurations ending SIGNOFF PASS, against 51.0 minutes (332 CPU minutes) before. The whole-circuit benches run about 10% slower on the extracted blocks (ringcharge at tt, side by side with the schematics: 381 against 345 s), and the KLU solver gave no gain there. The spec group took 48 minutes. With the fourth cut ``.ci/run`` took 33.3 minutes on a fresh clone with an empty HOME (201 CPU minutes), the spec group of suntrim.toml 27.2 minutes and its faults 3.2 minutes; a system run took up to 15.4 minutes and a track run up to 7.5 minutes. This is still over the 30 minute aim. The run is bound by CPU: its bench runs took about 180 CPU minutes on 8 cores, 145 of them in the system, track, calibration, ringsupply and trackmodel benches, while ``make calibrate`` ran the system bench once more beside it.
 
 Review of the third cut
 -----------------------
@@ -268,7 +268,7 @@ The second and third cuts of the reference were read again together with their s
      - medium
      - I_C / I_P of 0.90 at tt, and the ring's own spread narrowed by its switches. Quiescent and area budgets of 1.4 uA and 22,000 um2.
      - ringtemp, outtemp and calibration at each corner; quiescent; core_area
-     - Met: the ring's own change is -5.37%, -1.40% and -5.36%, the outputs move +3.75%, +4.11% and +3.48%, the drift is 1.84% to 1.91%. Quiescent 1.01 uA at tt, sleep 0.97 nA at ff_hot, ctat loop phase margin 75.7 degrees at worst.
+     - Met: the ring's own change is -4.27%, -0.05% and -4.41%, the outputs move +3.37%, +3.70% and +3.15%, the drift (span over 0, 35 and 70 C) is 1.16% to 2.52%. Quiescent 0.93 uA at tt, sleep 1.03 nA at ff_hot, ctat loop phase margin 75.9 degrees at worst (fourth cut).
    * - T5
      - Compensation takes the top end of the trim range: the ff, 1.98 V, 70 C, high-passives crossing needed code 57 to 63.
      - high
@@ -324,7 +324,7 @@ The third cut's base was read against the calibrated frequency under mismatch, t
      - high
      - The untrimmed spread narrowed first (F2), then a base of 34 units of w = 1.15 um, l = 12 um under a master of 26 fingers of w = 1 um, l = 6 um (4.29 nA a unit at tt), set from the trim bench's frequency at codes 0 and 63 at the three corners and six crossings, with 3 sigma of the untrimmed spread and 5% to spare at both ends. The current steps 2.86% from code 0 to 1 and 1.03% from code 62 to 63 (trim bench).
      - trimstep rows (30 samples at tt); untrimmed bench; trim bench at the corners and crossings; ``make crossings``
-     - Met: trim_calibration_under_mismatch 2.30%, the code 31 to 32 step sigma 0.200 LSB, untrimmed sigma 3.13% (``signoff sim`` of the trimstep and untrimmed benches at tt on the extracted blocks, the CI's seeds). Code 0 lies 13.8% below 2 MHz at ss, 1.62 V, 0 C, low passives and code 63 19.2% above it at ff, 1.98 V, 70 C, high passives, so a part 16.0% fast or 16.1% slow still reaches 2 MHz, against 9.4% at 3 sigma (trim bench, nominal).
+     - Met: trim_calibration_under_mismatch 2.30%, the code 31 to 32 step sigma 0.200 LSB, untrimmed sigma 3.13% (CI run of 2026-12-23, trimstep and untrimmed benches at tt on the extracted blocks). Code 0 lies 13.8% below 2 MHz at ss, 1.62 V, 0 C, low passives and code 63 19.2% above it at ff, 1.98 V, 70 C, high passives, so a part 16.0% fast or 16.1% slow still reaches 2 MHz, against 9.4% at 3 sigma (trim bench, nominal).
    * - E2
      - temperature_drift was taken from the two ends of the range. At sf, 1.62 V the ends differed by 0.14% while the ring moved 0.72% over 0 C to 70 C.
      - low
@@ -501,9 +501,9 @@ The searches end between codes 6 and 49, against 7 and 44 with the third cut. Th
 Model, noise and logic flow
 ---------------------------
 
-scripts/model.py holds the equations that the calibration bench fits at each corner: the trim array I(code) = Iu (B + code) with each group's error, the ring period T = Q / I + t0, the count of the 64-cycle window with its phase, and the search with a count of 130 or more clearing the bit. The bench takes its parameters from the trim sweep and the ring sweep of the same corner (decks under benches/model, filled in with the corner's header and the extracted core). The model's search agrees with one counted window on transistors within 0.18%. The step sweep of finding 1 moves every code's frequency across one whole step above the code found, at 16 shared window phases and 32 fixed-seed draws of one phase per step, and ends between 1.974 and 2.031 MHz at the three corners.
+scripts/model.py holds the equations that the calibration bench fits at each corner: the trim array I(code) = Iu (B + code) with each group's error, the ring period T = Q / I + t0, the count of the 64-cycle window with its phase, and the search with a count of 130 or more clearing the bit. The bench takes its parameters from the trim sweep and the ring sweep of the same corner (decks under benches/model, filled in with the corner's header and the extracted core). The model's search agrees with one counted window on transistors within 0.57%. The step sweep of finding 1 moves every code's frequency across one whole step above the code found, at 16 shared window phases and 32 fixed-seed draws of one phase per step, and ends between 1.979 and 2.031 MHz at the three corners.
 
-The reference-noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The refnoise deck runs .noise on itrim and on iring at codes 32 and 26, and its post script weights the density by the sinc response of one 64 us window above 1/468 us. With the third cut's reference the count sigma is 0.040 to 0.043 counts, and a decision within one count of the threshold flips with a chance of 1.6% to 1.7%. The nfet diode and its PTAT copy carry 83% of the density at 1 kHz. The 101 res_high_po segments do make noise in the run: 1.8% of the density at 1 kHz and 7.4% at 100 kHz. The second cut's check of their share against 4kTR through the loop was not repeated. The estimate leaves out the ring's own jitter, clock jitter, mismatch and noise below 1 Hz.
+The reference-noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The refnoise deck runs .noise on itrim and on iring at codes 32 and 26, and its post script weights the density by the sinc response of one 64 us window above 1/468 us. With the fourth cut's reference the count sigma is 0.030 to 0.032 counts, and a decision within one count of the threshold flips with a chance of 1.2% to 1.3%. With the third cut's single-device nfet diode and PTAT copy it was 0.040 to 0.043 counts, and those two carried 83% of the density at 1 kHz. The 101 res_high_po segments do make noise in the run: 4.7% of the density at 1 kHz and 9.4% at 100 kHz. The second cut's check of their share against 4kTR through the loop was not repeated. The estimate leaves out the ring's own jitter, clock jitter, mismatch and noise below 1 Hz.
 
 The control logic goes through the stock OpenROAD flow for sky130hd (``make flow``, the flow bench) with the slow and fast Liberty corners and a 5% derate. With the track and load modes it gives a setup slack of 15.3 ns, a hold slack of 0.085 ns and no violation. The second circuit fault, trim_bit5_two_units_short, puts two bit 5 units on the base drain in the schematic and the layout script alike, so the 31 to 32 step falls by one unit, and trim_monotonic catches it at every corner.
 

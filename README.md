@@ -27,54 +27,54 @@ Every figure below comes from the CI run of `signoff run` on the four configurat
 
 | Figure | Limit | Worst | Corner | From | Bench |
 |---|---|---|---|---|---|
-| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 2.002 MHz, code 22 | tt | extracted core, distribution and ring, RTL in d_cosim | system |
-| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 2.002 MHz | ss_cold (1.998 to 2.002 MHz at codes 22, 20 and 25 at tt, ss_cold and ff_hot) | extracted core, distribution and ring, RTL in d_cosim | system |
-| Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.014 MHz | ff_hot | extracted core, distribution and ring | calibration |
-| Model against transistors | at most 2% | 0.21% | tt | model and extracted blocks | calibration |
-| Model's search over one trim step and the window phase (project rows) | 1.94 to 2.06 MHz | 1.973 to 2.031 MHz | tt, ff_hot | model from block benches of the extracted blocks | calibration |
+| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 1.993 MHz, code 23 | tt | extracted core, distribution and ring, RTL in d_cosim | system |
+| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 1.993 MHz | tt (1.993 to 2.008 MHz at codes 23, 21 and 27 at tt, ss_cold and ff_hot) | extracted core, distribution and ring, RTL in d_cosim | system |
+| Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.040 MHz | tt | extracted core, distribution and ring | calibration |
+| Model against transistors | at most 2% | 0.57% | tt | model and extracted blocks | calibration |
+| Model's search over one trim step and the window phase (project rows) | 1.94 to 2.06 MHz | 1.979 to 2.031 MHz | ff_hot | model from block benches of the extracted blocks | calibration |
 | Reset to done | at most 500 us | 468 us | every corner | model with the logic bench | calibration |
-| Drift over 0 to 70 C, code held (stretch) | within 5% | 1.91% | ff_hot (1.84% and 1.86% at tt and ss_cold) | extracted core, distribution and ring | calibration |
-| Output current change over 0 to 70 C at code 100000 (reported) | none | +3.48% to +4.11% | every corner | extracted core and distribution | outtemp |
-| Ring frequency change over 0 to 70 C at an ideal 250 nA (reported) | none | -5.37% to -1.40% | every corner | extracted distribution and ring | ringtemp |
-| Phase margin of the CTAT branch's loop (project row) | at least 45 degrees | 75.7 degrees | ff_hot | schematic reference | ctatloop |
-| Trim range below untrimmed | at least 25% | 52.5% | ss_cold | model from block benches of the extracted blocks | trim |
-| Trim range above untrimmed | at least 25% | 45.4% | ss_cold | model from block benches of the extracted blocks | trim |
+| Drift over 0, 35 and 70 C, code held, span (stretch) | within 5% | 2.52% | ss_cold (1.16% at tt and ff_hot) | extracted core, distribution and ring | calibration |
+| Output current change over 0 to 70 C at code 100000 (reported) | none | +3.15% to +3.70% | every corner | extracted core and distribution | outtemp |
+| Ring frequency change over 0 to 70 C at an ideal 250 nA (reported) | none | -4.41% to -0.05% | every corner | extracted distribution and ring | ringtemp |
+| Phase margin of the CTAT branch's loop (project row) | at least 45 degrees | 75.9 degrees | ff_hot | schematic reference | ctatloop |
+| Trim range below untrimmed | at least 25% | 46.0% | ss_cold | model from block benches of the extracted blocks | trim |
+| Trim range above untrimmed | at least 25% | 40.8% | ss_cold | model from block benches of the extracted blocks | trim |
 | Code steps that lower the frequency | 0 | 0 | every corner | model from block benches of the extracted blocks | trim |
-| Enable to all outputs within 1%, codes 0 and 63 | at most 20 us | 15.1 us | ss_cold, code 0 | extracted core and distribution | wake |
-| Output-to-output mismatch, sigma | at most 3% | 1.60% | tt, 30 samples | extracted core and distribution | mismatch |
+| Enable to all outputs within 1%, codes 0 and 63 | at most 20 us | 15.9 us | ss_cold, code 0 | extracted core and distribution | wake |
+| Output-to-output mismatch, sigma | at most 3% | 1.84% | tt, 30 samples | extracted core and distribution | mismatch |
 | Output change over 1.62 to 1.98 V, codes 0 and 63 | at most 4% | 1.77% | ss_cold | extracted core and distribution | supply |
-| Quiescent current, ring off, codes 0 and 63 | at most 2 uA | 1.01 uA | tt | extracted blocks | quiescent |
-| Powered-down analog current | at most 50 nA | 0.98 nA | ff_hot | extracted blocks | sleep |
+| Quiescent current, ring off, codes 0 and 63 | at most 2 uA | 0.93 uA | tt | extracted blocks | quiescent |
+| Powered-down analog current | at most 50 nA | 1.03 nA | ff_hot | extracted blocks | sleep |
 | Retention register leakage (reported) | none | 0.94 nA | ff_hot | kit cells | sleep |
-| Reference loop return ratio | at most -3 dB | -9.25 dB | ss_cold | schematic reference | loop |
-| Start-up from 1 us and 10 ms ramps | at most 20 us | 13.0 us (1 us ramp) | ss_cold | extracted core and distribution | startup |
+| Reference loop return ratio | at most -3 dB | -8.88 dB | ff_hot | schematic reference | loop |
+| Start-up from 1 us and 10 ms ramps | at most 20 us | 14.0 us (1 us ramp) | ss_cold | extracted core and distribution | startup |
 | Logic bench failures | 0 | 0 | RTL | RTL in Icarus | logic |
-| Ring frequency after a track from a code loaded two steps below or above the search's (project row track_frequency) | 1.94 to 2.06 MHz | 1.958 MHz (2.004 MHz highest), two or three windows, 171 to 245 us from EN to DONE | ff_hot, from code 23 | extracted core, distribution and ring, RTL in d_cosim | track |
-| Model's tracks from every code and after moves between the ends of the supply and temperature ranges, fall-back searches included (project rows track_end_low and track_end_high) | 1.94 to 2.06 MHz | 1.967 to 2.020 MHz | tt | model from block benches of the extracted blocks | trackmodel |
-| Most windows of a track from within two steps of the search's code (project row track_windows) | at most 4 | 4 | ff_hot | model from block benches of the extracted blocks | trackmodel |
-| Windows after a move over 0 to 70 C (reported) | none | 3 | tt | model from block benches of the extracted blocks | trackmodel |
-| Code 31 to 32 step sigma under mismatch (project row) | at most 0.25 LSB | 0.163 LSB | tt, 30 samples | extracted core | trimstep |
-| Smallest bit-group step under mismatch (project row) | at least 0 LSB | 0.71 LSB | tt, 30 samples | extracted core | trimstep |
-| Worst calibrated error on each sample's levels (project row) | at most 3% | 2.90% | tt, 30 samples | model on extracted-core levels | trimstep |
-| Untrimmed frequency spread, sigma over mean (reported) | none | 4.9% | tt, 30 samples | extracted core, distribution and ring | untrimmed |
-| Start-up injector after start and in sleep (reported) | none | 0.007 nA and 6e-5 nA | ff_hot | schematic reference | refstate |
+| Ring frequency after a track from a code loaded two steps below or above the search's (project row track_frequency) | 1.94 to 2.06 MHz | 1.972 MHz (2.007 MHz highest), two or three windows, 171 to 245 us from EN to DONE | ff_hot, from code 25 | extracted core, distribution and ring, RTL in d_cosim | track |
+| Model's tracks from every code and after moves between the ends of the supply and temperature ranges, fall-back searches included (project rows track_end_low and track_end_high) | 1.94 to 2.06 MHz | 1.956 to 2.031 MHz | tt | model from block benches of the extracted blocks | trackmodel |
+| Most windows of a track from within two steps of the search's code (project row track_windows) | at most 4 | 4 | tt and ff_hot | model from block benches of the extracted blocks | trackmodel |
+| Windows after a move over 0 to 70 C (reported) | none | 3 | ss_cold | model from block benches of the extracted blocks | trackmodel |
+| Code 31 to 32 step sigma under mismatch (project row) | at most 0.21 LSB | 0.200 LSB | tt, 30 samples | extracted core | trimstep |
+| Smallest bit-group step under mismatch (project row) | at least 0 LSB | 0.51 LSB | tt, 30 samples | extracted core | trimstep |
+| Worst calibrated error on each sample's levels (project row) | at most 2.4% | 2.30% | tt, 30 samples | model on extracted-core levels | trimstep |
+| Untrimmed frequency spread, sigma over mean (reported) | none | 3.1% | tt, 30 samples | extracted core, distribution and ring | untrimmed |
+| Start-up injector after start and in sleep (reported) | none | 0.008 nA and 6e-5 nA | ff_hot | schematic reference | refstate |
 | Core code steps that lower itrim (core_trim_monotonic) | 0 | 0 | every corner | extracted core | core (suntrim_core.toml) |
-| Core area (reported) | none | 19,269 um2 (116.2 by 165.9 um) | layout | drawn core | suntrim_core.toml |
+| Core area (reported) | none | 21,584 um2 (134.5 by 160.5 um) | layout | drawn core | suntrim_core.toml |
 | Distribution output mismatch on the block alone, sigma (dist_output_mismatch) | at most 3% | 1.44% | tt, 30 samples | extracted distribution, ideal 250 nA | dist (suntrim_dist.toml) |
 | Distribution mirror area (reported) | none | 4,204 um2 (84.3 by 49.9 um) | layout | drawn distribution mirror | suntrim_dist.toml |
 | Ring steps that lower the frequency over 100 to 650 nA (ring_monotonic) | 0 | 0 | every corner | extracted ring, ideal current | ring (suntrim_ring.toml) |
-| Ring area (reported) | none | 491 um2 (19.6 by 25.1 um) | layout | drawn ring | suntrim_ring.toml |
+| Ring area (reported) | none | 637 um2 (25.4 by 25.1 um) | layout | drawn ring | suntrim_ring.toml |
 | Logic setup and hold slack, routing violations | at least 0 ns, 0 | 15.3 ns setup, 0.085 ns hold, 0 violations | slow and fast Liberty, 5% derate | routed logic, stock OpenROAD flow | flow |
-| Count sigma of one window from reference noise (reported) | none | 0.043 counts, flip chance 1.71% at the threshold | ff_hot | estimate from .noise, extracted core and distribution | refnoise |
-| Ring charge per cycle at codes 0 and 63 (reported) | none | 0.499 and 0.477 pC at tt; 0.651 and 0.594 pC at ff_hot | every corner | extracted core, distribution and ring | ringcharge |
-| Ring frequency over 1.62 to 1.98 V, code held (reported) | none | 22% to 28% of its 1.8 V value | every corner | extracted core, distribution and ring | ringsupply |
-| Highest output current from a 1 us ramp (reported) | none | 2.00 uA (5.5 times final) | ff_hot | extracted core and distribution | startup |
+| Count sigma of one window from reference noise (reported) | none | 0.032 counts, flip chance 1.29% at the threshold | ff_hot | estimate from .noise, extracted core and distribution | refnoise |
+| Ring charge per cycle at codes 0 and 63 (reported) | none | 0.482 and 0.460 pC at tt; 0.629 and 0.572 pC at ff_hot | every corner | extracted core, distribution and ring | ringcharge |
+| Ring frequency over 1.62 to 1.98 V, code held (reported) | none | 23% to 29% of its 1.8 V value | every corner | extracted core, distribution and ring | ringsupply |
+| Highest output current from a 1 us ramp (reported) | none | 2.00 uA (6.1 times final) | ff_hot | extracted core and distribution | startup |
 
 The worst calibrated error on each sample's levels is 2.30%, against 2.90% with the third cut's base of 26 units. The fourth cut narrowed the untrimmed frequency's spread from 4.9% to 3.1% (the ring's bias devices and the reference's diode and PTAT copy made of series and parallel units), which let the base rise to 34 units, so the lowest codes step 2.9% of the current instead of 3.8%. `doc/design_review.rst` gives each device group's share of the spread.
 
 The drawn blocks are shown in `doc/suntrim_core.png`, `doc/suntrim_dist.png` and `doc/suntrim_ring.png`. Their DRC (KLayout and Magic), LVS and extraction pass in `signoff/suntrim_core.toml`, `suntrim_dist.toml` and `suntrim_ring.toml`, each with its own row on the block alone and a planted layout fault that LVS catches.
 
-`make crossings` ran once outside CI at the six crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, each with both passives, and the two corners with their passives swapped), on the three drawn blocks (2026-12-23). Every row held there. The worst figures over the crossings were a calibrated frequency of 1.980 MHz (code 7), a drift of 1.97% over 0 to 70 C, a wake of 16.3 us, a supply change of 1.83%, a start-up of 13.4 us, a loop return ratio of -9.20 dB and a powered-down current of 0.98 nA. The table is in `doc/design_review.rst`.
+`make crossings` ran once outside CI at the six crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, each with both passives, and the two corners with their passives swapped), on the fourth cut and the three drawn blocks (2026-12-23). Every row held there. The searches ended at codes 6 to 49, and the worst figures over the crossings were a calibrated frequency of 2.040 MHz, a drift of 2.76% over 0, 35 and 70 C, a wake of 16.4 us, a supply change of 1.81%, a start-up of 14.5 us, a loop return ratio of -8.82 dB and a powered-down current of 1.03 nA. Code 0 lies 13.8% below 2 MHz at the fastest crossing and code 63 19.2% above it at the slowest. The table is in `doc/design_review.rst`.
 
 The control logic has four modes: the search from reset, a load of CODE_IN at the release of RST_N (LOAD high), a hold wake that keeps the code (TRACK low), and a track (TRACK high at an EN rise with DONE high) that refreshes the held code by counted windows, one step a window, and goes on as a search after four windows outside the band. The datasheet gives their pins and timing.
 
