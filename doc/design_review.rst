@@ -369,7 +369,7 @@ Each share is sigma over mean of the untrimmed frequency at code 100000 with mis
      - 1.49
    * - Master diode against the trim array
      - 1.08
-     - 0.92
+     - 0.90
    * - Ring's stage current copies
      - 0.66
      - 0.84
@@ -385,7 +385,10 @@ Each share is sigma over mean of the untrimmed frequency at code 100000 with mis
    * - Ring, other devices
      - 0.25
      - not run
-   * - Reference cascodes, other core devices, logic buffers
+   * - Other core devices (start-up, switches, clamps)
+     - 0.08
+     - 0.10
+   * - Reference cascodes, logic buffers
      - 0.08 each
      - not run
 

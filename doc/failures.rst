@@ -394,3 +394,9 @@ Trapezoidal ringing in the output ammeters
    ammeter moved by 2% from step to step while every node voltage stayed put, so the wake
    deck never settled. Fix: the 1 pF sits on the output pin and the ammeter reads the diode
    current alone.
+
+Share script keyed on the trim unit's length
+   scripts/shares.py first put a pfet on vbp into the master's group only at l = 6 or 13.8 um,
+   the master's and the third cut's unit lengths, so with the fourth cut's 12 um units the
+   master's share was run against a silent array (0.92%). Fix: every pfet on vbp of 6 um or
+   longer belongs to the group, and the test has a unit of 12 um; the group reads 0.90%.

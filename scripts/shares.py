@@ -35,7 +35,8 @@ def group_of(cell, drain, gate, source, model, params):
     if cell == "suntrim_core":
         if model.endswith("nfet_01v8") and (w, l) == (4, 4):
             return "k_pair" if source.endswith("degen") else "loop_diode_ptat_copy"
-        if model.endswith("pfet_01v8") and l in (6, 13.8) and gate == "vbp":
+        # the master's fingers and the trim units; the sense pfet on vbp is shorter
+        if model.endswith("pfet_01v8") and gate == "vbp" and l >= 6:
             return "master_array"
         if drain.endswith("ctat_drive") or gate.endswith("ctat_drive"):
             return "ctat"

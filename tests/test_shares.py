@@ -9,6 +9,8 @@ import shares  # noqa: E402
 NETLIST = """\
 .subckt suntrim_core vdda vss en itrim
 Xm3 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 ad=0.46 as=0.46 w=1 l=6 mult=20 m=20
+Xm13 base_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.15 l=12 mult=34 m=34
+Xm23 sense vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 mult=2 m=2
 Xm10 ratio_drain vbn degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 mult=8 m=8
 Xm49 vbn vbn diode_a vss sky130_fd_pr__nfet_01v8 w=4 l=4
 .ends suntrim_core
@@ -22,7 +24,7 @@ X15 down1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
 
 def test_groups_of_known_devices():
     _, counts = shares.quiet(NETLIST, set())
-    assert counts == {"master_array": 1, "k_pair": 1, "loop_diode_ptat_copy": 1,
+    assert counts == {"master_array": 2, "core_other": 1, "k_pair": 1, "loop_diode_ptat_copy": 1,
                       "ring_bias_diodes": 1, "ring_stage_sources": 2}
 
 
