@@ -192,7 +192,7 @@ Review of the revised plan
      - medium
      - Every bench simulates Magic's extraction with each group's parallel units merged into one kit device with ``mult`` and ``m`` and the tied-off dummies dropped, its wiring capacitance kept (``make extract``, scripts/merge_extracted.py, signoff's ``extracted`` key). The kit divides each mismatch draw by the root of ``mult``, so a merged group keeps the statistics of its summed current.
      - the whole CI run
-     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one. With the third cut's reference ``make check`` takes 14 minutes on 8 cores (80 CPU minutes), and ``.ci/run`` on a fresh clone, with ``make calibrate`` beside it, 16.2 minutes (96 CPU minutes). With the track and load modes ``.ci/run`` took 54.4 minutes (348 CPU minutes) on a machine whose system bench takes 17 minutes at tt when run alone and 28 to 31 minutes beside the other runs. The track and trackmodel benches take about 100 of those CPU minutes. With the distribution mirror and the ring drawn, ``.ci/run`` took 54.8 minutes on a fresh clone (354 CPU minutes), with all four configurations ending SIGNOFF PASS, against 51.0 minutes (332 CPU minutes) before. The whole-circuit benches run about 10% slower on the extracted blocks (ringcharge at tt, side by side with the schematics: 381 against 345 s), and the KLU solver gave no gain there. The spec group took 48 minutes. With the fourth cut ``.ci/run`` took 33.3 minutes on a fresh clone with an empty HOME (201 CPU minutes), the spec group of suntrim.toml 27.2 minutes and its faults 3.2 minutes; a system run took up to 15.4 minutes and a track run up to 7.5 minutes. This is still over the 30 minute aim. The run is bound by CPU: its bench runs took about 180 CPU minutes on 8 cores, 145 of them in the system, track, calibration, ringsupply and trackmodel benches, while ``make calibrate`` ran the system bench once more beside it.
+     - Done. CI took 34.9 minutes on Magic's flat extraction (with other runs beside it) and 7.3 and 8.3 minutes in two runs on the merged one. With the third cut's reference ``make check`` takes 14 minutes on 8 cores (80 CPU minutes), and ``.ci/run`` on a fresh clone, with ``make calibrate`` beside it, 16.2 minutes (96 CPU minutes). With the track and load modes ``.ci/run`` took 54.4 minutes (348 CPU minutes) on a machine whose system bench takes 17 minutes at tt when run alone and 28 to 31 minutes beside the other runs. The track and trackmodel benches take about 100 of those CPU minutes. With the distribution mirror and the ring drawn, ``.ci/run`` took 54.8 minutes on a fresh clone (354 CPU minutes), with all four configurations ending SIGNOFF PASS, against 51.0 minutes (332 CPU minutes) before. The whole-circuit benches run about 10% slower on the extracted blocks (ringcharge at tt, side by side with the schematics: 381 against 345 s), and the KLU solver gave no gain there. The spec group took 48 minutes. With the fourth cut ``.ci/run`` took 33.3 minutes on a fresh clone with an empty HOME (201 CPU minutes), the spec group of suntrim.toml 27.2 minutes and its faults 3.2 minutes; a system run took up to 15.4 minutes and a track run up to 7.5 minutes. A second run on the next commit, with the same figures, took 30.7 minutes (183 CPU minutes). Both are over the 30 minute aim. The run is bound by CPU: its bench runs took about 180 CPU minutes on 8 cores, 145 of them in the system, track, calibration, ringsupply and trackmodel benches, while ``make calibrate`` ran the system bench once more beside it.
 
 Review of the third cut
 -----------------------
