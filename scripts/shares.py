@@ -32,13 +32,15 @@ def size(params, key):
 def group_of(cell, drain, gate, source, model, params):
     """The group of one device of the extracted or schematic netlists, by its cell, nets and size."""
     w, l = size(params, "w"), size(params, "l")
+    # Magic may list a device's source first, so a channel's two nets are read as a set
+    ends = {drain, source}
     if cell == "suntrim_core":
         if model.endswith("nfet_01v8") and (w, l) == (4, 4):
-            return "k_pair" if source.endswith("degen") else "loop_diode_ptat_copy"
+            return "k_pair" if any(net.endswith("degen") for net in ends) else "loop_diode_ptat_copy"
         # the master's fingers and the trim units; the sense pfet on vbp is shorter
         if model.endswith("pfet_01v8") and gate == "vbp" and l >= 6:
             return "master_array"
-        if drain.endswith("ctat_drive") or gate.endswith("ctat_drive"):
+        if gate.endswith("ctat_drive") or any(net.endswith("ctat_drive") for net in ends):
             return "ctat"
         if model.endswith("pfet_01v8") and l == 6:
             return "loop_mirror"
@@ -46,12 +48,10 @@ def group_of(cell, drain, gate, source, model, params):
             return "loop_cascodes"
         return "core_other"
     if cell == "suntrim_dist":
-        if l == 8 and gate == "itrim" and (drain in ("sin", "sr") or drain.startswith("xmirror_")):
+        if l == 8 and gate == "itrim" and ends & {"sin", "sr"}:
             return "dist_ring_copy"
         return "dist_other"
     if cell == "suntrim_ring":
-        # the stage copies' drains; Magic may list a device's source first, so both ends are read
-        ends = {drain, source}
         copy = bool(ends & STAGE_SOURCE_NETS)
         if (gate == "iring" and l == 4) or (gate == "vbn" and l == 8):
             return "ring_stage_sources" if copy else "ring_bias_diodes"

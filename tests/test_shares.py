@@ -14,6 +14,10 @@ Xm23 sense vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 mult=2 m=2
 Xm10 ratio_drain vbn degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 mult=8 m=8
 Xm49 vbn vbn diode_a vss sky130_fd_pr__nfet_01v8 w=4 l=4
 .ends suntrim_core
+.subckt suntrim_dist vdda vss en ring_en itrim iout0 iout1 iout2 iout3 iring
+Xm0 vss itrim sr vss sky130_fd_pr__nfet_01v8 w=1 l=8 mult=4 m=4
+Xm5 vss itrim s3 vss sky130_fd_pr__nfet_01v8 w=1 l=8 mult=4 m=4
+.ends suntrim_dist
 .subckt suntrim_ring vdda vss ring_run iring ring_clk
 X10 vdda iring pb_a2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4
 X4 vdda iring up1 vdda sky130_fd_pr__pfet_01v8 w=1 l=4
@@ -25,6 +29,7 @@ X15 down1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
 def test_groups_of_known_devices():
     _, counts = shares.quiet(NETLIST, set())
     assert counts == {"master_array": 2, "core_other": 1, "k_pair": 1, "loop_diode_ptat_copy": 1,
+                      "dist_ring_copy": 1, "dist_other": 1,
                       "ring_bias_diodes": 1, "ring_stage_sources": 2}
 
 
