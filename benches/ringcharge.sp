@@ -34,11 +34,13 @@ xl3 iout3 iout3 vload vload sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4
 
 .control
 set num_threads=1
-option reltol=1e-4
 let threshold = vdd/2
 let cycles = 20
 
 * ring current over 20 whole periods from the fifth rising edge after the preset lifts
+* The ring bench's tolerances, set again after the reset, which would bring back the
+* defaults. chgtol comes down from 10 fC, about a ring node's whole swing.
+option reltol=1e-4 chgtol=1e-16
 save v(ring_clk) i(vring)
 tran 1n 36u 0 1n
 meas tran first when v(ring_clk)=$&threshold rise=5
@@ -54,6 +56,7 @@ set charge_code0 = "$&charge_code0_pc"
 
 alterparam code=63
 reset
+option reltol=1e-4 chgtol=1e-16
 save v(ring_clk) i(vring)
 tran 1n 36u 0 1n
 meas tran first when v(ring_clk)=$&threshold rise=5

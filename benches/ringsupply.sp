@@ -17,17 +17,19 @@ vc5 code5_src vdda 0
 
 .control
 set num_threads=1
-option reltol=1e-4
 save ring_clk
 let f_nominal = 0
 let f_low = 1e12
 let f_high = 0
 
 * twenty periods from 20 us, once the core and the ring have settled
+* The options follow the reset, which would bring back the defaults. chgtol comes down from
+* 10 fC, about a ring node's whole swing, as in the ring bench.
 foreach tag 162 171 180 189 198
   let level = $tag / 100
   alterparam supply = $&level
   reset
+  option reltol=1e-4 chgtol=1e-16
   tran 1n 36u 0 1n
   let threshold = level / 2
   meas tran first when v(ring_clk)=$&threshold rise=1 td=20u

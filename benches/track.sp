@@ -7,6 +7,8 @@ suntrim whole circuit, a track from a loaded code with the RTL in d_cosim
 * tt, ss_cold and ff_hot (23, 21 and 27) is picked by vdd and moved by the row's offset.
 .param found = {vdd < 1.71 ? 21 : vdd > 1.89 ? 27 : 23}
 .param start = {offset + found}
+.csparam found={found}
+.csparam offset={offset}
 
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
@@ -57,6 +59,16 @@ xctrl clk rst_n en_logic track load code_in0 code_in1 code_in2 code_in3 code_in4
 .control
 save clk rst_n en ring_clk done ring_en code0 code1 code2 code3 code4 code5
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
+
+* The post compares the track's final code with found, so a constant that the search no
+* longer finds fails a row.
+echo "found offset" > track_code.txt
+echo "$&found $&offset" >> track_code.txt
+
+* The ring bench's chgtol. At the default of 10 fC, about a ring node's whole swing, the time
+* step would not follow the ring's node charge. reltol stays at its default: 1e-4 as well
+* moved the figure by 0.05% and doubled the run time.
+option chgtol=1e-16
 
 * DONE with ring_en still high happens only in the cycle after a track's last read, never
 * after the load. 1.5 V lies above half of the highest supply, so the record holds DONE's

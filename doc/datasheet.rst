@@ -253,7 +253,9 @@ IOUT0 to IOUT3 each carry a 1:1 copy of the trimmed current. At the code found i
 
 .. figure:: wake_ss_cold.png
 
-   The four outputs after EN rises at codes 0 and 63, ss_cold (wake bench, extracted core and distribution). All are within 1% of final 15.9 us after EN.
+   The outputs and vbp after EN rises at codes 0 and 63, ss_cold, for the cold wake (vbp at VDDA) and for the wake after a sleep of 100 ms (wake bench, extracted core and distribution, ``signoff sim`` of 2026-12-23). vbp is clamped to VDDA in sleep, so the two wakes are alike.
+
+In sleep vbp is clamped to VDDA, and every wake rebuilds it from the rail. The wake bench wakes the core four times with the code held: cold (vbp set to VDDA), then after sleeps of 20 us, 1 ms and 100 ms. The outputs are within 1% of final within 13.3, 16.0 and 12.0 us at tt, ss_cold and ff_hot, code 0 the slowest, against the specification's 20 us. The start-up's pull on vbp overshoots, so the outputs peak at 2.96, 2.25 and 3.72 times their final current, code 63 the highest, for 2 to 4 us. itrim settles within 8.5, 10.6 and 7.8 us and the output nodes within 8.8, 11.6 and 7.5 us. A held bias, which would wake within 9 us with no peak above 1.2 times final, is not built yet (signoff/pending, doc/failures.rst).
 
 A fast supply ramp overshoots the outputs (finding R8 of the design review). From a 1 us ramp the highest output current is 1.81 uA at tt (6.4 times its final value), 1.59 uA at ss_cold (6.3 times) and 2.00 uA at ff_hot (6.1 times), and the outputs settle within 1% in 14.0 us at worst. From a 10 ms ramp they do not overshoot. A next stage that must not see this peak can be held off until DONE.
 

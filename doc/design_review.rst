@@ -392,6 +392,106 @@ Each share is sigma over mean of the untrimmed frequency at code 100000 with mis
      - 0.08 each
      - not run
 
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan to hold the bias through sleep was checked against the fourth cut's wake waveforms (G1 and H1 to H3), and the whole-circuit benches were read again for what their rows cannot see: the numerical settings of the decks and the constants that stand in for the search (G3 and G4). The held bias is not built yet. Its three schematic attempts are in doc/failures.rst, and the figures below come from the wake bench on the present circuit, whose bus is clamped to VDDA in sleep (``signoff sim`` at each corner on the extracted core and distribution mirror, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - G1
+     - Every wake overshoots. The wake rebuilds vbp from VDDA, and the start-up's pull drives it past its final value, so the outputs peak at 2.96, 2.25 and 3.72 times their final current at tt, ss_cold and ff_hot (code 63 the worst) for 2 to 4 us, into the next stages at every burst. No gating row bounds the peak.
+     - high
+     - A held bias through sleep with a join by current comparison (architecture, "A held bias for a fast wake"). Attempted three times on the schematic (doc/failures.rst). The best attempt peaked at 1.03 to 1.05 times final.
+     - wake bench: wake_peak, printed with its limit of 1.2 until the held bias is built
+     - Open: 2.96 / 2.25 / 3.72 times. held_bias stands in signoff/pending.
+   * - H1
+     - A held wake cannot be faster than the next stage's 1 pF node and itrim. On the present circuit every wake is a cold one, 13.3, 16.0 and 12.0 us at tt, ss_cold and ff_hot (code 0 the worst), itrim settling in 8.5 / 10.6 / 7.8 us and the load nodes in 8.8 / 11.6 / 7.5 us.
+     - high
+     - The held wake's budget of 9 us. The best attempt read 8.7, 10.3 and 9.8 us on the schematic with tight integration tolerances. Its held bus came back within 0.3 mV (under 1%) once the copies on the bus were cut by EN alone and the integration error was taken out, and the held wake then waited only for itrim and the loads at tt and ff_hot, and for the join at ss_cold.
+     - wake bench after sleeps of 20 us, 1 ms and 100 ms: held_wake, wake_itrim_settle and wake_load_settle
+     - Open: 13.3 / 16.0 / 12.0 us against 9 us.
+   * - H2
+     - A floating bus sees gmin across every junction in ngspice, and a 100 ms sleep at the default step limit takes millions of points. The attempts also showed that the integration error at the default tolerances moves a held bus by 0.7 mV over a sleep and a wake, and that the bus drifts toward vss (-1.3 to -3.5 mV over 100 ms at ff_hot) once nfet switches put n+ junctions on it.
+     - high
+     - The wake deck lowers gmin to 1e-15 S, gives tran a 10 us maximum step, and holds the step under 100 ns through every wake with pacing sources that connect to nothing. The held bias needs reltol = 1e-4 and chgtol = 1e-17 in that deck, and a bus whose only n+ junction is the inner switch's.
+     - wake bench: held_bus_droop (from 20 us after EN falls, once the cut drains have risen); a copy of the deck at a 10 ns step, whose cold and 20 us held wakes agree within 0.05 us
+     - Open with the held bias. On the present circuit the bus sits at VDDA in sleep and droops by under 0.01 mV.
+   * - H3
+     - A cold bus joined only through the master diode slews on the master's 200 nA. The attempts showed a second limit: the reference's start-up drives the master to 2.6, 10 and 36 to 44 times its final current at tt, ss_cold and ff_hot, so nothing that compares with the master can act for 5 to 6 us, and a held bus can look cold in the meantime.
+     - high
+     - The cold wake's budget of 18 us, with the specification's 20 us on the slower wake. The best attempt's cold wake read 16.6 to 19.5 us on the schematic, too close to 20 us to draw. The next lever is a start-up that does not overshoot, so that the join can wait on a comparison instead of a timer.
+     - wake bench: cold_wake, printed with its budget, and wake_time
+     - Cold wake 13.2 / 15.9 / 12.0 us on the present circuit.
+   * - G3
+     - The decks that run the ring on the whole circuit (system, track, ringsupply and ringcharge) kept ngspice's default chgtol of 10 fC, about a ring node's whole swing, so their time step did not follow the ring's node charge. In a trial the ringsupply figure moved 2.4% when the step limit went from 1 ns to 10 ns. The ringsupply deck and the code 63 run of the ringcharge deck also lost their reltol of 1e-4 to the reset before each run.
+     - medium
+     - Every one of the four decks sets chgtol = 1e-16, the ring bench's, after each reset, because a reset brings back the defaults. ringsupply and ringcharge also keep reltol = 1e-4 in every run. The system and track decks keep the default reltol: 1e-4 there moved the search's frequency by 0.05% (2.0040 against 2.0029 MHz at tt) and doubled their run time.
+     - ``signoff sim`` at tt of each deck and of a copy with its step limit and print step halved, on the current extracted blocks (table below)
+     - Met: no figure moved by more than 0.04%. The on-chip search at tt ends at 2.003 MHz at code 23, against 1.993 MHz at the default chgtol. A system run takes 19 minutes at tt and a track run at both offsets 12 minutes, with four runs at once (15.4 and 7.5 minutes before), so their time-outs were raised to 90 and 60 minutes.
+   * - G4
+     - The track bench loads a code two steps from a constant that stands for the search's code at each corner (21, 23 and 27 at ss_cold, tt and ff_hot). A design change that moves the search's code leaves the constant behind, and the bench then runs another track while every row still passes.
+     - medium
+     - The deck writes its found code and the row's offset to track_code.txt. The post checks that they add up to the loaded code and prints found_error, the final code less the found code, and code_shift, the final code less the loaded one. The project row track_found_code holds found_error within one code either way, because the track's band (126 to 129 counts) and the search's clearing count of 130 can end one code apart.
+     - track bench at each corner and both offsets (track_found_code); tests/test_post_track.py (tracks back to the found code from both sides, a track one code short, stale codes of both signs, a found code and offset that disagree with the load, a missing or garbled code file); a copy of the deck whose found code is two codes high
+     - Met at tt, where ss_cold and ff_hot are left to the CI run: with the system deck's chgtol both tracks end at code 23 (found_error 0, three windows each). The copy with a found code of 25 at tt loads code 23, makes no step and meets track_frequency at 2.004 MHz, while track_found_code reads -2 codes and fails.
+
+The step test of G3 ran each deck once at its own step limit and once at half of it, at tt with ``signoff sim`` on the merged extractions of the core and the distribution mirror and the ring's own extraction. The system and track figures are printed to five digits, so their changes are bounded by the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Step limit, ns
+     - At the step limit
+     - At half of it
+     - Change, %
+   * - system
+     - ring_mhz
+     - 10
+     - 2.0029 MHz
+     - 2.0031 MHz
+     - +0.01
+   * - track, from code 21
+     - ring_mhz
+     - 10
+     - 2.0029 MHz
+     - 2.0030 MHz
+     - +0.005
+   * - track, from code 25
+     - ring_mhz
+     - 10
+     - 2.0029 MHz
+     - 2.0031 MHz
+     - +0.01
+   * - ringsupply
+     - spread_pct
+     - 1
+     - 26.879%
+     - 26.887%
+     - +0.028
+   * - ringcharge, code 0
+     - charge_code0_pc
+     - 1
+     - 0.48257 pC
+     - 0.48246 pC
+     - -0.022
+   * - ringcharge, code 63
+     - charge_code63_pc
+     - 1
+     - 0.45980 pC
+     - 0.45965 pC
+     - -0.032
+
 Crossings
 ---------
 

@@ -229,6 +229,49 @@ Fourth cut, third attempt: the distribution mirror's input and ring copy enlarge
    third cut's, and its ring copy stays the largest share of the spread (table in
    doc/design_review.rst).
 
+Held bias, first attempt: pfet join switch and a proportional pull-down
+   The bus vbp was cut from the master diode in sleep by a T of two pfets whose middle node a
+   pfet-input follower held, and at a wake an error current above 90% of the master was
+   mirrored 25 times onto the bus. With their well at VDDA the pfets barely conduct at a bus
+   of 0.8 V, so the joined bus sat 84 mV from the master at tt. The pull-down's error node
+   discharged too slowly, and the bus passed the master by 74 mV at a cold wake (595 nA at
+   code 0, against 146 nA final). The follower's tail had no headroom at 1.62 V. Fix in the
+   next attempt: nfet switches, an nfet-input follower, and a unity-gain amplifier from the
+   master to the bus instead of the pull-down.
+
+Held bias, second attempt: a charge timer and a bus amplifier
+   The join waited for a master finger to charge a capacitor, and an amplifier drove the bus to
+   the master while the bus carried under 90% of it. The reference's start-up drives the master
+   past its final current by 2.6 times at tt, 10 times at ss_cold and 36 to 44 times at ff_hot
+   for 2 to 4 us, which inflates the charge timer exactly where the master is slowest. The
+   amplifier then acted on a held bus and the join closed on a master still moving: held wakes
+   of 10.0 to 11.7 us and a peak of 1.14 times final at ss_cold, cold wakes of 14.5 to 16.8 us
+   (schematic core, wake deck of two wakes, 2026-12-23). An injector of four l = 20 um nfets
+   instead of l = 10 um left the overshoot at 4 times and broke the operating point at
+   ss_cold. A cold path that ran the amplifier while the bus carried under a thirtieth (and
+   then a hundredth) of the master from EN on took a held bus for a cold one at ff_hot, where
+   the overshoot is 44 times: peak 1.46 after a 20 us sleep.
+
+Held bias, third attempt: integration error on the held bus
+   Every held wake came back 0.9 to 1.6 mV off the bus voltage that it had before sleep, 3% to
+   5% of the current, so the held wake waited for the join. Copies that stopped conducting at
+   the join (the comparator's and the follower's bias) moved the bus by their channel charge,
+   and the amplifier's floating internal nodes charged the bus in sleep. Changed in that netlist:
+   EN alone cuts the bus copies, the follower is always on, and the amplifier reaches the bus
+   only through the inner switch. The remaining 0.94 mV at tt was two thirds integration error:
+   reltol = 1e-4 and chgtol = 1e-17 in the wake deck left 0.27 mV (0.8%). With both fixes the
+   held wake read 8.6, 10.8 and 7.3 us at tt, ss_cold and ff_hot, peaks of 1.01 to 1.03 and a
+   drift of -1.3 mV over 100 ms at ff_hot (toward vss, through the inner nfet's junction), but
+   the cold wake read 18.9, 18.7 and 22.6 us with peaks up to 1.15 (schematic core, wake bench,
+   2026-12-23). With half that amplifier tail, still on its own switch to the bus, the held
+   wake read 8.7, 10.3 and 9.8 us, the cold wake 16.6 to 19.5 us and the peaks 1.03 to 1.05.
+   Not kept: the cold wake, which the specification's wake_time holds to 20 us,
+   lies within 0.5 us of it on the schematic at ff_hot before any wiring, and the held wake
+   misses 9 us at ss_cold. The cold wake is a chain of the timer (5 to 6 us, set by the
+   start-up's overshoot), the amplifier's slew (1.5 to 4 us), the master diode's final approach
+   after the join (about 3 us) and itrim with the loads (5 to 6 us). The reference with its
+   sleep clamp stays as it was, and the held bias is listed as not built in signoff/pending.
+
 Ring oscillator
 ---------------
 

@@ -217,19 +217,27 @@ def plot_search(trace, path):
 
 
 def plot_wake(folder, path):
-    figure, axes = plt.subplots(figsize=(5.5, 3.2))
+    wakes = (("cold", "cold wake"), ("held100m", "held wake after 100 ms of sleep"))
+    figure, axes = plt.subplots(2, 2, figsize=(7.5, 4.6), sharex=True, sharey="row")
     for code, colour in ((0, COLOURS["tt"]), (63, COLOURS["ff_hot"])):
-        time, signals = waves.read_wrdata(folder / f"wake_code{code}.dat", 6)
-        en = signals[5]
-        start = waves.crossings(time, en, en.max() / 2)
-        if start.size != 1:
-            raise ValueError(f"{folder}: expected one EN edge at code {code}")
-        for k, current in enumerate(signals[:4]):
-            axes.plot((time - start[0]) * 1e6, current * 1e9, lw=0.8, color=colour,
-                      label=f"IOUT0 to IOUT3, code {code}" if k == 0 else None)
-    axes.set(xlabel="time from EN rising (µs)", ylabel="output current (nA)", xlim=(-2, 40))
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
+        time, signals, intervals = post.wake_trace(folder / f"wake_code{code}.dat")
+        for column, (wake, title) in enumerate(wakes):
+            start, end = intervals[wake]
+            shown = (time >= start - 2e-6) & (time <= end)
+            since = (time[shown] - start) * 1e6
+            for k, current in enumerate(signals[:4]):
+                axes[0, column].plot(since, current[shown] * 1e9, lw=0.8, color=colour,
+                                     label=f"IOUT0 to IOUT3, code {code}" if k == 0 else None)
+            axes[1, column].plot(since, signals[4][shown], lw=0.8, color=colour, label=f"vbp, code {code}")
+            axes[0, column].set_title(title, fontsize=9)
+    for panel in axes[1]:
+        panel.set(xlabel="time from EN rising (µs)", xlim=(-2, 50))
+    axes[0, 0].set(ylabel="output current (nA)")
+    axes[1, 0].set(ylabel="vbp (V)")
+    for row in axes:
+        row[0].legend(fontsize=7)
+        for panel in row:
+            panel.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)

@@ -30,23 +30,75 @@ def combine(per_code, worst):
     return figures
 
 
-def wake_record(path):
-    time, (i0, i1, i2, i3, vbp, en) = waves.read_wrdata(path, 6)
-    rise = waves.crossings(time, en, en.max() / 2)
-    if rise.size != 1:
-        raise ValueError(f"{path}: expected one EN edge, found {rise.size}")
-    start = rise[0]
-    before = vbp[time < start]
+# the awake intervals of the wake bench, in the order of the deck
+WAKES = ("cold", "held20u", "held1m", "held100m")
+HELD = WAKES[1:]
+
+# the trim groups' drains rise to vdda within a few microseconds of the cut
+DROOP_START = 20e-6
+
+
+def wake_trace(path):
+    """The wake bench's record and each wake's awake interval, from its EN rise to its EN fall."""
+    time, signals = waves.read_wrdata(path, 11)
+    return time, signals, dict(zip(WAKES, waves.awake_intervals(time, signals[10], len(WAKES))))
+
+
+def wake_figures(time, signals, start, end):
+    """Settling times and peak of one wake, each final value taken at the end of its interval."""
+    inside = waves.during(time, start, end)
+    time = time[inside]
+    currents = [signal[inside] for signal in signals[:4]]
+    itrim = signals[5][inside]
+    loads = [signal[inside] for signal in signals[6:10]]
     return {
-        "settle_us": 1e6 * waves.worst_settle(time, [i0, i1, i2, i3], start),
-        "vbp_swing_v": float(before[-1] - vbp[-1]),
-        "vbp_settle_us": 1e6 * waves.settle_time(time, vbp, start),
-        "iout_na": 1e9 * float(np.mean([i0[-1], i1[-1], i2[-1], i3[-1]])),
+        "settle_us": 1e6 * waves.worst_settle(time, currents, start),
+        "peak_ratio": waves.peak_ratio(time, currents, start),
+        "itrim_us": 1e6 * waves.settle_time(time, itrim, start),
+        "load_us": 1e6 * waves.worst_settle(time, loads, start),
+        "iout_na": 1e9 * float(np.mean([current[-1] for current in currents])),
     }
 
 
+def wake_record(path):
+    time, signals, intervals = wake_trace(path)
+    each = {}
+    for name, (start, end) in intervals.items():
+        try:
+            each[name] = wake_figures(time, signals, start, end)
+        except ValueError as error:
+            raise ValueError(f"{path}: {name} wake from {1e6 * start:.3f} us: {error}") from error
+
+    # The bus over the 100 ms sleep, from the end of the step that the cut drains give it, up to
+    # the edge that ends the sleep. That step is undone at the next wake.
+    droop = waves.change_over(time, signals[4], intervals["held1m"][1] + DROOP_START,
+                              intervals["held100m"][0] - waves.EDGE_GUARD)
+    figures = {
+        "settle_us": max(each[name]["settle_us"] for name in WAKES),
+        "held_us": max(each[name]["settle_us"] for name in HELD),
+        "cold_us": each["cold"]["settle_us"],
+        "peak_ratio": max(each[name]["peak_ratio"] for name in WAKES),
+        "droop_mv": 1e3 * droop,
+        "itrim_us": max(each[name]["itrim_us"] for name in WAKES),
+        "load_us": max(each[name]["load_us"] for name in WAKES),
+        "iout_na": each["cold"]["iout_na"],
+    }
+    for name in WAKES:
+        figures.update({f"{figure}_{name}": value for figure, value in each[name].items() if figure != "iout_na"})
+    return {figure: float(value) for figure, value in figures.items()}
+
+
+def farthest(values):
+    """The value of largest magnitude, its sign kept."""
+    return max(values, key=abs)
+
+
 def wake(folder):
-    return combine(each_code(folder, "wake", wake_record), {"settle_us": max, "vbp_settle_us": max})
+    worst = {name: max for name in ("settle_us", "held_us", "cold_us", "peak_ratio", "itrim_us", "load_us")}
+    worst["droop_mv"] = farthest
+    for name in WAKES:
+        worst.update({f"{figure}_{name}": max for figure in ("settle_us", "peak_ratio", "itrim_us", "load_us")})
+    return combine(each_code(folder, "wake", wake_record), worst)
 
 
 def startup(folder):
@@ -166,13 +218,32 @@ def track(folder):
     start, stop = at_final[-1]
     ring_edges = waves.crossings(time, ring_clk, threshold)
 
+    # the deck's assumed search code, which the final code must follow
+    found, offset = read_found(folder / "track_code.txt")
+    if start_code != found + offset:
+        raise ValueError(f"{path}: the load gave code {start_code}, but the deck's found code "
+                         f"{found} and offset {offset} make {found + offset}")
+
     return {
         "ring_mhz": 1e-6 * waves.edge_frequency(ring_edges, start, stop),
         "windows": len(windows),
         "track_us": 1e6 * (rise - en_rise),
         "code": final,
         "start_code": start_code,
+        "code_shift": final - start_code,
+        "found_error": final - found,
     }
+
+
+def read_found(path):
+    """The track deck's found code and offset: a title line, then the two whole numbers."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or lines[0] != ["found", "offset"] or len(lines[1]) != 2:
+        raise ValueError(f"{path}: expected the line 'found offset' and one line of two numbers")
+    values = [float(field) for field in lines[1]]
+    if not all(value.is_integer() for value in values):
+        raise ValueError(f"{path}: found and offset must be whole numbers, got {lines[1]}")
+    return int(values[0]), int(values[1])
 
 
 def read_levels(path):

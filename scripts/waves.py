@@ -162,3 +162,55 @@ def track_windows(clock_edges, fall, rise, wake=18, preset=2, settle=8, window=6
                          "which is no whole number of windows")
     first = fall + lead + np.arange(span // step + 1) * step
     return [(clock_edges[k], clock_edges[k + window]) for k in first]
+
+
+# an enable edge couples into the outputs before it is halfway, so measurements stop this long
+# before the halfway point
+EDGE_GUARD = 10e-9
+
+
+def awake_intervals(time, enable, wakes, guard=EDGE_GUARD):
+    """(rise, end) of each interval with the enable high, from exactly `wakes` rises and one fall
+    fewer, each taken halfway up the enable's swing. An interval ends `guard` before the next fall,
+    and the last one at the end of the record."""
+    level = enable.max() / 2
+    rises = crossings(time, enable, level)
+    falls = crossings(time, enable, level, rising=False)
+    if rises.size != wakes or falls.size != wakes - 1:
+        raise ValueError(f"expected {wakes} enable rises and {wakes - 1} falls, "
+                         f"found {rises.size} and {falls.size}")
+
+    ends = np.append(falls - guard, time[-1])
+    if np.any(ends <= rises) or np.any(rises[1:] <= falls):
+        raise ValueError("enable rises and falls do not alternate")
+    return [(float(rise), float(end)) for rise, end in zip(rises, ends)]
+
+
+def during(time, start, end):
+    """Mask of the samples from `start` to before `end`, or to the last sample if `end` is the
+    end of the record."""
+    inside = (time >= start) & (time < end)
+    if end >= time[-1]:
+        inside[-1] = True
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples between {start} and {end}")
+    return inside
+
+
+def peak_ratio(time, signals, start):
+    """Largest ratio of a signal's highest sample after `start` to its own final value."""
+    ratios = []
+    for signal in signals:
+        final = signal[-1]
+        if final <= 0:
+            raise ValueError("final value is not positive, so a peak ratio has no meaning")
+        ratios.append(signal[time >= start].max() / final)
+    return float(max(ratios))
+
+
+def change_over(time, signal, start, end):
+    """Change of the signal from its value at `start` to its last sample before `end`."""
+    before = np.nonzero(time < end)[0]
+    if end <= start or before.size == 0 or time[before[-1]] < start:
+        raise ValueError(f"no sample between {start} and {end}")
+    return float(signal[before[-1]] - np.interp(start, time, signal))

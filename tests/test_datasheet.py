@@ -139,3 +139,18 @@ def test_track_trace_needs_the_track_done(tmp_path):
         datasheet.track_trace(tmp_path / "track.dat")
     with pytest.raises(FileNotFoundError):
         datasheet.track_trace(tmp_path / "none.dat")
+
+
+def test_plot_wake_from_both_codes(tmp_path):
+    from test_post_wake import write_wake_record
+
+    write_wake_record(tmp_path / "wake_code0.dat", {"held100m": ((1e-6, 0.3),) * 4}, droop=0.05)
+    datasheet_png = tmp_path / "wake.png"
+    with pytest.raises(FileNotFoundError):
+        datasheet.plot_wake(tmp_path, datasheet_png)
+    write_wake_record(tmp_path / "wake_code63.dat", stop=1.2e-3)
+    with pytest.raises(ValueError):
+        datasheet.plot_wake(tmp_path, datasheet_png)
+    write_wake_record(tmp_path / "wake_code63.dat")
+    datasheet.plot_wake(tmp_path, datasheet_png)
+    assert datasheet_png.stat().st_size > 10000

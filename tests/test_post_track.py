@@ -25,13 +25,19 @@ def edge_time(index):
     return FIRST_EDGE + index * CYCLE
 
 
+def write_found(path, found, offset):
+    (path / "track_code.txt").write_text(f"found offset\n{found} {offset}\n")
+
+
 def write_track(path, codes, window_mhz, asked=None, final=None, done_fall=True, done_rise=True,
-                extra_cycles=0):
+                extra_cycles=0, found=None, offset=0):
     """A track with one counted window a code of `codes`, the ring at `window_mhz` inside each
-    window and at OUTSIDE_MHZ elsewhere. `final` is written on the last read edge."""
+    window and at OUTSIDE_MHZ elsewhere. `final` is written on the last read edge. The deck's
+    found code defaults to the asked code less `offset`."""
     count = len(codes)
     asked = codes[0] if asked is None else asked
     final = codes[-1] if final is None else final
+    write_found(path, asked - offset if found is None else found, offset)
     rise_edge = FALL_EDGE + 94 + 74 * (count - 1) + extra_cycles
     stop = edge_time(rise_edge) + 0.3e-6
     time = np.arange(0, stop, STEP)
@@ -149,6 +155,55 @@ def test_no_load(tmp_path):
         post.track(tmp_path)
 
 
+@pytest.mark.parametrize("codes, offset, shift", [([21, 22, 23], -2, 2), ([25, 24, 23], 2, -2)])
+def test_track_back_to_the_found_code(tmp_path, codes, offset, shift):
+    write_track(tmp_path, codes, [1.9, 1.95, 2.01], offset=offset)
+    figures = post.track(tmp_path)
+    assert figures["code_shift"] == shift
+    assert figures["found_error"] == 0
+
+
+@pytest.mark.parametrize("codes, offset, shift, error", [([21, 22], -2, 1, -1), ([25, 24], 2, -1, 1)])
+def test_track_one_code_short(tmp_path, codes, offset, shift, error):
+    write_track(tmp_path, codes, [1.95, 2.0], offset=offset)
+    figures = post.track(tmp_path)
+    assert figures["code_shift"] == shift
+    assert figures["found_error"] == error
+
+
+@pytest.mark.parametrize("found, offset, error", [(25, -2, -2), (21, 2, 2), (29, -6, -6)])
+def test_stale_found_code(tmp_path, found, offset, error):
+    # the loaded code is the search's own, so the track makes no step and ends where it began
+    write_track(tmp_path, [23], [2.0], found=found, offset=offset)
+    figures = post.track(tmp_path)
+    assert figures["code_shift"] == 0
+    assert figures["found_error"] == error
+
+
+def test_found_and_offset_disagree_with_the_load(tmp_path):
+    write_track(tmp_path, [21, 22, 23], [1.9, 1.95, 2.0], found=23, offset=2)
+    with pytest.raises(ValueError, match="offset"):
+        post.track(tmp_path)
+
+
+def test_missing_found_code(tmp_path):
+    write_track(tmp_path, [22], [2.0])
+    (tmp_path / "track_code.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.track(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "found offset\n", "23 -2\n", "offset found\n23 -2\n",
+                                  "found offset\n23\n", "found offset\n23 -2 1\n",
+                                  "found offset\n23.5 -2\n", "found offset\nnan -2\n",
+                                  "found offset\n23 x\n", "found offset\n23 -2\n23 -2\n"])
+def test_garbled_found_code(tmp_path, text):
+    write_track(tmp_path, [21], [2.0])
+    (tmp_path / "track_code.txt").write_text(text)
+    with pytest.raises(ValueError):
+        post.track(tmp_path)
+
+
 def test_missing_record(tmp_path):
     with pytest.raises(FileNotFoundError):
         post.track(tmp_path)
@@ -172,9 +227,11 @@ def test_record_missing_columns(tmp_path):
 
 
 def test_command_line(tmp_path, capsys):
-    write_track(tmp_path, [21, 22], [1.95, 2.0])
+    write_track(tmp_path, [21, 22], [1.95, 2.0], offset=-1)
     assert post.main(["track", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "windows = 2" in lines
     assert "code = 22" in lines
     assert "start_code = 21" in lines
+    assert "code_shift = 1" in lines
+    assert "found_error = 0" in lines

@@ -117,42 +117,6 @@ def test_code_trace_and_windows():
     assert windows[0][2] == pytest.approx(samples[78])
 
 
-def write_wake(path, taus):
-    time = np.linspace(0, 70e-6, 70001)
-    en = np.where(time < 20e-6, 0.0, 1.8)
-    currents = [first_order(time, 20e-6, tau, 0.0, 250e-9) for tau in taus]
-    vbp = first_order(time, 20e-6, 1e-6, 1.8, 0.8)
-    write_wrdata(path, time, currents + [vbp, en])
-
-
-@pytest.mark.parametrize("slow_code", [0, 63])
-def test_wake_worst_of_both_codes(tmp_path, slow_code):
-    fast_code = 63 - slow_code
-    write_wake(tmp_path / f"wake_code{slow_code}.dat", (1e-6, 2e-6, 1.5e-6, 1e-6))
-    write_wake(tmp_path / f"wake_code{fast_code}.dat", (1e-6, 1e-6, 0.5e-6, 1e-6))
-    figures = post.wake(tmp_path)
-    assert figures["settle_us"] == pytest.approx(2 * math.log(100), rel=5e-3)
-    assert figures[f"settle_us_code{slow_code}"] == pytest.approx(2 * math.log(100), rel=5e-3)
-    assert figures[f"settle_us_code{fast_code}"] == pytest.approx(math.log(100), rel=5e-3)
-    # vbp falls by 1 V to 0.8 V, so its 1% band is 1/125 of the step
-    assert figures["vbp_settle_us"] == pytest.approx(math.log(125), rel=5e-3)
-    assert figures["vbp_swing_v_code0"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["iout_na_code63"] == pytest.approx(250, rel=1e-3)
-
-
-def test_wake_needs_both_codes(tmp_path):
-    write_wake(tmp_path / "wake_code0.dat", (1e-6,) * 4)
-    with pytest.raises(FileNotFoundError):
-        post.wake(tmp_path)
-
-
-def test_wake_garbled_record_fails(tmp_path):
-    write_wake(tmp_path / "wake_code0.dat", (1e-6,) * 4)
-    (tmp_path / "wake_code63.dat").write_text("0 0 0 0\n1e-9 nan 1e-9\n")
-    with pytest.raises(ValueError):
-        post.wake(tmp_path)
-
-
 def write_supply(path, slope, cascode_low):
     """Output current rising by `slope` of its 1.8 V value per volt, and the output and
     cascode source voltages at the lowest supply step."""
@@ -249,3 +213,43 @@ def test_startup_garbled_record_fails(tmp_path):
     (tmp_path / "startup.dat").write_text("0 0 0\n")
     with pytest.raises(ValueError):
         post.startup(tmp_path)
+
+
+def test_awake_intervals_and_samples():
+    time = np.arange(0, 100e-6, 10e-9)
+    en = np.where((time >= 10e-6) & (time < 40e-6) | (time >= 70e-6), 1.8, 0.0)
+    first, second = waves.awake_intervals(time, en, 2)
+    # halfway up and down, the end 10 ns before the fall
+    assert first == pytest.approx((10e-6 - 5e-9, 40e-6 - 15e-9), abs=1e-12)
+    assert second[0] == pytest.approx(70e-6 - 5e-9, abs=1e-12)
+    assert second[1] == time[-1]
+    inside = waves.during(time, *first)
+    assert time[inside][0] == pytest.approx(10e-6) and time[inside][-1] == pytest.approx(40e-6 - 20e-9)
+    assert waves.during(time, *second)[-1]
+    with pytest.raises(ValueError):
+        waves.awake_intervals(time, en, 3)
+    with pytest.raises(ValueError):
+        waves.awake_intervals(time, 1.8 - en, 2)
+    with pytest.raises(ValueError):
+        waves.during(time, 50e-6, 50.005e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_ratio_of_the_highest_output(order):
+    time = np.linspace(0, 20e-6, 2001)
+    high = first_order(time, 2e-6, 1e-6, 375e-9, 250e-9)
+    low = first_order(time, 2e-6, 1e-6, 0.0, 100e-9) + 20e-9 * np.exp(-((time - 5e-6) / 0.5e-6) ** 2)
+    assert waves.peak_ratio(time, [high, low][::order], 2e-6) == pytest.approx(1.5, rel=1e-3)
+    # the overshoot before the start is not counted
+    assert waves.peak_ratio(time, [high], 10e-6) == pytest.approx(1.0, abs=1e-3)
+    with pytest.raises(ValueError):
+        waves.peak_ratio(time, [-high], 2e-6)
+
+
+def test_change_over_keeps_its_sign():
+    time = np.linspace(0, 10e-3, 10001)
+    rising = 0.9 + 5.0 * time
+    assert waves.change_over(time, rising, 2e-3, 6e-3) == pytest.approx(0.02 - 5e-6, rel=1e-3)
+    assert waves.change_over(time, 1.8 - rising, 2e-3, 6e-3) == pytest.approx(-0.02 + 5e-6, rel=1e-3)
+    with pytest.raises(ValueError):
+        waves.change_over(time, rising, 6e-3, 2e-3)
