@@ -23,12 +23,12 @@ Suntrim is a self-calibrating nanoamp bias core in SKY130 for the switched-capac
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on the four configurations in `signoff/` (the runs that `make check` makes). The reference with its trim array (suntrim_core), the distribution mirror (suntrim_dist) and the ring (suntrim_ring) are drawn, and every bench simulates Magic's extraction of each (capacitance only), the core's and the distribution mirror's with each group's parallel fingers merged (`make extract`). "Extracted" in the table means those netlists. The wires between the three blocks are still estimated in the analog top, and the logic is simulated from its RTL. The loop and refstate benches include the schematic reference directly and say so in their title lines. The bench column names the bench that printed the figure. All four configurations end SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every row with its source and the figures that no row limits.
+Every figure below comes from the CI run of `signoff run` on the four configurations in `signoff/` (the runs that `make check` makes). The reference with its trim array (suntrim_core), the distribution mirror (suntrim_dist) and the ring (suntrim_ring) are drawn, and every bench simulates Magic's extraction of each (capacitance only), the core's and the distribution mirror's with each group's parallel fingers merged (`make extract`). "Extracted" in the table means those netlists. The wires between the three blocks are still estimated in the analog top, and the logic is simulated from its RTL. The loop and refstate benches include the schematic reference directly and say so in their title lines. The bench column names the bench that printed the figure. All four configurations end SIGNOFF PASS. The system, wake and track rows come from the CI run of 2026-12-23, after the ring decks took the ring bench's chgtol and the wake bench its held and cold wakes, and the other rows from the CI run of the fourth cut. The datasheet's generated tables give the run of 2026-12-23 for every row. The datasheet, `doc/datasheet.rst`, gives every row with its source and the figures that no row limits.
 
 | Figure | Limit | Worst | Corner | From | Bench |
 |---|---|---|---|---|---|
-| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 1.993 MHz, code 23 | tt | extracted core, distribution and ring, RTL in d_cosim | system |
-| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 1.993 MHz | tt (1.993 to 2.008 MHz at codes 23, 21 and 27 at tt, ss_cold and ff_hot) | extracted core, distribution and ring, RTL in d_cosim | system |
+| Ring frequency after the on-chip search, typical (function_typical) | 1.94 to 2.06 MHz | 2.003 MHz, code 23 | tt | extracted core, distribution and ring, RTL in d_cosim | system |
+| Ring frequency after the on-chip search (function) | 1.94 to 2.06 MHz | 2.017 MHz | ss_cold (1.989 to 2.017 MHz over tt, ss_cold and ff_hot) | extracted core, distribution and ring, RTL in d_cosim | system |
 | Calibrated ring frequency, one counted window at the model's code | 1.94 to 2.06 MHz | 2.040 MHz | tt | extracted core, distribution and ring | calibration |
 | Model against transistors | at most 2% | 0.57% | tt | model and extracted blocks | calibration |
 | Model's search over one trim step and the window phase (project rows) | 1.94 to 2.06 MHz | 1.979 to 2.031 MHz | ff_hot | model from block benches of the extracted blocks | calibration |
@@ -40,7 +40,10 @@ Every figure below comes from the CI run of `signoff run` on the four configurat
 | Trim range below untrimmed | at least 25% | 46.0% | ss_cold | model from block benches of the extracted blocks | trim |
 | Trim range above untrimmed | at least 25% | 40.8% | ss_cold | model from block benches of the extracted blocks | trim |
 | Code steps that lower the frequency | 0 | 0 | every corner | model from block benches of the extracted blocks | trim |
-| Enable to all outputs within 1%, codes 0 and 63 | at most 20 us | 15.9 us | ss_cold, code 0 | extracted core and distribution | wake |
+| Enable to all outputs within 1%, codes 0 and 63, the slower of a cold wake and wakes after sleeps of 20 us, 1 ms and 100 ms | at most 20 us | 16.0 us | ss_cold, code 0 | extracted core and distribution | wake |
+| Held wake after a sleep (project row held_wake, printed until the held bias is built) | at most 9 us | 16.0 us | ss_cold, code 0 | extracted core and distribution | wake |
+| Highest output current at a wake over its final value (project row wake_peak, printed until the held bias is built) | at most 1.2 | 3.72 times | ff_hot, code 63 | extracted core and distribution | wake |
+| Cold wake, vbp from VDDA (budget) | at most 18 us | 15.9 us | ss_cold, code 0 | extracted core and distribution | wake |
 | Output-to-output mismatch, sigma | at most 3% | 1.84% | tt, 30 samples | extracted core and distribution | mismatch |
 | Output change over 1.62 to 1.98 V, codes 0 and 63 | at most 4% | 1.77% | ss_cold | extracted core and distribution | supply |
 | Quiescent current, ring off, codes 0 and 63 | at most 2 uA | 0.93 uA | tt | extracted blocks | quiescent |
@@ -49,7 +52,8 @@ Every figure below comes from the CI run of `signoff run` on the four configurat
 | Reference loop return ratio | at most -3 dB | -8.88 dB | ff_hot | schematic reference | loop |
 | Start-up from 1 us and 10 ms ramps | at most 20 us | 14.0 us (1 us ramp) | ss_cold | extracted core and distribution | startup |
 | Logic bench failures | 0 | 0 | RTL | RTL in Icarus | logic |
-| Ring frequency after a track from a code loaded two steps below or above the search's (project row track_frequency) | 1.94 to 2.06 MHz | 1.972 MHz (2.007 MHz highest), two or three windows, 171 to 245 us from EN to DONE | ff_hot, from code 25 | extracted core, distribution and ring, RTL in d_cosim | track |
+| Ring frequency after a track from a code loaded two steps below or above the search's (project row track_frequency) | 1.94 to 2.06 MHz | 2.024 MHz highest (1.983 MHz lowest) | ff_hot, from code 29 | extracted core, distribution and ring, RTL in d_cosim | track |
+| Code at which that track ends less the deck's assumed search code (project row track_found_code) | -1 to 1 | -1 | | extracted core, distribution and ring, RTL in d_cosim | track |
 | Model's tracks from every code and after moves between the ends of the supply and temperature ranges, fall-back searches included (project rows track_end_low and track_end_high) | 1.94 to 2.06 MHz | 1.956 to 2.031 MHz | tt | model from block benches of the extracted blocks | trackmodel |
 | Most windows of a track from within two steps of the search's code (project row track_windows) | at most 4 | 4 | tt and ff_hot | model from block benches of the extracted blocks | trackmodel |
 | Windows after a move over 0 to 70 C (reported) | none | 3 | ss_cold | model from block benches of the extracted blocks | trackmodel |
